@@ -36,6 +36,10 @@ rb3 b3s t3 1k
 vb4 b4s 0 {b4*vdd}
 rb4 b4s t4 1k
 xmir vdd 0 en ce pb ical s0 s1 k0 k1 k2 k3 mirrors
+* estimated wires between the cells, as in the top level
+xwpb pb 0 cparasitic c=250f
+xwnb nb 0 cparasitic c=30f
+xwical ical 0 cparasitic c=30f
 xrc ical 0 rcal
 vk0 k0 0 pwl(0 0.6 {tk0} 0.6 {tk1} {vklo} {tk2} {vklo} {tk3} {vkhi})
 vk1 k1 0 pwl(0 0.6 {tk0} 0.6 {tk1} {vklo} {tk2} {vklo} {tk3} {vkhi})

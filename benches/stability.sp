@@ -30,6 +30,10 @@ vt1 t1 0 0
 vt2 t2 0 0
 vt3 t3 0 0
 xmir vdd 0 en ce pb ical s0 s1 k0 k1 k2 k3 mirrors
+* estimated wires between the cells, as in the top level
+xwpb pb 0 cparasitic c=250f
+xwnb nb 0 cparasitic c=30f
+xwical ical 0 cparasitic c=30f
 xrc ical 0 rcal
 vk0 k0 0 0.6
 vk1 k1 0 0.6

@@ -21,6 +21,12 @@ xtrim vdd vss rs code0 code1 code2 code3 code4 trim
 * output bank and calibration copy into the calibration resistor
 xmir vdd vss en cal_en pb vc isrc0 isrc1 isnk0 isnk1 isnk2 isnk3 mirrors
 xrcal vc vss rcal
+* estimated wires between the cells (a drawn cell's own wiring comes from its extraction):
+* pb from the core to the start-up, the mirror bank and the preamp; nb to the start-up;
+* vc from the mirror bank to rcal and the preamp
+xwpb pb vss cparasitic c=250f
+xwnb nb vss cparasitic c=30f
+xwvc vc vss cparasitic c=30f
 * comparator: vc against vref
 xpre vdd vss cal_en pb vc vref outp outn preamp
 xlat vdd vss strobe outp outn cmp latch

@@ -40,7 +40,4 @@ xeip enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xein enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xenb nb enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xenc nc enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-* Estimated wire loads: pb runs to the mirror bank and the preamp, nb to the start-up.
-xwpb pb vss cparasitic c=100f
-xwnb nb vss cparasitic c=30f
 .ends core

@@ -65,9 +65,4 @@ xeip enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xein enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xenr nref enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xenc ncas enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-* Estimated wire loads: pb and nref run across the bank, ical to rcal and the preamp.
-xwpb pb vss cparasitic c=150f
-xwnr nref vss cparasitic c=100f
-xwnc ncas vss cparasitic c=50f
-xwic ical vss cparasitic c=30f
 .ends mirrors
