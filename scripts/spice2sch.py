@@ -4,7 +4,7 @@
 usage: spice2sch.py SRC.spice OUT.sch
 
 The source holds one .subckt of kit devices (sg13_lv_nmos, sg13_lv_pmos,
-rhigh, cparasitic). Each device becomes a kit symbol with a net label on every
+rhigh, rsil, cparasitic). Each device becomes a kit symbol with a net label on every
 pin; the comment lines ('* ...') standing before a group of devices are placed
 as text beside that group, so the reason for each size stays beside it. Port
 order is the .subckt line's. Anything the script does not know stops it.
@@ -18,14 +18,17 @@ SYM = {
     "sg13_lv_pmos": ("sg13g2_pr/sg13_lv_pmos.sym",
                      [("D", 20, 30), ("G", -20, 0), ("S", 20, -30), ("B", 20, 0)]),
     "rhigh": ("sg13g2_pr/rhigh.sym", [("P", 0, -30), ("M", 0, 30)]),
+    "rsil": ("sg13g2_pr/rsil.sym", [("P", 0, -30), ("M", 0, 30)]),
     "cparasitic": ("sg13g2_pr/cap_cpara.sym", [("c0", 0, -30), ("c1", 0, 30)]),
 }
 PARAMS = {
     "sg13_lv_nmos": ["w", "l", "ng"],
     "sg13_lv_pmos": ["w", "l", "ng"],
     "rhigh": ["w", "l", "b"],
+    "rsil": ["w", "l", "b"],
     "cparasitic": ["c"],
 }
+RESISTORS = ("rhigh", "rsil")
 
 
 def die(msg):
@@ -76,13 +79,13 @@ def main():
                 die(f"{src}:{no}: bad parameter '{t}'")
             a, b = t.split("=", 1)
             kv[a.lower()] = b
-        if model == "rhigh":
+        if model in RESISTORS:
             if len(nodes) != 3:
-                die(f"{src}:{no}: rhigh needs P M body")
+                die(f"{src}:{no}: {model} needs P M body")
         elif len(nodes) != len(SYM[model][1]):
             die(f"{src}:{no}: {model} needs {len(SYM[model][1])} nodes")
         for p in PARAMS[model]:
-            if p not in kv and not (model == "rhigh" and p == "b"):
+            if p not in kv and not (model in RESISTORS and p == "b"):
                 die(f"{src}:{no}: {model} without {p}")
         unknown = set(kv) - set(PARAMS[model]) - {"m"}
         if unknown:
@@ -118,8 +121,8 @@ def main():
             if model.startswith("sg13_lv"):
                 attrs = (f"name=M{inst} l={kv['l']} w={kv['w']} ng={kv['ng']} m=1 "
                          f"model={model} spiceprefix=X")
-            elif model == "rhigh":
-                attrs = (f"name=R{inst} w={kv['w']} l={kv['l']} model=rhigh body={nodes[2]} "
+            elif model in RESISTORS:
+                attrs = (f"name=R{inst} w={kv['w']} l={kv['l']} model={model} body={nodes[2]} "
                          f"spiceprefix=X b={kv.get('b', '0')} m=1")
             else:
                 attrs = f"name=C{inst} model=cparasitic C={kv['c']} spiceprefix=X"
