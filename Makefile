@@ -7,7 +7,7 @@ SHELL := /bin/bash
 .DEFAULT_GOAL := all
 
 XSCHEMRC   = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS      := core startup trim rcal mirrors preamp latch
+CELLS      := core startup supmon trim rcal mirrors preamp latch
 TYPED      := core startup trim rcal mirrors
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CELLS_V    = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog

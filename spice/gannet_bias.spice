@@ -1,5 +1,5 @@
 * gannet-bias top level: a self-calibrating 1 uA bias generator on IHP SG13G2.
-* Hand-written. The leaf cells (core, startup, trim, rcal, mirrors, preamp, latch) are xschem
+* Hand-written. The leaf cells (core, startup, supmon, trim, rcal, mirrors, preamp, latch) are xschem
 * schematics, supplied by name; the logic gannet_sar is Yosys's sg13g2 netlist typed out as kit
 * stdcells (build/sar/sar.spice), included by the benches.
 *
@@ -15,7 +15,9 @@
 + isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 code0 code1 code2 code3 code4 done
 * self-biased core and its two-stage start-up
 xcore vdd vss en pb nb nc rs inj core
-xsu vdd vss en pb nb inj ok startup
+xsu vdd vss en pb nb inj okc startup
+* ok for the logic: core running and the supply in range (vdd x 5/13 above vref)
+xsm vdd vss cal_en pb vref okc ok supmon
 * core resistor, trimmed by the held code
 xtrim vdd vss rs code0 code1 code2 code3 code4 trim
 * output bank and calibration copy into the calibration resistor

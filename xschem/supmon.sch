@@ -1,0 +1,129 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {supmon: holds ok low until the supply is in range, so that no trim decision is taken
+below it (a search that starts on a slow ramp with en tied to the supply).
+pg = 1 once vdd x 5/13 > vref: vdd above 1.04 V, from VREF and a ratio of rhigh units,
+not from a threshold voltage. ok = okc (core running) and pg.
+Powered only while cal_en = 1; off it draws nothing and holds pg = 0.} -120 -820 0 0 0.3 0.3 {}
+C {iopin.sym} -300 -640 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -300 -610 0 0 {name=p2 lab=vss}
+C {ipin.sym} 120 -400 0 0 {name=p3 lab=cal_en}
+C {ipin.sym} 340 -500 0 0 {name=p4 lab=pb}
+C {ipin.sym} 400 -300 0 0 {name=p5 lab=vref}
+C {ipin.sym} 640 -80 0 0 {name=p6 lab=okc}
+C {opin.sym} 1000 -140 0 0 {name=p7 lab=ok}
+T {RT1-RT8 over RB1-RB5: 13 equal rhigh units
+(0.5/50, 148 kOhm), tap at 5/13 of vdd; units
+of one size, so the ratio holds over process
+and temperature; 1.9 MOhm: 0.63 uA from vdd,
+only during calibration} -360 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 -560 0 0 {name=RT1 w=0.5u l=50u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 -500 0 0 {name=RT2 w=0.5u l=50u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 -440 0 0 {name=RT3 w=0.5u l=50u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 -380 0 0 {name=RT4 w=0.5u l=50u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 -320 0 0 {name=RT5 w=0.5u l=50u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 -260 0 0 {name=RT6 w=0.5u l=50u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 -200 0 0 {name=RT7 w=0.5u l=50u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 -140 0 0 {name=RT8 w=0.5u l=50u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 -80 0 0 {name=RB1 w=0.5u l=50u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 -20 0 0 {name=RB2 w=0.5u l=50u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 40 0 0 {name=RB3 w=0.5u l=50u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 100 0 0 {name=RB4 w=0.5u l=50u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 160 0 0 {name=RB5 w=0.5u l=50u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -590 0 1 {name=l1 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 220 0 0 {name=MD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -40 220 0 0 {name=l2 lab=cal_en}
+C {lab_pin.sym} 0 220 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 0 250 0 1 {name=l4 lab=vss}
+T {MD: opens the divider after calibration;
+1/0.13, R_on a few kOhm against 0.7 MOhm} 40 200 0 0 0.2 0.2 {}
+N 0 -110 200 -110 {lab=tap}
+N 200 -110 200 -300 {lab=tap}
+N 200 -300 320 -300 {lab=tap}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 160 -400 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_ }
+N 200 -400 380 -400 {lab=cenb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=MT l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 340 -500 380 -500 {lab=pb}
+C {lab_pin.sym} 420 -530 0 1 {name=l5 lab=vdd}
+C {lab_pin.sym} 420 -500 0 1 {name=l6 lab=vdd}
+T {MT: tail, a quarter of the core's 4/10 unit on pb:
+0.12 uA at tt (0.09 slow_cold, 0.2 fast_hot)} 460 -560 0 0 0.2 0.2 {}
+N 420 -470 420 -430 {lab=tl}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=MS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -400 0 1 {name=l7 lab=vdd}
+T {MS: tail switch (cal_en), below the tail
+so that pb sees no switched gate} 460 -440 0 0 0.2 0.2 {}
+N 420 -370 420 -330 {lab=cs}
+N 360 -330 420 -330 {lab=cs}
+N 420 -330 480 -330 {lab=cs}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 -300 0 0 {name=M1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 360 -300 0 1 {name=l8 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 -300 0 0 {name=M2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 400 -300 440 -300 {lab=vref}
+C {lab_pin.sym} 480 -300 0 1 {name=l9 lab=vdd}
+T {M1, M2: PMOS pair 4/2 (inputs near 0.4 V);
+sigma(dVT) 1.1 mV: 3 sigma 9 mV of vdd} 520 -320 0 0 0.2 0.2 {}
+N 360 -270 360 -240 {lab=d1}
+N 360 -240 360 -210 {lab=d1}
+N 480 -270 480 -210 {lab=d2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 -180 0 0 {name=M3 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 -180 0 1 {name=l10 lab=vss}
+C {lab_pin.sym} 360 -150 0 1 {name=l11 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 -180 0 0 {name=M4 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 -180 0 1 {name=l12 lab=vss}
+C {lab_pin.sym} 480 -150 0 1 {name=l13 lab=vss}
+N 320 -180 320 -240 {lab=d1}
+N 320 -240 360 -240 {lab=d1}
+N 360 -240 440 -240 {lab=d1}
+N 440 -240 440 -180 {lab=d1}
+T {M3 diode, M4 mirror: 1/4, the load
+of the pair; d2 rises when the tap
+passes vref} 220 -120 0 0 0.2 0.2 {}
+N 480 -210 580 -210 {lab=d2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -180 0 0 {name=MP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 -180 0 0 {name=l14 lab=cenb}
+C {lab_pin.sym} 580 -180 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 580 -150 0 1 {name=l16 lab=vss}
+T {MP: d2 to vss while off} 500 -110 0 0 0.2 0.2 {}
+N 580 -210 640 -210 {lab=d2}
+N 640 -210 640 -180 {lab=d2}
+N 640 -180 680 -180 {lab=d2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -300 0 0 {name=M6 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 -300 0 0 {name=l25 lab=pb}
+C {lab_pin.sym} 720 -330 0 1 {name=l26 lab=vdd}
+C {lab_pin.sym} 720 -300 0 1 {name=l27 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -180 0 0 {name=M5 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -180 0 1 {name=l28 lab=vss}
+C {lab_pin.sym} 720 -150 0 1 {name=l29 lab=vss}
+N 720 -270 720 -240 {lab=pgb}
+N 720 -240 720 -210 {lab=pgb}
+T {M5 over M6: second stage, rail to rail for the logic;
+M5 = 2 x M3 carries M6's current (the tail's) when the
+pair is balanced, so it adds no offset} 640 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 -300 0 0 {name=MU l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 -300 0 0 {name=l30 lab=cal_en}
+C {lab_pin.sym} 840 -330 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 840 -300 0 1 {name=l32 lab=vdd}
+T {MU: pgb to vdd while off (pb may be at vdd)} 880 -320 0 0 0.2 0.2 {}
+N 720 -240 840 -240 {lab=pgb}
+N 840 -270 840 -240 {lab=pgb}
+N 840 -240 840 -160 {lab=pgb}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 760 -80 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_ }
+N 640 -80 720 -80 {lab=okc}
+N 800 -80 820 -80 {lab=okcb}
+N 820 -80 820 -120 {lab=okcb}
+N 820 -120 840 -120 {lab=okcb}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 900 -140 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_ }
+N 960 -140 1000 -140 {lab=ok}
+C {lab_pin.sym} 200 -400 0 1 {name=l17 lab=cenb}
+C {lab_pin.sym} 200 -110 0 1 {name=l18 lab=tap}
+C {lab_pin.sym} 420 -430 0 1 {name=l19 lab=tl}
+C {lab_pin.sym} 420 -330 0 1 {name=l20 lab=cs}
+C {lab_pin.sym} 320 -240 0 0 {name=l21 lab=d1}
+C {lab_pin.sym} 640 -210 0 1 {name=l22 lab=d2}
+C {lab_pin.sym} 720 -240 0 0 {name=l23 lab=pgb}
+C {lab_pin.sym} 820 -120 0 0 {name=l24 lab=okcb}
