@@ -17,7 +17,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS      := xschem yosys iverilog vvp tclsh ngspice python3 signoff
 WHOLE_TT   := build/signoff/gannet.sim.whole/spec/whole/tt
 
-.PHONY: all env sim test check-generated tcltest logic-bench reset-figure signoff schematics clean
+.PHONY: all env sim test check-generated tcltest logic-bench reset-figure signoff schematics crossings clean
 
 all: env $(NETLISTS) build/sar/sar.spice
 
@@ -93,6 +93,14 @@ sim: all
 	tclsh scripts/worst.tcl err_pct $(WHOLE_TT)/done.dat
 
 test: all check-generated tcltest logic-bench signoff
+
+# each block's shortest bench at the crossings (signoff/crossings/crossings.toml), outside CI;
+# the passives-against-transistors corners at both temperature ends
+CROSS_BENCHES := startup restart stability compliance match codestep supmon offset cmp_latch
+crossings: all
+	@mkdir -p build/crossings
+	signoff sim signoff/crossings/crossings.toml $(CROSS_BENCHES) --corner slow_cold_hi,fast_hot_lo --samples 0 -j 2 --out build/crossings/supply 2>&1 | tee build/crossings/supply.log
+	signoff sim signoff/crossings/crossings.toml $(CROSS_BENCHES) --corner ss_res_bcs,ff_res_wcs --samples 0 -j 2 --at temp=-40,85 --out build/crossings/passives 2>&1 | tee build/crossings/passives.log
 
 clean:
 	rm -rf build

@@ -18,15 +18,16 @@ xwp10 w10 vss w9 vdd sg13_lv_pmos w=0.15u l=10u ng=1
 xwp11 inj vss w10 vdd sg13_lv_pmos w=0.15u l=10u ng=1
 xws inj nb vss vss sg13_lv_nmos w=10u l=3u ng=1
 * Core-running sense: a six-device pull-up stack (about twice the injector's current) against
-* an NMOS copy of MN1 at 1/3. sn is high while the core is off, low once MN1 carries about
-* 3 x I_pullup (a fifth to a third of its final current).
+* an NMOS copy of MN1 (1:1). sn is high while the core is off, low once MN1 carries more than
+* I_pullup (a tenth to a fifth of its final current). A 1/3 copy sat at the pull-up's current
+* at ss, -40 C, 1.32 V: the strong injector woke and the core oscillated.
 xup0 u0 vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1
 xup1 u1 vss u0 vdd sg13_lv_pmos w=0.15u l=10u ng=1
 xup2 u2 vss u1 vdd sg13_lv_pmos w=0.15u l=10u ng=1
 xup3 u3 vss u2 vdd sg13_lv_pmos w=0.15u l=10u ng=1
 xup4 u4 vss u3 vdd sg13_lv_pmos w=0.15u l=10u ng=1
 xup5 sn vss u4 vdd sg13_lv_pmos w=0.15u l=10u ng=1
-xsn sn nb vss vss sg13_lv_nmos w=10u l=3u ng=1
+xsn sn nb vss vss sg13_lv_nmos w=30u l=3u ng=3
 * sb = !sn (core running); ok = sb through two inverters, a logic level for the synchroniser.
 xi1p sb sn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xi1n sb sn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
