@@ -8,7 +8,7 @@ SHELL := /bin/bash
 
 XSCHEMRC   = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS      := core startup trim rcal mirrors preamp latch
-TYPED      := core startup trim rcal mirrors
+TYPED      := trim rcal
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CELLS_V    = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 STDCELLS_V = $(CELLS_V)/sg13g2_stdcell.v $(CELLS_V)/sg13g2_udp.v
@@ -40,7 +40,7 @@ build/sar/sar_syn.v: rtl/sar.sv scripts/synth/sar_synth.tcl | env
 build/sar/sar.spice: build/sar/sar_syn.v scripts/synth/v2spice.tcl
 	tclsh scripts/synth/v2spice.tcl -ports "$(SAR_PORTS)" $< $@
 
-# regenerate the typed-out files in the tree (trim and rcal sources, the five typed schematics)
+# regenerate the typed-out files in the tree (trim and rcal: sources and schematics)
 schematics:
 	python3 scripts/gen_resistors.py xschem/src
 	for c in $(TYPED); do python3 scripts/spice2sch.py xschem/src/$$c.spice xschem/$$c.sch; done

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Type out an xschem schematic from a hand-written SPICE subcircuit.
+"""Type out an xschem schematic from a SPICE subcircuit of a regular array
+(trim and rcal, whose sources scripts/gen_resistors.py writes).
 
 usage: spice2sch.py SRC.spice OUT.sch
 

@@ -78,9 +78,9 @@ empty HOME) took 27 min 4 s, `make test` 1621 s of it (185 min of CPU).
 
 ## Files
 
-`xschem/` leaf cells (core, startup, trim, rcal and mirrors are typed out by
-`scripts/spice2sch.py` from the hand-written SPICE in `xschem/src/`, trim and rcal sources by
-`scripts/gen_resistors.py`; preamp and latch are drawn in xschem), `spice/gannet_bias.spice` the
+`xschem/` leaf cells (core, startup, mirrors, preamp and latch are wired xschem schematics, the
+source of their netlists; the regular arrays trim and rcal are typed out by `scripts/spice2sch.py`
+from `xschem/src/`, which `scripts/gen_resistors.py` writes), `spice/gannet_bias.spice` the
 hand-written top level, `rtl/sar.sv` the logic, `scripts/synth/` its synthesis and SPICE typing,
 `tb/` its Icarus benches, `benches/` the ngspice decks, `scripts/` the Tcl post-processing,
 `tests/` its tcltest cases, `signoff/` the configuration, the locked limits and the pending list,
