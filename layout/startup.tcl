@@ -1,0 +1,185 @@
+# gannet-bias start-up, drawn with the kit's Magic device generators. No matching: compact.
+# Bottom row: the sense and shunt NMOS (xsn, xws, 10/3), the logic's NMOS and the strong
+# injector, over a pSD tie strip. Above them a band of Metal3 straps, one a net; Metal2 risers
+# drop onto it from every terminal. In the NWell on top: the logic's PMOS, an nSD tie strip, and
+# the weak injector and pull-up stacks as three 0.15/10 PMOS strips of six series fingers on
+# shared diffusion (U: the pull-up stack; W1, W2: the injector, joined at their right ends).
+# Run from the project's root; writes build/gds/startup.gds.
+
+units microns
+snap internal
+drc off
+load startup
+
+proc r {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+# a via of Metal n to n+1; pads long enough for the minimum metal areas
+proc via {n x y} {
+    foreach m [list $n [expr {$n+1}]] {
+        set dx [expr {$m == 3 ? 0.25 : 0.15}]
+        set dy [expr {$m == 1 ? 0.18 : ($m == 3 ? 0.15 : 0.25)}]
+        r m$m [expr {$x-$dx}] [expr {$y-$dy}] [expr {$x+$dx}] [expr {$y+$dy}]
+    }
+    r via$n [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+}
+proc stack {x y} { via 1 $x $y ; via 2 $x $y ; via 3 $x $y }
+proc m2line {x y1 y2} { r m2 [expr {$x-0.15}] [expr {min($y1,$y2)}] [expr {$x+0.15}] [expr {max($y1,$y2)}] }
+proc dev {kind name x y w l nf args} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    magic::gencell sg13g2::sg13_lv_$kind $name w $w l $l nf $nf \
+        conn_gates 1 viagate 0 doports 0 {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    set c0 [expr {$kind eq "pmos" ? 0.46 : 0.15}]
+    set p [expr {($x2 - $x1 - 2*$c0) / $nf}]
+    set cols {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend cols [expr {$x1 + $c0 + $k*$p}] }
+    return $cols
+}
+proc ptap {x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    sg13g2::subconn_draw
+    r m1 $x1 [expr {$y1-0.1}] $x2 [expr {$y2+0.1}]
+}
+proc ntap {x1 y1 x2 y2} {
+    r nsd [expr {$x1-0.07}] [expr {$y1-0.07}] [expr {$x2+0.07}] [expr {$y2+0.07}]
+    r m1 $x1 [expr {$y1-0.1}] $x2 [expr {$y2+0.1}]
+    r nsc $x1 $y1 $x2 $y2
+}
+proc pin {name layer x1 y1 x2 y2} {
+    r $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+proc smallpins {cols y h} {
+    lassign $cols a b
+    set yc [expr {$y + $h/2.0}]
+    r m1 [expr {$a-0.65}] [expr {$yc-0.08}] $a [expr {$yc+0.08}]
+    r m1 $b [expr {$yc-0.08}] [expr {$b+0.65}] [expr {$yc+0.08}]
+    set g [expr {($a+$b)/2.0}]
+    r m1 [expr {$g-0.15}] [expr {$y+$h-0.23}] [expr {$g+0.15}] [expr {$y+$h+0.46}]
+    r m1 [expr {$g-0.2}] [expr {$y-0.05}] [expr {$g+0.2}] [expr {$y+0.23}]
+    via 1 [expr {$a-0.5}] $yc
+    via 1 [expr {$b+0.5}] $yc
+    via 1 $g [expr {$y+$h+0.31}]
+    return [list [list [expr {$a-0.5}] $yc] [list [expr {$b+0.5}] $yc] [list $g [expr {$y+$h+0.31}]]]
+}
+
+# the band of Metal3 straps: a Metal2 riser from (x, y) to a net's strap
+set band {vss 1.8 nb 2.4 inj 3.0 sn 3.6 sb 4.2 sx 4.8 ok 5.4 en 6.0 enb 6.6 g1 7.2 gsi 7.8 si1 8.4 pb 9.0}
+set reach {}
+proc tostrap {net x y} {
+    global band reach
+    set ys [dict get $band $net]
+    m2line $x $y $ys
+    via 2 $x $ys
+    dict lappend reach $net $x
+}
+
+# ---- bottom row: xws (inj shunt) and xsn (sense), gates nb ----
+foreach {name x d} {xws 0.0 inj xsn 5.0 sn} {
+    set cs [dev nmos $name $x 0 10 3 1]
+    tostrap $d [lindex $cs 0] [dict get $band $d]
+    tostrap vss [lindex $cs 1] [dict get $band vss]
+    m2line [lindex $cs 1] -0.92 0.5 ; via 1 [lindex $cs 1] -0.92
+    set g [expr {[lindex $cs 0] + 1.69}]
+    via 1 $g 10.59
+    tostrap nb $g 10.59
+}
+# the logic's NMOS (0.3/0.13) and the strong injector (two 0.3/2 in series): drain, source, gate
+set x 12.0
+foreach {name l d s g} {
+    xi1n 0.13 sb vss sn   xi2n 0.13 sx vss sb   xi3n 0.13 ok vss sx   xi4n 0.13 enb vss en
+    xn1n 0.13 gsi vss sb  xn2n 0.13 gsi vss enb xsi1 2 pb si1 gsi     xsi2 2 si1 vss gsi
+} {
+    set cs [dev nmos $name $x 0 0.3 $l 1 viasrc 0 viadrn 0]
+    foreach pt [smallpins $cs 0 1.04] net [list $d $s $g] { tostrap $net {*}$pt }
+    set x [expr {$x + ($l > 1 ? 4.0 : 2.5)}]
+}
+ptap -1.5 -1.0 65.0 -0.84
+
+# ---- NWell: the logic's PMOS, sources to the tie strip above them ----
+set yS 12.0
+set yT 14.3
+set x 42.0
+foreach {name w d s g} {
+    xi1p 0.3 sb vdd sn   xi2p 0.3 sx vdd sb   xi3p 0.6 ok vdd sx
+    xi4p 0.3 enb vdd en  xn1p 0.6 g1 vdd sb   xn2p 0.6 gsi g1 enb
+} {
+    set cs [dev pmos $name $x $yS $w 0.13 1 viasrc 0 viadrn 0]
+    set h [expr {$w + 0.74}]
+    set pts [smallpins $cs $yS $h]
+    tostrap $d {*}[lindex $pts 0]
+    tostrap $g {*}[lindex $pts 2]
+    lassign [lindex $pts 1] px py
+    if {$s eq "vdd"} {
+        r m1 [expr {$px-0.15}] $py [expr {$px+0.15}] [expr {$yT+0.08}]
+    } else {
+        tostrap $s $px $py
+    }
+    set x [expr {$x + 2.5}]
+}
+ntap -1.0 $yT 64.5 [expr {$yT+0.16}]
+
+# ---- the series PMOS strips, gates at vss; U: vdd .. sn, W1: vdd .. w5, W2: inj .. w5 ----
+set strips {u 15.5 w1 17.8 w2 20.1}
+foreach {name y} $strips {
+    set cs [dev pmos $name 0 $y 0.15 10 6 conn_gates 0 topc 0 viasrc 0 viadrn 0]
+    set cols($name) $cs
+    # each S/D contact grown upward (Metal1 area); each gate's contact down to a Metal1 bar
+    foreach c $cs { r m1 [expr {$c-0.13}] [expr {$y+0.38}] [expr {$c+0.13}] [expr {$y+0.83}] }
+    for {set k 0} {$k < 6} {incr k} {
+        r m1 [expr {[lindex $cs $k]+0.33}] [expr {$y-0.6}] [expr {[lindex $cs [expr {$k+1}]]-0.33}] [expr {$y+0.235}]
+    }
+    r m1 [expr {[lindex $cs 0]+0.33}] [expr {$y-0.6}] [expr {[lindex $cs 6]-0.33}] [expr {$y-0.3}]
+    stack 26.0 [expr {$y-0.45}]
+}
+set yu [dict get $strips u] ; set y1 [dict get $strips w1] ; set y2 [dict get $strips w2]
+# vdd: U and W1's left ends to the tie strip
+set c [lindex $cols(u) 0]
+via 1 $c [expr {$yu+0.65}] ; via 1 $c [expr {$y1+0.65}] ; via 1 $c [expr {$yT+0.08}]
+m2line $c [expr {$yT+0.08}] [expr {$y1+0.65}]
+# w5: W1 and W2's right ends
+set c [lindex $cols(w1) 6]
+via 1 $c [expr {$y1+0.65}] ; via 1 $c [expr {$y2+0.65}]
+m2line $c [expr {$y1+0.65}] [expr {$y2+0.65}]
+# sn: U's right end down to the band
+set c [lindex $cols(u) 6]
+via 1 $c [expr {$yu+0.65}]
+tostrap sn $c [expr {$yu+0.65}]
+# inj: W2's left end, out to the left and down on Metal4
+set c [lindex $cols(w2) 0]
+r m1 -0.95 [expr {$y2+0.4}] $c [expr {$y2+0.7}]
+stack -0.8 [expr {$y2+0.65}]
+r m4 -0.95 [dict get $band inj] -0.65 [expr {$y2+0.65}]
+via 3 -0.8 [dict get $band inj]
+dict lappend reach inj -0.8
+# the strips' gates to vss on Metal4
+r m4 25.85 [dict get $band vss] 26.15 [expr {$y2-0.45}]
+via 3 26.0 [dict get $band vss]
+dict lappend reach vss 26.0
+r nwell -1.5 11.2 65.5 [expr {$y2+1.5}]
+
+# ---- the band's straps, each as long as its net reaches ----
+dict lappend reach vss -0.3
+dict for {net xs} $reach {
+    set ys [dict get $band $net]
+    r m3 [expr {min(-0.3,[tcl::mathfunc::min {*}$xs])-0.3}] [expr {$ys-0.15}] [expr {[tcl::mathfunc::max {*}$xs]+0.3}] [expr {$ys+0.15}]
+}
+
+# ---- ports ----
+foreach net {vss en pb nb inj ok} {
+    set ys [dict get $band $net]
+    pin $net m3 -0.6 [expr {$ys-0.15}] 0.4 [expr {$ys+0.15}]
+}
+pin vdd m1 -1.0 [expr {$yT-0.1}] 0.0 [expr {$yT+0.26}]
+
+select top cell
+file mkdir build/gds
+gds write build/gds/startup.gds
+quit -noprompt
