@@ -1,7 +1,9 @@
 # gannet-bias core, drawn with the kit's Magic device generators.
 # Rows from the bottom: A the 1:16 NMOS pair as 19 equal 30/3 units (dummy, 8 MN2, MN1,
 # 8 MN2, dummy: MN2's centroid on MN1), B the cascodes MCB over MN2 and MCD over MN1 with the
-# power-down switches, C the PMOS pair interdigitated ABBA (xpa, xpb, xpb, xpa) between dummies.
+# power-down switches, C the PMOS pair interdigitated on one diffusion (xpa, shared source, xpb)
+# between dummies, each a single 4/10 finger like the mirror bank's units: pb's diode must have
+# their finger width, or the outputs stop tracking the branch current.
 # Each row's nets run on Metal3 straps across its devices; Metal4 risers join the rows.
 # Ties: a pSD strip under row A and between rows B and C, an nSD strip over row C.
 # Run from the project's root; writes build/gds/core.gds.
@@ -153,25 +155,26 @@ hstrap m3 [sb en] 111.9 148.1
 hstrap m3 [sb vss] 112.8 119.9
 hstrap m3 [sb nb] 104.6 114.5
 hstrap m3 [sb nc] 88.5 117.0
-ptap 75.0 23.42 150.0 23.58
+ptap 84.0 23.42 150.0 23.58
 
 # ---- row C: the PMOS pair, ABBA, a dummy at each end; the pull-up switches ----
 set yC 25.5
-set hC 2.74
-set sC {nc 26.22 vdd 26.87 pb 27.52}
-foreach {n ys} $sC { hstrap m3 $ys 75.0 141.5 }
-set cp [dev pmos pair 86.98 $yC 2 10 4]
-foreach k {0 1 2 3 4} n {nc vdd pb vdd nc} { via 2 [lindex $cp $k] [dict get $sC $n] }
+set hC 4.74
+set sC {nc 26.5 vdd 27.5 pb 28.5}
+set yTC [expr {$yC+5.58}]
+foreach {n ys} $sC { hstrap m3 $ys 85.0 141.5 }
+set cp [dev pmos pair 97.36 $yC 4 10 2]
+foreach k {0 1 2} n {nc vdd pb} { via 2 [lindex $cp $k] [dict get $sC $n] }
 set g [expr {[lindex $cp 0] + 5.19}]
 via 1 $g [expr {$yC+$hC-0.15}]
 m2line $g [dict get $sC pb] [expr {$yC+$hC-0.15}]
 via 2 $g [dict get $sC pb]
-foreach {name x} {dpl 75.28 dpr 129.82} {
-    set cs [dev pmos $name $x $yC 2 10 1]
+foreach {name x} {dpl 85.66 dpr 119.44} {
+    set cs [dev pmos $name $x $yC 4 10 1]
     set a [lindex $cs 0]
     r m1 [expr {$a-0.15}] [expr {$yC+0.07}] [expr {$a+0.15}] [expr {$yC+0.44}]
     r m1 [expr {$a-0.15}] [expr {$yC+$hC-0.44}] [expr {$a+0.15}] [expr {$yC+$hC-0.07}]
-    foreach c $cs { via 2 $c [dict get $sC vdd] ; m2line $c [expr {$yC+2.2}] [expr {$yC+3.38}] ; via 1 $c [expr {$yC+3.38}] }
+    foreach c $cs { via 2 $c [dict get $sC vdd] ; m2line $c [expr {$yC+4.2}] $yTC ; via 1 $c $yTC }
 }
 # xenp (pb to vdd) and xeip (enb from en)
 foreach {name x d} {xenp 144.0 pb xeip 147.0 enb} {
@@ -184,13 +187,13 @@ foreach {name x d} {xenp 144.0 pb xeip 147.0 enb} {
         m2line $px [sb enb] $py ; via 2 $px [sb enb]
     }
     lassign [lindex $p 1] px py
-    r m1 [expr {$px-0.15}] $py [expr {$px+0.15}] [expr {$yC+3.38}]
+    r m1 [expr {$px-0.15}] $py [expr {$px+0.15}] $yTC
     lassign [lindex $p 2] px py
     m2line $px [sb en] $py ; via 2 $px [sb en]
 }
 hstrap m3 [dict get $sC pb] 141.0 144.2
-ntap 75.0 [expr {$yC+3.3}] 150.0 [expr {$yC+3.46}]
-r nwell 74.5 [expr {$yC-0.5}] 150.5 [expr {$yC+4.0}]
+ntap 85.0 [expr {$yTC-0.08}] 150.0 [expr {$yTC+0.08}]
+r nwell 84.5 [expr {$yC-0.5}] 150.5 [expr {$yTC+0.6}]
 
 # ---- Metal4 risers between rows ----
 proc riser {x y1 y2} { vstrap m4 $x $y1 $y2 ; via 3 $x $y1 ; via 3 $x $y2 }
@@ -204,7 +207,7 @@ vstrap m4 119.5 [sb vss] 23.5
 via 3 119.5 23.5 ; via 2 119.5 23.5 ; via 1 119.5 23.5
 
 # ---- ports, on Metal3 ----
-pin vdd m3 75.0 [expr {[dict get $sC vdd]-0.15}] 76.0 [expr {[dict get $sC vdd]+0.15}]
+pin vdd m3 85.0 [expr {[dict get $sC vdd]-0.15}] 86.0 [expr {[dict get $sC vdd]+0.15}]
 pin vss m3 -0.3 [expr {[dict get $sA vss]-0.15}] 0.7 [expr {[dict get $sA vss]+0.15}]
 pin en m3 147.1 [expr {[sb en]-0.15}] 148.1 [expr {[sb en]+0.15}]
 pin pb m3 87.8 [expr {[sb pb]-0.15}] 88.8 [expr {[sb pb]+0.15}]
