@@ -2,6 +2,7 @@
 #   make          netlists of the xschem leaf cells, synthesis of the logic and its kit-cell SPICE
 #   make sim      the whole circuit at typical: supply crossing, done time, held code, output errors
 #   make test     what CI runs: build, generated-file check, Tcl tests, logic benches, signoff run
+#   make plots    pictures of the drawn cells in doc/ (KLayout)
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 .DEFAULT_GOAL := all
@@ -9,17 +10,20 @@ SHELL := /bin/bash
 XSCHEMRC   = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS      := core startup trim rcal mirrors preamp latch
 TYPED      := core startup trim rcal mirrors
+DRAWN      := core startup mirrors
+GDS        := $(DRAWN:%=build/gds/%.gds)
+MAGICRC    = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CELLS_V    = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 STDCELLS_V = $(CELLS_V)/sg13g2_stdcell.v $(CELLS_V)/sg13g2_udp.v
 SAR_PORTS  := clk en ok ovr_en trim_ovr0 trim_ovr1 trim_ovr2 trim_ovr3 trim_ovr4 cmp code0 code1 code2 code3 code4 done cal_en strobe
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TOOLS      := xschem yosys iverilog vvp tclsh ngspice python3 signoff
+TOOLS      := xschem yosys iverilog vvp tclsh ngspice python3 signoff magic
 WHOLE_TT   := build/signoff/gannet.sim.whole/spec/whole/tt
 
-.PHONY: all env sim test check-generated tcltest logic-bench reset-figure signoff schematics clean
+.PHONY: all env gds plots sim test check-generated tcltest logic-bench reset-figure signoff schematics clean
 
-all: env $(NETLISTS) build/sar/sar.spice
+all: env $(NETLISTS) build/sar/sar.spice gds
 
 env:
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set (the kit is expected in \$$PDK_ROOT/ihp-sg13g2)"; exit 1; }
@@ -31,6 +35,20 @@ build/xschem/%.spice: xschem/%.sch | env
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem $< > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
 	@test -s $@ || { echo "make: xschem wrote no netlist for $<"; exit 1; }
+
+# the drawn cells: each Magic Tcl script places the kit's devices and writes build/gds/CELL.gds
+gds: $(GDS)
+
+build/gds/%.gds: layout/%.tcl | env
+	@mkdir -p build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
+	@test -s $@ || { cat build/gds/$*.log; echo "make: $< wrote no $@"; exit 1; }
+
+# pictures of the drawn cells (not part of make test)
+plots: $(GDS)
+	@command -v klayout >/dev/null || { echo "make: klayout not found on PATH"; exit 1; }
+	for c in $(DRAWN); do klayout -zz -r scripts/layout_png.py -rd gds=build/gds/$$c.gds -rd png=doc/layout_$$c.png; done
 
 # the logic: Yosys to kit cells, then typed out as a SPICE subcircuit of kit cells
 build/sar/sar_syn.v: rtl/sar.sv scripts/synth/sar_synth.tcl | env

@@ -27,8 +27,8 @@ four NMOS sinks and two PMOS sources keep their 1 uA through sleep with VREF and
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet). "Sign-off run" is `signoff run
-signoff/gannet.toml` as the CI run (`.ci/run` on a clean clone) made it on this machine on
+All figures are from the schematic (runs made before core, startup and mirrors were drawn).
+"Sign-off run" is `signoff run signoff/gannet.toml` as the CI run (`.ci/run` on a clean clone) made it on this machine on
 2026-12-25; "sim" is `signoff sim signoff/gannet.toml BENCH --corner C` (with `--samples 30`
 where samples are named), the same decks as the sign-off run. The CI run prints every row at every corner; `signoff/pending` lists what is not met or not
 built, with its figure and reason.
@@ -62,9 +62,11 @@ fast_hot over 30 samples of the match bench): the project's code-margin row is p
 - `make test` passes the tests: it builds everything from source, checks the typed-out files
   against their generators, runs the Tcl tests and the logic's Icarus benches, then
   `signoff run` on every configuration in signoff/.
+- `make plots` draws the pictures of the drawn cells in doc/ (KLayout; not part of `make test`).
 
 The project needs `signoff`, the sign-off command installed on this machine, besides xschem,
-ngspice, Yosys, Icarus Verilog, tclsh and python3 and the IHP SG13G2 kit under PDK_ROOT. Only a
+ngspice, Yosys, Icarus Verilog, Magic, tclsh and python3 and the IHP SG13G2 kit under PDK_ROOT
+(KLayout for `make plots`). Only a
 signoff run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
 that failed is on the pending list.
 
@@ -81,7 +83,10 @@ empty HOME) took 27 min 4 s, `make test` 1621 s of it (185 min of CPU).
 `xschem/` leaf cells (core, startup, trim, rcal and mirrors are typed out by
 `scripts/spice2sch.py` from the hand-written SPICE in `xschem/src/`, trim and rcal sources by
 `scripts/gen_resistors.py`; preamp and latch are drawn in xschem), `spice/gannet_bias.spice` the
-hand-written top level, `rtl/sar.sv` the logic, `scripts/synth/` its synthesis and SPICE typing,
+hand-written top level, `layout/` the Magic Tcl scripts of the drawn cells (core, startup,
+mirrors: `make` writes their GDS into build/gds; `signoff/CELL.toml` signs each off, with the
+corners of `signoff/drawn/corners.toml`), `rtl/sar.sv` the logic, `scripts/synth/` its synthesis and SPICE typing,
 `tb/` its Icarus benches, `benches/` the ngspice decks, `scripts/` the Tcl post-processing,
 `tests/` its tcltest cases, `signoff/` the configuration, the locked limits and the pending list,
-`docs/` the review table and design notes.
+`docs/` the review table and design notes, `doc/` the design review and the layout pictures
+(`scripts/layout_png.py`).
