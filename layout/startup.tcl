@@ -1,6 +1,6 @@
 # gannet-bias start-up, drawn with the kit's Magic device generators. No matching: compact.
-# Bottom row: the sense and shunt NMOS (xsn, xws, 10/3), the logic's NMOS and the strong
-# injector, over a pSD tie strip. Above them a band of Metal3 straps, one a net; Metal2 risers
+# Bottom row: the shunt and sense NMOS (xws 10/3; xsn 30/3, three fingers), the logic's NMOS
+# and the strong injector, over a pSD tie strip. Above them a band of Metal3 straps, one a net; Metal2 risers
 # drop onto it from every terminal. In the NWell on top: the logic's PMOS, an nSD tie strip, and
 # the weak injector and pull-up stacks as three 0.15/10 PMOS strips of six series fingers on
 # shared diffusion (U: the pull-up stack; W1, W2: the injector, joined at their right ends).
@@ -82,17 +82,23 @@ proc tostrap {net x y} {
 }
 
 # ---- bottom row: xws (inj shunt) and xsn (sense), gates nb ----
-foreach {name x d} {xws 0.0 inj xsn 5.0 sn} {
-    set cs [dev nmos $name $x 0 10 3 1]
-    tostrap $d [lindex $cs 0] [dict get $band $d]
-    tostrap vss [lindex $cs 1] [dict get $band vss]
-    m2line [lindex $cs 1] -0.92 0.5 ; via 1 [lindex $cs 1] -0.92
+foreach {name x d nf} {xws 0.0 inj 1 xsn 5.0 sn 3} {
+    set cs [dev nmos $name $x 0 10 3 $nf]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set c [lindex $cs $k]
+        if {$k % 2 == 0} {
+            tostrap $d $c [dict get $band $d]
+        } else {
+            tostrap vss $c [dict get $band vss]
+            m2line $c -0.92 0.5 ; via 1 $c -0.92
+        }
+    }
     set g [expr {[lindex $cs 0] + 1.69}]
     via 1 $g 10.59
     tostrap nb $g 10.59
 }
 # the logic's NMOS (0.3/0.13) and the strong injector (two 0.3/2 in series): drain, source, gate
-set x 12.0
+set x 18.5
 foreach {name l d s g} {
     xi1n 0.13 sb vss sn   xi2n 0.13 sx vss sb   xi3n 0.13 ok vss sx   xi4n 0.13 enb vss en
     xn1n 0.13 gsi vss sb  xn2n 0.13 gsi vss enb xsi1 2 pb si1 gsi     xsi2 2 si1 vss gsi
