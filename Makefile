@@ -1,7 +1,8 @@
 # gannet-bias: build, main job and tests.
 #   make          netlists of the xschem leaf cells, synthesis of the logic and its kit-cell SPICE
 #   make sim      the whole circuit at typical: supply crossing, done time, held code, output errors
-#   make test     what CI runs: build, generated-file check, Tcl tests, logic benches, signoff run
+#   make test     what CI runs: build, generated-file check, Tcl tests, rule-script tests, logic
+#                 benches, signoff run
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 .DEFAULT_GOAL := all
@@ -16,8 +17,10 @@ SAR_PORTS  := clk en ok ovr_en trim_ovr0 trim_ovr1 trim_ovr2 trim_ovr3 trim_ovr4
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS      := xschem yosys iverilog vvp tclsh ngspice python3 signoff
 WHOLE_TT   := build/signoff/gannet.sim.whole/spec/whole/tt
+DRAWN      := core startup mirrors
+PYTHON_EXE ?= python3
 
-.PHONY: all env sim test check-generated tcltest logic-bench reset-figure signoff schematics crossings clean
+.PHONY: all env sim test check-generated tcltest rules-test rule-figures logic-bench reset-figure signoff schematics crossings clean
 
 all: env $(NETLISTS) build/sar/sar.spice
 
@@ -54,6 +57,14 @@ check-generated:
 
 tcltest:
 	tclsh tests/all.tcl
+
+# the project's own measure of LU.b and the wide-line spacing (scripts/rules.py, klayout module):
+# its drawn cases, and its figures for the drawn cells, which the rules bench judges
+rules-test:
+	$(PYTHON_EXE) tests/rules_test.py
+
+rule-figures:
+	@$(PYTHON_EXE) scripts/rules.py $(DRAWN:%=build/gds/%.gds)
 
 # the logic's self-checking Icarus bench, on the RTL and on the synthesised netlist
 logic-bench: build/sar/sar_syn.v
@@ -92,7 +103,7 @@ sim: all
 	@echo "supply passes 1.08 V at t_ref = 0.9 us (1 us ramp to 1.2 V); t_done_us counts from it"
 	tclsh scripts/worst.tcl err_pct $(WHOLE_TT)/done.dat
 
-test: all check-generated tcltest logic-bench signoff
+test: all check-generated tcltest rules-test logic-bench signoff
 
 # each block's shortest bench at the crossings (signoff/crossings/crossings.toml), outside CI;
 # the passives-against-transistors corners at both temperature ends

@@ -60,13 +60,14 @@ fast_hot over 30 samples of the match bench): the project's code-margin row is p
 - `make sim` runs the main job: the whole circuit at typical on transistors, with the logic as
   kit stdcells, and prints the done time, the held code and each output's error.
 - `make test` passes the tests: it builds everything from source, checks the typed-out files
-  against their generators, runs the Tcl tests and the logic's Icarus benches, then
-  `signoff run` on every configuration in signoff/.
+  against their generators, runs the Tcl tests, the rule script's drawn cases (`make
+  rules-test`) and the logic's Icarus benches, then `signoff run` on every configuration in
+  signoff/.
 
 The project needs `signoff`, the sign-off command installed on this machine, besides xschem,
-ngspice, Yosys, Icarus Verilog, tclsh and python3 and the IHP SG13G2 kit under PDK_ROOT. Only a
-signoff run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
-that failed is on the pending list.
+ngspice, Yosys, Icarus Verilog, tclsh, python3, the klayout Python module in PYTHON_EXE (python3
+if unset) and the IHP SG13G2 kit under PDK_ROOT. Only a signoff run whose last line is SIGNOFF
+PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Wall times measured on this machine (8 processors): `make sim` on a clean clone took 11 min 10 s
 (the whole bench at tt on the KLU solver, nothing else running). Before KLU was chosen, `ngspice
@@ -82,6 +83,8 @@ empty HOME) took 27 min 4 s, `make test` 1621 s of it (185 min of CPU).
 source of their netlists; the regular arrays trim and rcal are typed out by `scripts/spice2sch.py`
 from `xschem/src/`, which `scripts/gen_resistors.py` writes), `spice/gannet_bias.spice` the
 hand-written top level, `rtl/sar.sv` the logic, `scripts/synth/` its synthesis and SPICE typing,
-`tb/` its Icarus benches, `benches/` the ngspice decks, `scripts/` the Tcl post-processing,
-`tests/` its tcltest cases, `signoff/` the configuration, the locked limits and the pending list,
-`docs/` the review table and design notes.
+`tb/` its Icarus benches, `benches/` the ngspice decks, `scripts/` the Tcl post-processing and
+`scripts/rules.py`, the project's own measure of LU.b and the wide-line spacing on drawn cells
+(klayout module; `make rule-figures`), `tests/` the tcltest cases and `tests/rules_test.py`,
+`signoff/` the configuration, the locked limits and the pending list, `docs/` the review table and
+design notes.
