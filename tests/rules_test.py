@@ -248,11 +248,11 @@ class Refusals(unittest.TestCase):
     def path(self, name):
         return os.path.join(self.tmp.name, name + ".gds")
 
-    def refused(self, *paths):
+    def refused(self, why, *paths):
         rc, out, err = run(*paths)
         self.assertNotEqual(rc, 0)
         self.assertEqual(out, "")
-        self.assertIn("rules:", err)
+        self.assertIn(why, err)
 
     def test_good_passes(self):
         rc, out, err = run(self.good)
@@ -265,16 +265,16 @@ class Refusals(unittest.TestCase):
         self.assertEqual(out, "")
 
     def test_missing(self):
-        self.refused(self.path("missing"))
+        self.refused("no such file", self.path("missing"))
 
     def test_missing_beside_good(self):
-        self.refused(self.good, self.path("missing"))
+        self.refused("no such file", self.good, self.path("missing"))
 
     def test_text(self):
         p = self.path("text")
         with open(p, "w") as f:
             f.write("this is not a layout\n")
-        self.refused(p)
+        self.refused("not a GDS file", p)
 
     def test_truncated(self):
         p = self.path("truncated")
@@ -282,7 +282,7 @@ class Refusals(unittest.TestCase):
             data = f.read()
         with open(p, "wb") as f:
             f.write(data[:len(data) // 2])
-        self.refused(self.good, p)
+        self.refused("unreadable", self.good, p)
 
     def test_two_top_cells(self):
         p = self.path("twotops")
@@ -290,19 +290,19 @@ class Refusals(unittest.TestCase):
         for name in ("top", "other"):
             ly.create_cell(name).shapes(ly.layer(*M1)).insert(db.Box(0, 0, 1000, 1000))
         ly.write(p)
-        self.refused(p)
+        self.refused("2 top cells", p)
 
     def test_no_cell(self):
         p = self.path("nocell")
         db.Layout().write(p)
-        self.refused(p)
+        self.refused("0 top cells", p)
 
     def test_empty_top(self):
         p = self.path("emptytop")
         ly = db.Layout()
         ly.create_cell("top")
         ly.write(p)
-        self.refused(p)
+        self.refused("holds no shape", p)
 
     def test_undefined_cell(self):
         # two references to kidA; the second is renamed to kidB, which the file does not define
@@ -318,23 +318,23 @@ class Refusals(unittest.TestCase):
         at = data.rindex(b"\x12\x06kidA")
         with open(p, "wb") as f:
             f.write(data[:at] + b"\x12\x06kidB" + data[at + 6:])
-        self.refused(p)
+        self.refused("does not hold: kidB", p)
 
     def test_coarse_dbu(self):
         p = self.path("coarse")
         write(p, pair(M1, 0.30, 0.21), dbu=0.003)
-        self.refused(p)
+        self.refused("not a whole number of database units", p)
 
     def test_stem_not_a_name(self):
         p = self.path("two-words")
         write(p, pair(M1, 0.31, 0.21))
-        self.refused(p)
+        self.refused("cannot name a figure", p)
 
     def test_same_stem(self):
         os.mkdir(os.path.join(self.tmp.name, "b"))
         other = os.path.join(self.tmp.name, "b", "good.gds")
         write(other, pair(M1, 0.31, 0.21))
-        self.refused(self.good, other)
+        self.refused("share a name", self.good, other)
 
 
 if __name__ == "__main__":
