@@ -1,7 +1,8 @@
 # gannet-bias: build, main job and tests.
 #   make          netlists of the xschem leaf cells, synthesis of the logic and its kit-cell SPICE
 #   make sim      the whole circuit at typical: supply crossing, done time, held code, output errors
-#   make test     what CI runs: build, generated-file check, Tcl tests, logic benches, signoff run
+#   make test     what CI runs: build, generated-file check, Tcl tests, rule-script tests, logic
+#                 benches, signoff run
 #   make plots    pictures of the drawn cells in doc/ (KLayout)
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
@@ -20,8 +21,9 @@ SAR_PORTS  := clk en ok ovr_en trim_ovr0 trim_ovr1 trim_ovr2 trim_ovr3 trim_ovr4
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS      := xschem yosys iverilog vvp tclsh ngspice python3 signoff magic
 WHOLE_TT   := build/signoff/gannet.sim.whole/spec/whole/tt
+PYTHON_EXE ?= python3
 
-.PHONY: all env gds plots sim test check-generated tcltest logic-bench reset-figure signoff schematics crossings clean
+.PHONY: all env gds plots sim test check-generated tcltest rules-test rule-figures logic-bench reset-figure signoff schematics crossings clean
 
 all: env $(NETLISTS) build/sar/sar.spice gds
 
@@ -73,6 +75,14 @@ check-generated:
 tcltest:
 	tclsh tests/all.tcl
 
+# the project's own measure of LU.b and the wide-line spacing (scripts/rules.py, klayout module):
+# its drawn cases, and its figures for the drawn cells, which the rules bench judges
+rules-test:
+	$(PYTHON_EXE) tests/rules_test.py
+
+rule-figures: $(GDS)
+	@$(PYTHON_EXE) scripts/rules.py $(GDS)
+
 # the logic's self-checking Icarus bench, on the RTL and on the synthesised netlist
 logic-bench: build/sar/sar_syn.v
 	iverilog -g2012 -o build/sar/sar_tb.vvp tb/sar_tb.sv rtl/sar.sv $(STDCELLS_V) 2> build/sar/iverilog.log || { cat build/sar/iverilog.log; exit 1; }
@@ -110,7 +120,7 @@ sim: all
 	@echo "supply passes 1.08 V at t_ref = 0.9 us (1 us ramp to 1.2 V); t_done_us counts from it"
 	tclsh scripts/worst.tcl err_pct $(WHOLE_TT)/done.dat
 
-test: all check-generated tcltest logic-bench signoff
+test: all check-generated tcltest rules-test logic-bench signoff
 
 # each block's shortest bench at the crossings (signoff/crossings/crossings.toml), outside CI;
 # the passives-against-transistors corners at both temperature ends
