@@ -127,8 +127,10 @@ test: all check-generated tcltest rules-test logic-bench signoff
 CROSS_BENCHES := startup restart stability compliance match codestep supmon offset cmp_latch
 crossings: all
 	@mkdir -p build/crossings
-	signoff sim signoff/crossings/crossings.toml $(CROSS_BENCHES) --corner slow_cold_hi,fast_hot_lo --samples 0 -j 2 --out build/crossings/supply 2>&1 | tee build/crossings/supply.log
-	signoff sim signoff/crossings/crossings.toml $(CROSS_BENCHES) --corner ss_res_bcs,ff_res_wcs --samples 0 -j 2 --at temp=-40,85 --out build/crossings/passives 2>&1 | tee build/crossings/passives.log
+	@rc=0; \
+	signoff sim signoff/crossings/crossings.toml $(CROSS_BENCHES) --corner slow_cold_hi,fast_hot_lo --samples 0 -j 2 --out build/crossings/supply 2>&1 | tee build/crossings/supply.log || rc=1; \
+	signoff sim signoff/crossings/crossings.toml $(CROSS_BENCHES) --corner ss_res_bcs,ff_res_wcs --samples 0 -j 2 --at temp=-40,85 --out build/crossings/passives 2>&1 | tee build/crossings/passives.log || rc=1; \
+	exit $$rc
 
 clean:
 	rm -rf build
