@@ -9,14 +9,18 @@
 // (the first trial is 16, so the wait lengthens the MSB's settling). One strobe a bit, in the high
 // phase of the bit's 4th cycle; cmp (held by the latch's SR stage) is sampled at the rising edge
 // that ends that cycle: cmp = 1 is too much current, the bit is kept (more resistance).
-// After the 5th decision done = 1, the code is held in flops, cal_en = 0, and the state clock is
-// stopped by its own clock gate.
+// After the 5th decision the code is held in flops and cal_en = 0; the outputs then settle for
+// 8 cycles with the state clock running, and only then done = 1 and the state clock is stopped by
+// its own clock gate. Reason: cal_en falling switches off the cal copy and the preamp, which kicks
+// pb; in a whole-circuit run through d_cosim the outputs were 22% off 0.1 us later and within
+// 0.1% after 10.5 us at slow_cold (8.5 us at fast_hot), so 16 us leaves 0.004% at every corner.
 //
 // Override: ovr_en = 1 gives code = trim_ovr and done = 1 through a multiplexer (no clock needed)
-// and forces cal_en = 0; it never alters the held code. ovr_en = 1 before the search completes
-// abandons it at the next clock edge: after the override, done = 0 and code 16 until en is cycled.
+// and forces cal_en = 0; it never alters the held code. ovr_en = 1 before done rises abandons the
+// search at the next clock edge: after the override, done = 0 and code 16 until en is cycled.
 //
-// Timing at 500 kHz: ok synchroniser 2 cycles + wait 4 + 5 bits x 4 = 26 cycles = 52 us after ok.
+// Timing at 500 kHz: ok synchroniser 2 cycles + wait 4 + 5 bits x 4 + settling 8 = 34 cycles
+// = 68 us after ok; cal_en falls at the 26th edge.
 //
 // The release of the reset is not synchronised: until ok_sync rises every flop but the
 // synchroniser's first holds its reset value (D = Q), so a release near a clock edge cannot move
@@ -49,13 +53,15 @@ module gannet_sar (
   logic       ok_meta;   // synchroniser, first flop
   logic       ok_sync;   // synchroniser, second flop; sticky: ok starts the search once
   logic [1:0] cyc;       // cycle within a step, 0..3
-  logic [2:0] step;      // 0: settling wait; 1..5: decide bit 5 - step
+  logic [2:0] step;      // 0: settling wait; 1..5: decide bit 5 - step; 6, 7: outputs settle
   logic [4:0] trial;     // trial code during the search, held code after it
-  logic       fin;       // search complete
+  logic       fin;       // search complete and outputs settled
   logic       quit;      // search abandoned by the override
 
   // ---- clock gates (kit integrated clock-gating cells: latch on the low phase, AND) ----
-  logic run, strobe_gate;
+  logic run, strobe_gate, deciding, settling;
+  assign deciding = (step != 3'd0) & ~settling;   // steps 1..5
+  assign settling = step[2] & step[1];            // steps 6, 7
   assign run = en & ~fin & ~quit;
 
   (* keep *)
@@ -63,7 +69,7 @@ module gannet_sar (
 
   // GATE is high through the 3rd cycle of a bit, so the latch passes it in that cycle's low
   // phase and GCLK is the clock's high phase of the 4th cycle.
-  assign strobe_gate = ok_sync & (step != 3'd0) & (cyc == 2'd2) & ~fin & ~quit & ~ovr_en;
+  assign strobe_gate = ok_sync & deciding & (cyc == 2'd2) & ~quit & ~ovr_en;
 
   (* keep *)
   sg13g2_lgcp_1 u_cg_strobe (.CLK(clk), .GATE(strobe_gate), .GCLK(strobe));
@@ -88,11 +94,11 @@ module gannet_sar (
       if (ok_sync) begin
         cyc <= cyc + 2'd1;
         if (cyc == 2'd3) begin
-          step <= step + 3'd1;
-          if (step != 3'd0) begin
+          if (step == 3'd7) fin <= 1'b1;
+          else step <= step + 3'd1;
+          if (deciding) begin
             // keep or clear this bit, try the next one (bit_mask >> 1 is 0 after bit 0)
             trial <= (trial & ~bit_mask) | (cmp ? bit_mask : 5'd0) | (bit_mask >> 1);
-            if (step == 3'd5) fin <= 1'b1;
           end
         end
       end
@@ -104,6 +110,6 @@ module gannet_sar (
   assign ovr    = en & ovr_en;
   assign code   = ovr ? trim_ovr : (quit ? CODE_MID : trial);
   assign done   = ovr | (fin & ~quit);
-  assign cal_en = en & ~ovr_en & ~fin & ~quit;
+  assign cal_en = en & ~ovr_en & ~settling & ~fin & ~quit;
 
 endmodule

@@ -9,12 +9,14 @@
 // (comparator unpowered), so a decision taken at any other edge, or with the comparator off,
 // shows as an X code.
 //
-// Checks: every target 0..31 ends on its code with done rising at the 26th clock edge after ok
-// (2 synchroniser + 4 wait + 5 x 4); the code, done, cal_en and strobe in every clock phase of the
-// search; the trial code at each strobe; 5 strobes a search, none after done; the state clock
-// (the GCLK of u_cg_state) stops at done; ovr_en in the middle of a search, during the wait for
-// ok and from en rising; override pulses after a completed search, clock running and stopped;
-// en pulsed after done (a new search), with ok low and with ok staying high.
+// Checks: every target 0..31 ends on its code with cal_en falling at the 26th clock edge after ok
+// (2 synchroniser + 4 wait + 5 x 4) and done rising at the 34th (8 cycles of output settling);
+// the code, done, cal_en and strobe in every clock phase of the search and of the settling; the
+// trial code at each strobe; 5 strobes a search, none after the 5th decision; the state clock
+// (the GCLK of u_cg_state) runs through the settling and stops at done; ovr_en in the middle of a
+// search, during the settling, during the wait for ok and from en rising; override pulses after a
+// completed search, clock running and stopped; en pulsed after done (a new search), with ok low
+// and with ok staying high.
 // Prints "failures = N"; exits non-zero when N > 0.
 
 `timescale 1ns / 1ps
@@ -22,7 +24,8 @@
 module sar_tb;
 
   localparam realtime T = 2000.0;   // 500 kHz
-  localparam int DONE_EDGE = 26;    // done rises at this clock edge after ok rises
+  localparam int CAL_EDGE = 26;     // cal_en falls at this clock edge after ok rises
+  localparam int DONE_EDGE = 34;    // done rises at this clock edge after ok rises
 
   logic       ph = 1'b0;            // free-running phase; clk = ph while clk_run
   logic       clk_run = 1'b1;
@@ -153,9 +156,12 @@ module sar_tb;
       automatic realtime th = e1 + (k - 1) * T + T / 4;
       automatic bit strobe_cyc = (k >= 9) && (k <= 25) && ((k - 9) % 4 == 0);
       #(th - $realtime);
-      if (k < DONE_EDGE) begin
+      if (k < CAL_EDGE) begin
         check_out(code_in_cycle(k, tgt), 1'b0, 1'b1, strobe_cyc, $sformatf("cycle %0d high", k));
         #(T / 2) check_out(code_in_cycle(k, tgt), 1'b0, 1'b1, 1'b0, $sformatf("cycle %0d low", k));
+      end else if (k < DONE_EDGE) begin
+        check_out(tgt[4:0], 1'b0, 1'b0, 1'b0, $sformatf("settling, cycle %0d high", k));
+        #(T / 2) check_out(tgt[4:0], 1'b0, 1'b0, 1'b0, $sformatf("settling, cycle %0d low", k));
       end else begin
         check_out(tgt[4:0], 1'b1, 1'b0, 1'b0, $sformatf("after done, cycle %0d high", k));
         #(T / 2) check_out(tgt[4:0], 1'b1, 1'b0, 1'b0, $sformatf("after done, cycle %0d low", k));
@@ -235,6 +241,21 @@ module sar_tb;
     @(negedge ph); #300 ovr_en = 1'b0;
     check_abandoned("mid-search");
     search(7, 1, 0, 1'b0);             // after en cycles the search runs again
+
+    // ---- override during the settling after the 5th decision: the search is abandoned ----
+    target = 13;
+    ok = 1'b0;
+    reset_pulse(2);
+    clear_records();
+    @(negedge ph); #300 ok = 1'b1;
+    repeat (CAL_EDGE + 3) @(posedge ph);
+    #500 check_out(5'd13, 1'b0, 1'b0, 1'b0, "settling before the override");
+    override_on(5'b01001, 1'b1, "settling");
+    repeat (DONE_EDGE - CAL_EDGE) @(posedge ph);
+    #(T / 4) check(done === 1'b1 && cal_en === 1'b0 && code === 5'b01001, "override during settling not held");
+    @(negedge ph); #300 ovr_en = 1'b0;
+    check_abandoned("settling");
+    check(strobe_rise.size() == 5, $sformatf("%0d strobes before the override in settling", strobe_rise.size()));
 
     // ---- override while waiting for ok ----
     target = 12;
