@@ -1,6 +1,7 @@
 # gannet-bias: build, main job and tests.
 #   make          netlists of the xschem leaf cells, synthesis of the logic and its kit-cell SPICE
-#   make sim      the whole circuit at typical: supply crossing, done time, held code, output errors
+#   make sim      the whole circuit at typical, logic through d_cosim: supply crossing, done time,
+#                 held code, output errors
 #   make test     what CI runs: build, generated-file check, Tcl tests, logic benches, signoff run
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
@@ -15,9 +16,9 @@ STDCELLS_V = $(CELLS_V)/sg13g2_stdcell.v $(CELLS_V)/sg13g2_udp.v
 SAR_PORTS  := clk en ok ovr_en trim_ovr0 trim_ovr1 trim_ovr2 trim_ovr3 trim_ovr4 cmp code0 code1 code2 code3 code4 done cal_en strobe
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS      := xschem yosys iverilog vvp tclsh ngspice python3 signoff
-WHOLE_TT   := build/signoff/gannet.sim.whole/spec/whole/tt
+WHOLE_TT   := build/signoff/gannet.sim.whole_cosim/spec/whole_cosim/tt
 
-.PHONY: all env sim test check-generated tcltest logic-bench reset-figure signoff schematics clean
+.PHONY: all env sim test check-generated tcltest logic-bench reset-figure unknown-test signoff schematics clean
 
 all: env $(NETLISTS) build/sar/sar.spice
 
@@ -75,6 +76,31 @@ reset-figure: build/sar/sar_syn.v
 	  grep -E "^unknown_outputs = [0-9]+$$" $$f || { echo "make: $$f holds no unknown_outputs line" >&2; exit 1; }; \
 	done
 
+# the d_cosim check of an unknown logic output (design review DR-12): the logic alone through
+# d_cosim (tests/cases/sar_unknown.sp) must pass on the product's netlist and fail, naming the
+# unknown outputs, on a netlist synthesised from a copy of the RTL with a planted bug
+# (tests/faults/sar_trial_no_reset.patch)
+UNK        := build/unknown
+MODELS     = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+OSDI       = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
+unknown-test: build/sar/sar_syn.v
+	@rm -rf $(UNK) && mkdir -p $(UNK)/clean $(UNK)/bug $(UNK)/src/rtl $(UNK)/src/scripts/synth
+	@cp rtl/sar.sv $(UNK)/src/rtl/ && cp scripts/synth/sar_synth.tcl $(UNK)/src/scripts/synth/
+	patch -s -p1 -d $(UNK)/src < tests/faults/sar_trial_no_reset.patch
+	cd $(UNK)/src && TMPDIR=/tmp yosys -q -l synth.log -c scripts/synth/sar_synth.tcl
+	@printf '.lib "%s" mos_tt\n.include "%s"\n' $(MODELS)/cornerMOSlv.lib $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice > $(UNK)/header.spice
+	@printf 'set num_threads=1\nset ng_nomodcheck\n' > $(UNK)/.spiceinit
+	@for o in psp103 psp103_nqs r3_cmc mosvar; do echo "osdi $(OSDI)/$$o.osdi" >> $(UNK)/.spiceinit; done
+	@for d in clean bug; do cp $(UNK)/header.spice benches/sar_cosim.spice benches/sar_cosim_check.sp tests/cases/sar_unknown.sp $(UNK)/$$d/; done
+	iverilog -g2012 -s gannet_sar_cosim -o $(UNK)/clean/sar_cosim.vvp tb/sar_cosim.sv build/sar/sar_syn.v $(STDCELLS_V) 2> $(UNK)/clean/iverilog.log || { cat $(UNK)/clean/iverilog.log; exit 1; }
+	iverilog -g2012 -s gannet_sar_cosim -o $(UNK)/bug/sar_cosim.vvp tb/sar_cosim.sv $(UNK)/src/build/sar/sar_syn.v $(STDCELLS_V) 2> $(UNK)/bug/iverilog.log || { cat $(UNK)/bug/iverilog.log; exit 1; }
+	cd $(UNK)/clean && SPICE_USERINIT_DIR=.. ngspice -b sar_unknown.sp > ngspice.log 2>&1 || { echo "make: the product's netlist failed the unknown check ($(UNK)/clean/ngspice.log)"; exit 1; }
+	@grep -q "^gannet_sar: every logic output known" $(UNK)/clean/ngspice.log || { echo "make: the check did not run on the product's netlist"; exit 1; }
+	@if (cd $(UNK)/bug && SPICE_USERINIT_DIR=.. ngspice -b sar_unknown.sp > ngspice.log 2>&1); then echo "make: the planted unknown passed the check ($(UNK)/bug/ngspice.log)"; exit 1; fi
+	@grep -q "^gannet_sar: unknown logic output in the d_cosim run" $(UNK)/bug/ngspice.log || { echo "make: the planted run failed, but not on the unknown check ($(UNK)/bug/ngspice.log)"; exit 1; }
+	@grep -o "gannet_sar_cosim: unknown logic output at .*" $(UNK)/bug/ngspice.log | head -n 2
+	@echo "unknown-test: the product's netlist passes; the planted unknown fails the run, as it must"
+
 signoff: all
 	@test -n "$(CONFIGS)" || { echo "make: no configuration in signoff/"; exit 1; }
 	@for c in $(CONFIGS); do \
@@ -85,14 +111,17 @@ signoff: all
 	done
 	@echo "== signoff/pending (open items)"; cat signoff/pending
 
+# the whole bench's deck with the logic through d_cosim alone (bench whole_cosim); the sign-off
+# run's whole bench runs it after the same deck with the logic on kit-cell transistors
 sim: all
-	signoff sim signoff/gannet.toml whole --corner tt --samples 0 -j 1
-	@test -f $(WHOLE_TT)/done.dat || { echo "make: the whole bench wrote no done.dat in $(WHOLE_TT)"; exit 1; }
-	@grep -E "^(t_done_us|code|rcal_ohm|iq_ua) = " $(WHOLE_TT)/run.log
-	@echo "supply passes 1.08 V at t_ref = 0.9 us (1 us ramp to 1.2 V); t_done_us counts from it"
-	tclsh scripts/worst.tcl err_pct $(WHOLE_TT)/done.dat
+	@rm -rf $(WHOLE_TT)
+	signoff sim signoff/gannet.toml whole_cosim --corner tt --samples 0 -j 1
+	@test -f $(WHOLE_TT)/cosim/done.dat || { echo "make: the whole_cosim bench wrote no done.dat in $(WHOLE_TT)/cosim"; exit 1; }
+	@grep -E "^(t_done_us|code|rcal_ohm|iq_ua) = " $(WHOLE_TT)/command.log
+	@echo "supply passes 1.08 V at t_ref = 0.9 us (1 us ramp to 1.2 V); t_done_us counts from it; outputs read 0.1 us after done"
+	tclsh scripts/worst.tcl err_pct $(WHOLE_TT)/cosim/done.dat
 
-test: all check-generated tcltest logic-bench signoff
+test: all check-generated tcltest logic-bench unknown-test signoff
 
 clean:
 	rm -rf build

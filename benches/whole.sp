@@ -1,15 +1,15 @@
-* whole: the whole circuit on transistors, logic as kit stdcells. Power-up from a 1 us ramp,
-* en at 1.08 V, calibration, sleep (VREF to 0 V, clock stopped), supply stepped 1.08 and 1.32 V
-* at the held code. Prints t_done_us, code, iq_ua; scripts/whole_post.tcl prints err_pct,
-* sleep_err_pct and line_pct from the files this deck writes.
-.include $ROOT/spice/gannet_bias.spice
-.include $ROOT/build/sar/sar.spice
+* whole: the whole circuit on transistors. Power-up from a 1 us ramp, en at 1.08 V, calibration,
+* sleep (VREF to 0 V, clock stopped), supply stepped to 1.08 V and 1.32 V at the held code.
+* benches/whole.tcl includes it after the top level and one of the two gannet_sar subcircuits
+* (kit cells, or d_cosim). Echoes t_done_us, code, rcal_ohm, iq_ua; writes done.dat, sleep.dat,
+* line.dat and state.dat, from which scripts/whole_post.tcl and scripts/bridge_post.tcl work.
+* The at-done figures are read 0.1 us after done rises.
 .param tramp=1u
 .param tref='tramp*1.08/vdd'
-.param tdone_m='tref+66u' tsleep='tref+67u' tslp_m='tref+80u' tlo_m='tref+93u' thi_m='tref+106u' tstop='tref+107u'
+.param tsleep='tref+80u' tslp_m='tref+93u' tlo_m='tref+106u' thi_m='tref+119u' tstop='tref+120u'
 .param tclk='1/fclk'
 .csparam tref='tref'
-.csparam tdone_m='tdone_m'
+.csparam tsleep='tsleep'
 .csparam tslp_m='tslp_m'
 .csparam tlo_m='tlo_m'
 .csparam thi_m='thi_m'
@@ -19,9 +19,9 @@
 .param nclk='floor((tsleep-tref-1u)*fclk)'
 * supply: ramp, then held; after sleep stepped to 1.08 V and 1.32 V
 * (a stiff supply: a series resistor on vdd stops the run at clock edges, 'trouble with node vdd')
-vsup vdd 0 pwl(0 0 {tramp} {vdd} {tref+81u} {vdd} {tref+83u} 1.08 {tref+94u} 1.08 {tref+96u} 1.32 {tstop} 1.32)
+vsup vdd 0 pwl(0 0 {tramp} {vdd} {tref+94u} {vdd} {tref+96u} 1.08 {tref+107u} 1.08 {tref+109u} 1.32 {tstop} 1.32)
 * en rises as the supply passes 1.08 V; logic inputs through 1 kOhm, 10 ns edges
-ven ens 0 pwl(0 0 {tref} 0 {tref+10n} {vdd} {tref+81u} {vdd} {tref+83u} 1.08 {tref+94u} 1.08 {tref+96u} 1.32 {tstop} 1.32)
+ven ens 0 pwl(0 0 {tref} 0 {tref+10n} {vdd} {tref+94u} {vdd} {tref+96u} 1.08 {tref+107u} 1.08 {tref+109u} 1.32 {tstop} 1.32)
 ren ens en 1k
 cen en 0 20f
 vclk clks 0 pulse(0 {vdd} {tref+1u} 10n 10n {tclk/2-10n} {tclk} {nclk})
@@ -52,7 +52,7 @@ vk3 k3 0 0.6
 vs0 s0 0 0.6
 vs1 s1 0 0.6
 * code and done each load a kit buffer input (bench supply, not counted in iq)
-vddl vddl 0 pwl(0 0 {tramp} {vdd} {tref+81u} {vdd} {tref+83u} 1.08 {tref+94u} 1.08 {tref+96u} 1.32 {tstop} 1.32)
+vddl vddl 0 pwl(0 0 {tramp} {vdd} {tref+94u} {vdd} {tref+96u} 1.08 {tref+107u} 1.08 {tref+109u} 1.32 {tstop} 1.32)
 xb0 nb0 code0 vddl 0 sg13g2_buf_1
 xb1 nb1 code1 vddl 0 sg13g2_buf_1
 xb2 nb2 code2 vddl 0 sg13g2_buf_1
@@ -80,8 +80,9 @@ let vh = vsupply/2
 meas tran tdone when v(done)=$&vh rise=1
 let t_done_us = (tdone - tref)*1e6
 echo "t_done_us = $&t_done_us"
-if tdone > tdone_m
-  echo "whole: done rose after the at-done measurement time; no figures written"
+let tdone_m = tdone + 0.1u
+if tdone_m > tsleep - 1u
+  echo "whole: done rose less than 1.1 us before sleep entry; no figures written"
   quit 1
 end
 meas tran c0 find v(code0) at=$&tdone_m
@@ -158,6 +159,9 @@ let hi_isnk2 = -tran1.h_k2
 let hi_isnk3 = -tran1.h_k3
 let hi_isrc0 = tran1.h_s0
 let hi_isrc1 = tran1.h_s1
+let t_done_us = tran1.t_done_us
+let code = tran1.code
+wrdata state.dat t_done_us code
 wrdata line.dat lo_isnk0 lo_isnk1 lo_isnk2 lo_isnk3 lo_isrc0 lo_isrc1 hi_isnk0 hi_isnk1 hi_isnk2 hi_isnk3 hi_isrc0 hi_isrc1
 .endc
 .end

@@ -1,0 +1,207 @@
+# whole.tcl: the whole-circuit command benches. Each writes its decks in $SIGNOFF_DIR around
+# signoff's $SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs them in ngspice one at a time, and prints
+# their figures; it exits 1 when a simulation or a measurement fails.
+#
+#   tclsh benches/whole.tcl whole         at a corner: benches/whole.sp with the logic on kit-cell
+#                                         transistors (build/sar/sar.spice), every figure from it;
+#                                         then the same deck with the logic through d_cosim
+#                                         (benches/sar_cosim.spice) and the largest differences.
+#                                         In a mismatch sample: the d_cosim deck alone.
+#   tclsh benches/whole.tcl whole_cosim   benches/whole.sp through d_cosim alone
+#   tclsh benches/whole.tcl modes         benches/modes.sp through d_cosim
+#   tclsh benches/whole.tcl ramp          benches/ramp.sp through d_cosim
+#
+# Mismatch acts on the analog devices, not on the logic's function, so a sample needs no
+# transistor-logic run (architecture, Blocks; design review DR-11).
+
+set root [pwd]
+
+proc fail {msg} {
+    puts stderr "whole.tcl: $msg"
+    exit 1
+}
+
+proc env_of {name} {
+    if {![info exists ::env($name)]} { fail "$name is not set (run through signoff)" }
+    return $::env($name)
+}
+
+proc need_file {path} {
+    if {![file readable $path]} { fail "missing file: $path" }
+    return $path
+}
+
+# the kit cells (sg13g2_*) that X lines of FILE instantiate
+proc kit_cells_of {file} {
+    set cells {}
+    set fh [open $file r]
+    foreach line [split [read $fh] \n] {
+        if {[regexp -nocase {^\s*x\S*\s} $line]} {
+            set last [lindex [lmap t [regexp -all -inline {\S+} $line] {
+                expr {[string first = $t] < 0 ? $t : [continue]}
+            }] end]
+            if {[string match -nocase sg13g2_* $last]} { lappend cells [string tolower $last] }
+        }
+    }
+    close $fh
+    return [lsort -unique $cells]
+}
+
+# every kit cell used must come in $SIGNOFF_NETLIST (the bench's cell list names it)
+proc check_cells {netlist files} {
+    set fh [open $netlist r]
+    set text [read $fh]
+    close $fh
+    set have {}
+    foreach {- name} [regexp -all -inline -nocase -line {^\s*\.subckt\s+(\S+)} $text] {
+        lappend have [string tolower $name]
+    }
+    set missing {}
+    foreach f $files {
+        foreach c [kit_cells_of $f] {
+            if {$c ni $have && $c ni $missing} { lappend missing $c }
+        }
+    }
+    if {[llength $missing]} {
+        fail "kit cells used but not in \$SIGNOFF_NETLIST (add them to the bench's cell list\
+            in signoff/gannet.toml): [join $missing {, }]"
+    }
+}
+
+proc compile_vvp {root dir} {
+    set cells_v [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
+    set srcs [list [need_file [file join $root tb sar_cosim.sv]] \
+                  [need_file [file join $root build sar sar_syn.v]] \
+                  [need_file [file join $cells_v sg13g2_stdcell.v]] \
+                  [need_file [file join $cells_v sg13g2_udp.v]]]
+    if {[catch {exec iverilog -g2012 -s gannet_sar_cosim -o [file join $dir sar_cosim.vvp] \
+                    {*}$srcs 2> [file join $dir iverilog.log]} msg]} {
+        fail "iverilog failed on the d_cosim wrapper (see [file join $dir iverilog.log]): $msg"
+    }
+}
+
+# Writes DIR/deck.sp and runs it; fails on a non-zero exit or any error line in the log.
+proc run_deck {root dir title logic body {extra {}}} {
+    file mkdir $dir
+    set lines [list "* $title (written by benches/whole.tcl)" \
+        ".include \"[env_of SIGNOFF_HEADER]\"" \
+        ".include \"[env_of SIGNOFF_NETLIST]\"" \
+        ".include \"[file join $root spice gannet_bias.spice]\"" \
+        ".include \"$logic\"" \
+        ".include \"$body\""]
+    foreach e $extra { lappend lines ".include \"$e\"" }
+    lappend lines .end
+    set fh [open [file join $dir deck.sp] w]
+    puts $fh [join $lines \n]
+    close $fh
+    set log [file join $dir ngspice.log]
+    set here [pwd]
+    cd $dir
+    set t0 [clock milliseconds]
+    set c0 [child_cpu]
+    set rc [catch {exec ngspice -b deck.sp >& $log < /dev/null} msg opts]
+    set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set dc [expr {[child_cpu] - $c0}]
+    cd $here
+    set fh [open $log r]
+    set text [read $fh]
+    close $fh
+    set bad [regexp -all -inline -line -nocase {^.*(error|cannot open|failed|abort|unknown logic output).*$} $text]
+    if {$rc || [llength $bad]} {
+        foreach l [lsort -unique $bad] { puts stderr "  $l" }
+        fail "$title: the simulation failed ([expr {$rc ? $msg : {an error in the log}}]; log $log)"
+    }
+    puts stderr [format "whole.tcl: %s: %.1f s wall, %.1f s CPU" $title $dt $dc]
+}
+
+# CPU seconds of the finished child processes (user + system), from /proc; -1 where unknown
+proc child_cpu {} {
+    if {[catch {
+        set fh [open /proc/self/stat r]
+        set f [split [lindex [split [read $fh] )] end]]
+        close $fh
+        set ticks [expr {[lindex $f 14] + [lindex $f 15]}]
+        set hz [exec getconf CLK_TCK]
+    }]} { return -1 }
+    return [expr {double($ticks) / $hz}]
+}
+
+# `name = value` lines that the deck echoes, in the order of NAMES; each must be there once
+proc echoed {dir names} {
+    set fh [open [file join $dir ngspice.log] r]
+    set text [read $fh]
+    close $fh
+    set out {}
+    foreach n $names {
+        set hits [regexp -all -inline -line "^$n = (\\S+)\$" $text]
+        if {[llength $hits] != 2} { fail "$dir/ngspice.log: [expr {[llength $hits] / 2}] lines '$n = ...', one is needed" }
+        lappend out $n [settle::number [lindex $hits 1] "$dir/ngspice.log: $n"]
+    }
+    return $out
+}
+
+proc print_figures {pairs} {
+    foreach {n v} $pairs { puts [format "%s = %.6g" $n $v] }
+}
+
+# the whole deck's figures: what it echoes, then whole_post's
+proc whole_figures {dir} {
+    set f [echoed $dir {t_done_us code rcal_ohm iq_ua}]
+    if {[catch {
+        lappend f err_pct [whole::worst_err [file join $dir done.dat]]
+        lappend f sleep_err_pct [whole::worst_err [file join $dir sleep.dat]]
+        lappend f line_pct [whole::worst_line [file join $dir line.dat]]
+    } msg]} { fail $msg }
+    return $f
+}
+
+if {$argc != 1 || [lindex $argv 0] ni {whole whole_cosim modes ramp}} {
+    fail "usage: tclsh benches/whole.tcl whole|whole_cosim|modes|ramp"
+}
+set bench [lindex $argv 0]
+foreach p [dict get {whole {whole_post bridge_post} whole_cosim {whole_post} modes {modes_post}
+                     ramp {ramp_post}} $bench] {
+    source [need_file [file join $root scripts $p.tcl]]
+}
+set dir [env_of SIGNOFF_DIR]
+set seed [env_of SIGNOFF_SEED]
+env_of SIGNOFF_CORNER
+if {![info exists ::env(PDK_ROOT)]} { fail "PDK_ROOT is not set" }
+need_file [env_of SIGNOFF_HEADER]
+set netlist [need_file [env_of SIGNOFF_NETLIST]]
+
+set kit_logic [need_file [file join $root build sar sar.spice]]
+set cosim_logic [need_file [file join $root benches sar_cosim.spice]]
+set cosim_check [need_file [file join $root benches sar_cosim_check.sp]]
+set body [need_file [file join $root benches [expr {$bench eq "whole_cosim" ? "whole" : $bench}].sp]]
+
+set kit_run [expr {$bench eq "whole" && $seed eq ""}]
+check_cells $netlist [concat [expr {$kit_run ? [list $kit_logic] : {}}] [list $cosim_logic $body]]
+
+cd $dir
+file delete -force kit cosim
+if {$kit_run} {
+    run_deck $root [file join $dir kit] "$bench, logic on kit-cell transistors" $kit_logic $body
+}
+file mkdir cosim
+compile_vvp $root [file join $dir cosim]
+run_deck $root [file join $dir cosim] "$bench, logic through d_cosim" $cosim_logic $body [list $cosim_check]
+
+switch -- $bench {
+    whole - whole_cosim {
+        if {$kit_run} {
+            print_figures [whole_figures kit]
+            whole_figures cosim
+            if {[catch {print_figures [bridge::figures kit cosim]} msg]} { fail $msg }
+        } else {
+            print_figures [whole_figures cosim]
+        }
+    }
+    modes {
+        if {[catch {print_figures [modes::figures [file join cosim modes.dat]]} msg]} { fail $msg }
+    }
+    ramp {
+        if {[catch {print_figures [ramp::figures cosim]} msg]} { fail $msg }
+    }
+}
+exit 0
