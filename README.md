@@ -57,11 +57,14 @@ fast_hot over 30 samples of the match bench): the project's code-margin row is p
 
 ## Use
 
-- `make sim` runs the main job: the whole circuit at typical on transistors, with the logic as
-  kit stdcells, and prints the done time, the held code and each output's error.
+- `make sim` runs the main job: the whole circuit at typical on transistors, with the logic
+  event-driven through ngspice's d_cosim (kit buffers on transistors at every crossing), and
+  prints the done time, the held code and each output's error 0.1 us after done. The sign-off
+  run's `whole` bench runs the same deck with the logic on kit-cell transistors too, and holds
+  the two to the same code and within 0.1% (rows bridge_code, bridge_dev).
 - `make test` passes the tests: it builds everything from source, checks the typed-out files
-  against their generators, runs the Tcl tests and the logic's Icarus benches, then
-  `signoff run` on every configuration in signoff/.
+  against their generators, runs the Tcl tests, the logic's Icarus benches and the d_cosim
+  unknown-output test, then `signoff run` on every configuration in signoff/.
 
 The project needs `signoff`, the sign-off command installed on this machine, besides xschem,
 ngspice, Yosys, Icarus Verilog, tclsh and python3 and the IHP SG13G2 kit under PDK_ROOT. Only a
