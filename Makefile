@@ -15,7 +15,7 @@ CELLS_V    = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 STDCELLS_V = $(CELLS_V)/sg13g2_stdcell.v $(CELLS_V)/sg13g2_udp.v
 SAR_PORTS  := clk en ok ovr_en trim_ovr0 trim_ovr1 trim_ovr2 trim_ovr3 trim_ovr4 cmp code0 code1 code2 code3 code4 done cal_en strobe
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TOOLS      := xschem yosys iverilog vvp tclsh ngspice python3 signoff
+TOOLS      := xschem yosys iverilog vvp tclsh ngspice python3 signoff patch
 WHOLE_TT   := build/signoff/gannet.sim.whole_cosim/spec/whole_cosim/tt
 
 .PHONY: all env sim test check-generated tcltest logic-bench reset-figure unknown-test signoff schematics clean

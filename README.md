@@ -101,6 +101,7 @@ empty HOME) took 27 min 4 s, `make test` 1621 s of it (185 min of CPU).
 `scripts/spice2sch.py` from the hand-written SPICE in `xschem/src/`, trim and rcal sources by
 `scripts/gen_resistors.py`; preamp and latch are drawn in xschem), `spice/gannet_bias.spice` the
 hand-written top level, `rtl/sar.sv` the logic, `scripts/synth/` its synthesis and SPICE typing,
-`tb/` its Icarus benches, `benches/` the ngspice decks, `scripts/` the Tcl post-processing,
-`tests/` its tcltest cases, `signoff/` the configuration, the locked limits and the pending list,
+`tb/` its Icarus benches and its d_cosim wrapper, `benches/` the ngspice decks and the
+whole-circuit command benches (`benches/whole.tcl`), `scripts/` the Tcl post-processing,
+`tests/` its tcltest cases (and in `tests/faults/` the planted bug of `make unknown-test`), `signoff/` the configuration, the locked limits and the pending list,
 `docs/` the review table and design notes.
