@@ -12,8 +12,9 @@
 // After the 5th decision the code is held in flops and cal_en = 0; the outputs then settle for
 // 8 cycles with the state clock running, and only then done = 1 and the state clock is stopped by
 // its own clock gate. Reason: cal_en falling switches off the cal copy and the preamp, which kicks
-// pb; in a whole-circuit run through d_cosim the outputs were 22% off 0.1 us later and within
-// 0.1% after 10.5 us at slow_cold (8.5 us at fast_hot), so 16 us leaves 0.004% at every corner.
+// pb. In scratch runs of the whole deck through d_cosim without this wait (schematic, one run
+// a corner) the outputs were 22% off 0.1 us after cal_en fell and within 0.1% after 10 us at tt,
+// 10.5 us at slow_cold and 8.5 us at fast_hot; 16 us left at most 0.004% at each corner.
 //
 // Override: ovr_en = 1 gives code = trim_ovr and done = 1 through a multiplexer (no clock needed)
 // and forces cal_en = 0; it never alters the held code. ovr_en = 1 before done rises abandons the
