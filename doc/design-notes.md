@@ -1,7 +1,9 @@
 # gannet-bias: design notes
 
-Each design failure met while building the first whole circuit, with its cause and fix. Figures
-name the run that made them; all are from the schematic.
+Each design failure met while building the circuit, with its cause and fix. Figures name the
+run that made them and say whether they come from the schematic or the extracted layout (C only,
+core, startup and mirrors). Notes 1 to 15 were met on the first whole circuit, all on the
+schematic; notes 16 on come with corners, mismatch, the drawn cells and the bench through d_cosim.
 
 ## Circuits
 
@@ -86,3 +88,92 @@ name the run that made them; all are from the schematic.
     Fix: the deck no longer lists idx, and worst.tcl takes a later column with the scale's name as
     the scale, not an output (tcltest cli-worst-14 fails without that change). worst.tcl on the CI
     run's tt done.dat then printed each output's error and err_pct = 0.568664.
+
+## Corners, mismatch and layout
+
+16. **The trim range was used up at the temperature ends.** With an all-rhigh core resistor the
+    untrimmed current over its target is x = n kT ln16 / (q VREF/(k R_cal)) x R_cal/R_core: R
+    cancels and x is PTAT, 0.777 to 1.193 of its 27 C value from -40 to 85 C, while the trim
+    reaches 0.75 to 1.25. The calibrated code was 2 at -40 C and 28-29 at 85 C at every process
+    corner (`signoff sim signoff/gannet.toml match --corner C --samples 0 --at temp=-40,27,85`,
+    schematic), and 1-3 and 29-31 over 30 samples: no mismatch margin can fit there. Fix: 12 of
+    the 46.5 fixed units of the trim are rsil (22 units of 0.5/100, +3100 ppm/K against rhigh's
+    -2300): R_core's temperature coefficient moves towards the PTAT slope and x spans less. The
+    same command then gave codes 6/16/23 (tt), 6/16/24 (slow_cold), 6/15/23 (fast_hot) at
+    -40/27/85 C, and 30 samples gave 5-7 at slow_cold and 22-24 at fast_hot. The price: rsil
+    spreads less over process than rhigh (-14/+14 % against -25/+25 %), so the passives-against-
+    transistors crossings move x by about 1.7 codes (`make crossings`: codes 5 to 27 at ss with
+    res bcs and ff with res wcs, both temperature ends). A fifth of rsil was chosen by scratch
+    runs with 12 and 16 units (16 gave 7-8 to 21-22 but more process spread).
+17. **The start-up oscillated at ss, -40 C, 1.32 V** (found at the crossings). The core-running
+    sense compared a pull-up stack (six 0.15/10 PMOS, gates at vss) with an NMOS copy of MN1 at
+    1/3. At that corner the stack, in strong inversion at 1.32 V and cold, carries as much as the
+    1/3 copy of the core's smallest current: sn sat at 0.64 V, the strong injector woke, kicked
+    the core and let go, with a period of about 7 us (stability bench at slow_cold_hi: the output
+    moving 56 % of the step in 5 us; scratch trace of sn and gsi). Fix: the sense copy is MN1 at
+    1:1 (30/3 in three fingers); sn then sits at 17 mV there and `make crossings` runs the
+    stability, compliance, match and code-step benches at that corner.
+18. **The supply monitor's first output stage drew 22 uA at fast_hot.** The five-transistor
+    comparator's output cannot rise above its tail node, about vref + VSG = 0.75 V, so the kit
+    inverter after it sat half-on at 1.32 V (`signoff sim signoff/gannet.toml supmon --corner
+    fast_hot`: 22.4 uA while calibrating, threshold 1.066 V). Fix: a second stage (NMOS M5 = 2 x
+    the load diode, against a PMOS M6 from pb carrying the tail's current, so that it adds no
+    offset) swings rail to rail, and MU holds its output at vdd while cal_en = 0. The same run
+    then gave thresholds of 1.042-1.044 V and 0.5-1.45 uA while calibrating, nothing after.
+19. **The drawn core's outputs came out 5.2 % low.** The PMOS pair was first drawn ABBA as 2/10
+    fingers, so pb's diode had narrower fingers than the 4/10 units of the mirror bank: the same
+    W/L, but not the same device, and at the same branch current the sources carried 1.744 uA in
+    place of 1.840 uA (stability bench at fast_hot, extracted against schematic); the calibrated
+    code at slow_cold fell from 2 to 0. Fix: xpa and xpb drawn as single 4/10 fingers on one
+    diffusion (AB) with 4/10 dummies; extracted and schematic then agree. A common-centroid pair
+    would need each of them as two 4/10 units in the schematic.
+20. **The search can decide before the comparator's input settles at slow_cold.** The code-step
+    bench (`signoff sim signoff/gannet.toml codestep --corner slow_cold`) gives 9.1 us to 0.1 LSB
+    after a 16-LSB step, against the 3 cycles (6 us) that the search leaves before its strobe.
+    One pole dominates, tau 1.75 us: about 5.3 pF of PMOS gate on pb (668 um2: core pair, mirror
+    units, preamp tail, monitor) over the 4 uS of the core's PMOS diode at 0.34 uA, stretched
+    1.36 times by the loop. The capacitance is set by the matching areas and gm by the 0.5 uA
+    branch. Not fixed: the row stays pending with the figure and the next step (5 cycles a bit).
+21. **A 1 ms ramp stops ngspice at ss, -40 C, with res bcs or at 1.32 V** (crossings: 'timestep
+    too small', node vdd, at 355 us and 450 us, with the supply near 0.47-0.49 V, where the
+    core is still off and sn is rising through the NOR's threshold). trtol=1 did not help (scratch
+    run). Not resolved; listed.
+
+## Benches and logic
+
+22. **The outputs were not valid when done rose.** cal_en fell with done, and the edge kicked pb
+    up by 20 mV: 0.1 us later isrc0 was 22 % and isnk0 14 % low, within 0.1 % only 10 us later
+    (scratch d_cosim runs at tt; 10.5 us at slow_cold, 8.5 us at fast_hot). The whole bench read
+    its at-done figures 14 us after done, so no row saw it. Fix: the logic runs 8 more cycles
+    (16 us) between cal_en falling and done rising; the bench reads its figures 0.1 us after done
+    rises. done comes 34 cycles after ok, 67.0 us after the supply passes 1.08 V at every corner.
+23. **The search could decide below the supply range.** With en tied to a 1 ms ramp at fast_hot
+    the core and ok came up near 0.5 V, the strobes fell from 0.68 V and done rose at 0.75 V,
+    253 us before the supply passed 1.08 V, with code 25 and the outputs 11.7 % off (ramp bench,
+    d_cosim, schematic). Fix: a supply monitor (supmon) holds ok low until vdd x 5/13 passes
+    VREF, about 1.04 V: a ratio of equal rhigh units against VREF, not a threshold voltage. The
+    held-code trim search finds the same code at 0.96 V as at 1.08 V at slow_cold (match bench
+    with `--at vdd=0.96,1.0,1.04,1.08`), so the threshold sits inside the range where a decision
+    is right.
+24. **Time reversal in d_cosim with a 10 ps output delay.** ngspice cut the time step only a third
+    of the delay past an Icarus output, and the shim reported time reversal at every strobe.
+    Fix: the default 1 ns delay.
+25. **The unknown-output check passed without measuring.** The flag node was not in `.save`, so
+    its `meas` failed and the `if` after it passed. Fix: the check saves the node itself, starts
+    from a failing value, and benches/whole.tcl fails on any error or 'failed' line in the log.
+26. **The wrapper's message missed an unknown present from time 0** (a race with
+    `@(posedge unknown)`); an `always_comb` named the brief x that every output passes through
+    before reset instead. Fix: the outputs are named 1 ps after each change.
+
+## Drawing and checking
+
+27. **Three nets left unnamed while redrawing the leaves as wired schematics**: an inverter output
+    in core (net1 in place of enb), the enb line in startup passing through a wire without ending
+    on it (xschem joins wires only at their ends), and nref in mirrors. xschem's exit code did not
+    show them (10 for core, 0 for mirrors). All three were caught by comparing the new netlists
+    with the old ones as graphs (each device's model, sizes and terminal nets, instance names
+    free): after the fixes the five cells came out the same, device for device.
+28. **KLayout's spacing check with shielding on reported nothing for two wide lines 0.21 um
+    apart** (the rule script's own test case m1_two_wide): each line's wide part lies along its
+    own edge and hides the other. Fix: the script measures with shielding off and merges touching
+    markers, so such a pair counts once.
