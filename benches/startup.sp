@@ -59,7 +59,9 @@ vs1b s1b 0 0.6
 .save v(vdd) v(ok) v(pb) i(vtv) i(vtvb) i(vinj)
 .options method=gear reltol=1e-4
 .control
-tran $&tstep $&tstop
+* a 100 ns step limit: on a 1 ms ramp the default limit (20 us) steps across the core's start-up
+* event at about 0.45 V, and at ss, -40 C Newton then fails ('timestep too small', node vdd)
+tran $&tstep $&tstop 0 100n
 let ia = i(vtv)
 let ib = i(vtvb)
 meas tran ifin find ib at=$&tmeas

@@ -134,10 +134,16 @@ schematic; notes 16 on come with corners, mismatch, the drawn cells and the benc
     units, preamp tail, monitor) over the 4 uS of the core's PMOS diode at 0.34 uA, stretched
     1.36 times by the loop. The capacitance is set by the matching areas and gm by the 0.5 uA
     branch. Not fixed: the row stays pending with the figure and the next step (5 cycles a bit).
-21. **A 1 ms ramp stops ngspice at ss, -40 C, with res bcs or at 1.32 V** (crossings: 'timestep
-    too small', node vdd, at 355 us and 450 us, with the supply near 0.47-0.49 V, where the
-    core is still off and sn is rising through the NOR's threshold). trtol=1 did not help (scratch
-    run). Not resolved; listed.
+21. **A 1 ms ramp stopped ngspice at ss, -40 C** ('timestep too small', node vdd, at 407-450 us,
+    the supply near 0.45-0.49 V, where the core is still off and the start-up's sense node is
+    rising): first at the crossings (slow_cold_hi, ss_res_bcs), then at slow_cold itself in a CI
+    run, after the trim gained its rsil units; the sense copy's size moved where it stopped (10/3
+    and 30/3 failed, 20/3 ran) and trtol=1, gmin=1e-15 and itl4=100 did not help (scratch runs of
+    the slow_cold deck). Cause: at 1 ms the default step limit is 20 us, so a step lands across
+    the core's start-up event with nothing for Newton to start from. Fix: the start-up bench
+    limits the step to 100 ns; the 1 ms ramp then starts at slow_cold, slow_cold_hi, ss_res_bcs,
+    tt and fast_hot (`signoff sim signoff/crossings/crossings.toml startup --corner ... --at
+    tramp=1e-3`: 0 us each, 70 s for the five).
 
 ## Benches and logic
 
