@@ -1,21 +1,163 @@
-Design review: cases from a second review of the plan
-=====================================================
+gannet-bias: design review table
+================================
 
-Two cases found by reading the plan and the specification. Both held for the plan; both were
-handled in the first whole circuit. The project's review table (gannet-bias: review table) names
-the runs.
+The one table of every review finding: the design review of the plan (DR-1 to DR-10), its second
+round (DR-11, DR-12), the second review's two cases, the review of the first whole circuit (RV-1
+to RV-6), and the cases found at the crossings (XR-1, XR-2). Each row gives the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it.
 
-1. A stuck core could pass the start-up rows
-   The plan did not say what the +-5% band of the start-up time is centred on. Centred on the
-   run's own last sample, a core resting at the weak injector's current sits in its own band and
-   reads about 0 us. The start-up and restart benches now take the final current from a second
-   copy of the same blocks at the same corner, supply and code, started by its initial state, and
-   the measurement fails when the run does not end within 5% of it (tcltest case 'stuck').
+Runs: "CI" is ``signoff run signoff/gannet.toml`` inside ``.ci/run`` on a clean clone (its date and
+commit are in the README); "sim" is ``signoff sim signoff/gannet.toml BENCH --corner C``; "crossings"
+is ``make crossings``. Unless a row says otherwise, core, startup and mirrors are simulated from
+their C-only extraction and the other cells from the schematic.
 
-2. Leaving trim override was undefined
-   Override could be read as a multiplexer or as a register load, and leaving it could start a
-   search with VREF and the clock gone. The logic now treats override as a multiplexer that never
-   alters the held code and forces cal_en low; if no search has completed, leaving override gives
-   done = 0 (code 16) until en is cycled. The Icarus bench checks override mid-search, while
-   waiting for ok, from en rising, and pulses after a completed search with the clock running and
-   stopped. A whole-circuit modes bench on transistors is not built yet (pending list).
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - DR-1
+     - Output mirrors sized at the wrong corners: sinks fail matching at slow_cold and compliance at
+       fast_hot
+     - high
+     - NMOS bottoms 14/30 (420 um2, three series devices), W/L 0.47; nref of two units in the
+       centroid; its own line in the budget
+     - rows matching, matching_slow_cold (30 samples) and compliance (every corner), CI; the mirror
+       bank's own configuration (signoff/mirrors.toml, sigma at slow_cold, extracted)
+   * - DR-2
+     - PMOS outputs share the core's inversion level and match at the limit
+     - medium
+     - sources and cal copy are 4/10 core units, 80 um2 a source
+     - rows matching_sources and matching_sources_slow_cold, CI
+   * - DR-3
+     - Trim range leaves out real terms; the code rails
+     - high
+     - K = 16, switch R_on 0.03 LSB; then (RV-3) a fifth of the core resistor in rsil, whose
+       temperature coefficient takes out part of x's PTAT span (design notes 16)
+     - row code_margin (code 2..29, 30 samples at slow_cold and fast_hot), CI; the temperature
+       ends of either process (``signoff sim ... match --at temp=-40,27,85``): codes 6 to 24;
+       crossings: 5 to 27
+   * - DR-4
+     - The search decides before the core settles
+     - high
+     - 4 cycles a bit, one strobe in the last, code 16 through a 4-cycle wait. Not closed: 0.1 LSB
+       after a 16-LSB step takes 9.1-9.5 us at slow_cold against 3 cycles (design notes 20)
+     - row settling (codestep bench), CI: pending with its figure; rows calibration, function
+       and accuracy with samples at tt and slow_cold, CI
+   * - DR-5
+     - The weak injector breaks the line
+     - high
+     - injection into the 1x diode stack, shunted once the core runs; its own current is not
+       supply-independent (59-69 nA at 1.32 V, moving 58-83 %), kept from the core by the shunt
+     - row line (every corner), CI; rows weak_injector_high and weak_injector_move (injector
+       bench, extracted), CI: pending with their figures; startup bench inj_na
+   * - DR-6
+     - Compliance and match at a current never carried
+     - medium
+     - both benches first find the calibrated code by a trim search with the logic's rule
+     - compliance and match print the code they held, CI
+   * - DR-7
+     - A code step measures switch feedthrough, not the loop
+     - medium
+     - stability injects a 2 % current step at rs; dummy half switches and slow gate inverters in
+       the trim
+     - rows stability and code_step_kick (at most 0.25 LSB, every corner), CI
+   * - DR-8
+     - Start-up and calibration times undefined at the ramp's ends
+     - medium
+     - t_ref = tramp x 1.08 / vdd from the stimulus; t95 against a separate started copy; the
+       start-up bench limits its step to 100 ns so that a 1 ms ramp is simulated through
+       (design notes 21)
+     - tcltest settle.test; row startup_time at every corner with 1 us and 1 ms ramps, CI
+   * - DR-9
+     - Wrong code latched when VREF is absent or en toggles in sleep
+     - medium
+     - en is the enable and reset; VREF valid from en rising to done; code 31 after done means
+       out of range
+     - modes bench through d_cosim at tt, rows modes_noref_*, modes_enlow_done, modes_recal_*,
+       modes_ovr_*, CI
+   * - DR-10
+     - Mismatch statistics at the easy corner, inside their own noise
+     - medium
+     - rows with samples at slow_cold
+     - rows matching_slow_cold, matching_sources_slow_cold (30 samples), accuracy_slow_cold
+       (5 samples, logic through d_cosim), code_margin, CI
+   * - DR-11
+     - Everything through a bridge drops the transistor-logic run that the calibration row names
+     - high
+     - ``whole`` is a command bench: at a corner the logic on kit transistors gives every figure,
+       the d_cosim deck gives the difference; a mismatch sample runs the d_cosim deck alone
+     - rows bridge_dev (0.1 %) and bridge_code (0) at every corner, CI
+   * - DR-12
+     - The bridge shows an unknown logic state as a clean level
+     - medium
+     - the wrapper has an output that is high while any logic output is x or z; the deck fails the
+       run on it
+     - ``make unknown-test`` in CI: the product's netlist passes, a patched copy whose flops hold
+       x fails, naming the output
+   * - second review 1
+     - A core that never starts could pass both start-up rows
+     - high
+     - the band is centred on a separate copy started by its initial state; a trace that does not
+       end within 5 % of it fails
+     - tcltest 'stuck'; rows startup_time and startup_zero, CI
+   * - second review 2
+     - Leaving trim override was undefined
+     - medium
+     - override is a multiplexer that never alters the held code and forces cal_en low; leaving it
+       with no search completed gives done = 0 and code 16 until en is cycled
+     - Icarus sar_tb (RTL and netlist); rows modes_left_code and modes_left_done (through d_cosim),
+       CI
+   * - RV-1
+     - The whole bench's cost: 195 CPU-min in CI, 130 of them in ten accuracy samples
+     - high
+     - the d_cosim deck for samples (about 2 min in place of 15)
+     - CI wall time and CPU-minutes in the README, from a clean clone
+   * - RV-2
+     - Leaf cells that a reviewer cannot read: grids of devices joined by labels
+     - medium
+     - core, startup, mirrors, preamp and latch redrawn as wired xschem schematics with size reasons
+       beside the devices; only trim and rcal stay typed out by their script
+     - the netlists xschem writes were compared once with the old ones as graphs (model, sizes,
+       terminal nets, port order): the same, device for device, for the five cells; the startup,
+       stability, offset and compliance benches at tt printed the same figures (design notes 27)
+   * - RV-3
+     - The trim range: codes 1 and 31 in samples
+     - medium
+     - as DR-3
+     - as DR-3
+   * - RV-4
+     - The README called the outputs 1 uA
+     - low
+     - the outputs track VREF over R_cal; the README says so where it first describes them and
+       gives the absolute currents
+     - README, results table (absolute currents from CI)
+   * - RV-5
+     - The outputs were not valid when done rose (22 % off 0.1 us after)
+     - high
+     - the logic waits 8 cycles between cal_en falling and done rising (design notes 22)
+     - the whole bench reads its at-done figures 0.1 us after done: rows function_tt and function,
+       CI; Icarus sar_tb checks the wait
+   * - RV-6
+     - The search could decide below the supply range (en tied to a slow ramp)
+     - high
+     - a supply monitor holds ok low until vdd x 5/13 passes VREF, about 1.04 V (design notes 23)
+     - row supply_monitor (1.0 to 1.07 V, every corner), CI; ramp bench through d_cosim at
+       fast_hot with a 1 ms ramp and en tied to the supply, row ramp_accuracy, CI; planted fault
+       supmon_tap (tap one unit high) caught by supply_monitor
+   * - XR-1
+     - The start-up oscillated at ss, -40 C, 1.32 V: the sense sat at its threshold
+     - high
+     - the sense copy of MN1 at 1:1 (design notes 17)
+     - crossings (slow_cold_hi): stability, compliance, match and codestep run; startup and restart
+   * - XR-2
+     - The strong injector never acts at fast_hot: with MN1's VGS near 64 mV the sense cannot tell a
+       stopped core from a running one
+     - low
+     - none: the core starts there from the weak injector and its own leakage
+     - row strong_injector (injector bench, extracted), CI: pending with its figure; rows
+       startup_time and startup_zero at fast_hot, CI; crossings (fast_hot_lo)
