@@ -15,6 +15,7 @@
 # transistor-logic run (architecture, Blocks; design review DR-11).
 
 set root [pwd]
+source [file join $root scripts simlog.tcl]
 
 proc fail {msg} {
     puts stderr "whole.tcl: $msg"
@@ -106,7 +107,7 @@ proc run_deck {root dir title logic body {extra {}}} {
     set fh [open $log r]
     set text [read $fh]
     close $fh
-    set bad [regexp -all -inline -line -nocase {^.*(error|cannot open|failed|abort|unknown logic output).*$} $text]
+    set bad [simlog::failures $text]
     if {$rc || [llength $bad]} {
         foreach l [lsort -unique $bad] { puts stderr "  $l" }
         fail "$title: the simulation failed ([expr {$rc ? $msg : {an error in the log}}]; log $log)"
