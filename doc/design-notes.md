@@ -183,3 +183,10 @@ schematic; notes 16 on come with corners, mismatch, the drawn cells and the benc
     apart** (the rule script's own test case m1_two_wide): each line's wide part lies along its
     own edge and hides the other. Fix: the script measures with shielding off and merges touching
     markers, so such a pair counts once.
+29. **A complete whole run at slow_cold was voided by ngspice's convergence notes.** The bench
+    fails a run on any log line that names a failure; with the drawn cells extracted and the trim
+    in rsil, the slow_cold operating point needed source stepping, and ngspice first printed
+    'Dynamic gmin stepping failed' and 'True gmin stepping failed' before 'Source stepping
+    completed'. The run itself had finished with every figure (a CI run on a clean clone). Fix:
+    scripts/simlog.tcl names the lines that void a run and leaves out those two notes only when
+    the log goes on to say that source stepping completed (tcltest simlog.test).
