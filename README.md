@@ -127,7 +127,7 @@ Time, from the clean-clone CI run on 8 processors (d788a01): 31 min 33 s of wall
 30 min and 100 CPU-minutes. In the same run, one whole run each way, side by side at each corner
 (benches/whole.tcl times each deck): with the logic on kit-cell transistors 991 / 1043 / 950 s
 wall at tt / slow_cold / fast_hot, through d_cosim 154 / 150 / 148 s; a mismatch sample runs the
-d_cosim deck alone (145-148 s). The kit-transistor runs are the long pole: the three of them
+d_cosim deck alone (145-177 s). The kit-transistor runs are the long pole: the three of them
 alone are 50 CPU-minutes.
 
 ## Files
