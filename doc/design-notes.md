@@ -129,7 +129,7 @@ schematic; notes 16 on come with corners, mismatch, the drawn cells and the benc
     would need each of them as two 4/10 units in the schematic.
 20. **The search can decide before the comparator's input settles at slow_cold.** The code-step
     bench (`signoff sim signoff/gannet.toml codestep --corner slow_cold`) gives 9.1 us to 0.1 LSB
-    after a 16-LSB step, against the 3 cycles (6 us) that the search leaves before its strobe.
+    after a 16-LSB step on the schematic (9.45 us in the CI run, with the drawn cells extracted), against the 3 cycles (6 us) that the search leaves before its strobe.
     One pole dominates, tau 1.75 us: about 5.3 pF of PMOS gate on pb (668 um2: core pair, mirror
     units, preamp tail, monitor) over the 4 uS of the core's PMOS diode at 0.34 uA, stretched
     1.36 times by the loop. The capacitance is set by the matching areas and gm by the 0.5 uA
