@@ -168,7 +168,7 @@ schematic; notes 16 on come with corners, mismatch, the drawn cells and the benc
     its `meas` failed and the `if` after it passed. Fix: the check saves the node itself, starts
     from a failing value, and benches/whole.tcl fails on any error or 'failed' line in the log.
 26. **The wrapper's message missed an unknown present from time 0** (a race with
-    `@(posedge unknown)`); an `always_comb` named the brief x that every output passes through
+    `@(posedge unknown)`); an `always_comb` named the short x that every output passes through
     before reset instead. Fix: the outputs are named 1 ps after each change.
 
 ## Drawing and checking
