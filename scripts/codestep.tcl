@@ -39,11 +39,16 @@ proc codestep::at {times values t} {
     return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
 }
 
+# a phase's initial value (just before ts) and final value (just before te)
+proc codestep::ends {times values ts te} {
+    set eps [expr {($te - $ts) * 1e-3}]
+    return [list [at $times $values [expr {$ts - $eps}]] [at $times $values [expr {$te - $eps}]]]
+}
+
 # one phase from ts to te: {initial final settle kick}, settle in s after ts, kick in volts
 proc codestep::phase {times values ts te lsb} {
     set eps [expr {($te - $ts) * 1e-3}]
-    set initial [at $times $values [expr {$ts - $eps}]]
-    set final [at $times $values [expr {$te - $eps}]]
+    lassign [ends $times $values $ts $te] initial final
     set still [at $times $values [expr {$te - 2e-6}]]
     if {abs($final - $still) > 0.02 * $lsb} {
         error "phase from $ts s had not settled at its end\
@@ -93,12 +98,10 @@ proc codestep::measure {trace_file steps_file} {
             error "$steps_file: step times do not increase: $ts"
         }
     }
-    # 1 LSB from the two 1-LSB steps (phases 4 and 5), measured with a provisional LSB
-    # for the end-of-phase check, then all phases with the LSB found
-    set p4 [phase $times $values [lindex $ts 3] [lindex $ts 4] inf]
-    set p5 [phase $times $values [lindex $ts 4] [lindex $ts 5] inf]
-    set lsb [expr {(abs([lindex $p4 1] - [lindex $p4 0]) \
-        + abs([lindex $p5 1] - [lindex $p5 0])) / 2.0}]
+    # 1 LSB from the two 1-LSB steps (phases 4 and 5), then every phase with it
+    lassign [ends $times $values [lindex $ts 3] [lindex $ts 4]] a4 b4
+    lassign [ends $times $values [lindex $ts 4] [lindex $ts 5]] a5 b5
+    set lsb [expr {(abs($b4 - $a4) + abs($b5 - $a5)) / 2.0}]
     if {$lsb <= 0} {
         error "the 1-LSB steps moved the trace by nothing"
     }
