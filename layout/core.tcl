@@ -1,9 +1,9 @@
 # gannet-bias core, drawn with the kit's Magic device generators.
 # Rows from the bottom: A the 1:16 NMOS pair as 19 equal 30/3 units (dummy, 8 MN2, MN1,
 # 8 MN2, dummy: MN2's centroid on MN1), B the cascodes MCB over MN2 and MCD over MN1 with the
-# power-down switches, C the PMOS pair interdigitated on one diffusion (xpa, shared source, xpb)
-# between dummies, each a single 4/10 finger like the mirror bank's units: pb's diode must have
-# their finger width, or the outputs stop tracking the branch current.
+# power-down switches, C the PMOS pair as four 4/10 fingers on one diffusion, ABBA (xpa, xpb,
+# xpb, xpa; sources shared) between dummies, each finger like the mirror bank's units: pb's
+# diode must have their finger width, or the outputs stop tracking the branch current.
 # Each row's nets run on Metal3 straps across its devices; Metal4 risers join the rows.
 # Ties: a pSD strip under row A and between rows B and C, an nSD strip over row C.
 # Run from the project's root; writes build/gds/core.gds.
@@ -150,26 +150,26 @@ foreach {name x d gt} {xein 112.0 enb en xenb 114.5 nb enb xenc 117.0 nc enb} {
     }
 }
 hstrap m3 [sb inj] 106.3 108.1
-hstrap m3 [sb enb] 111.3 147.3
-hstrap m3 [sb en] 111.9 148.1
+hstrap m3 [sb enb] 111.3 159.3
+hstrap m3 [sb en] 111.9 160.1
 hstrap m3 [sb vss] 112.8 119.9
 hstrap m3 [sb nb] 104.6 114.5
 hstrap m3 [sb nc] 88.5 117.0
-ptap 84.0 23.42 150.0 23.58
+ptap 84.0 23.42 162.0 23.58
 
 # ---- row C: the PMOS pair, ABBA, a dummy at each end; the pull-up switches ----
 set yC 25.5
 set hC 4.74
 set sC {nc 26.5 vdd 27.5 pb 28.5}
 set yTC [expr {$yC+5.58}]
-foreach {n ys} $sC { hstrap m3 $ys 85.0 141.5 }
-set cp [dev pmos pair 97.36 $yC 4 10 2]
-foreach k {0 1 2} n {nc vdd pb} { via 2 [lindex $cp $k] [dict get $sC $n] }
+foreach {n ys} $sC { hstrap m3 $ys 85.0 153.5 }
+set cp [dev pmos pair 97.36 $yC 4 10 4]
+foreach k {0 1 2 3 4} n {nc vdd pb vdd nc} { via 2 [lindex $cp $k] [dict get $sC $n] }
 set g [expr {[lindex $cp 0] + 5.19}]
 via 1 $g [expr {$yC+$hC-0.15}]
 m2line $g [dict get $sC pb] [expr {$yC+$hC-0.15}]
 via 2 $g [dict get $sC pb]
-foreach {name x} {dpl 85.66 dpr 119.44} {
+foreach {name x} {dpl 85.66 dpr 140.2} {
     set cs [dev pmos $name $x $yC 4 10 1]
     set a [lindex $cs 0]
     r m1 [expr {$a-0.15}] [expr {$yC+0.07}] [expr {$a+0.15}] [expr {$yC+0.44}]
@@ -177,7 +177,7 @@ foreach {name x} {dpl 85.66 dpr 119.44} {
     foreach c $cs { via 2 $c [dict get $sC vdd] ; m2line $c [expr {$yC+4.2}] $yTC ; via 1 $c $yTC }
 }
 # xenp (pb to vdd) and xeip (enb from en)
-foreach {name x d} {xenp 144.0 pb xeip 147.0 enb} {
+foreach {name x d} {xenp 156.0 pb xeip 159.0 enb} {
     set cs [dev pmos $name $x $yC 0.3 0.13 1 viasrc 0 viadrn 0]
     set p [smallpins $cs $yC 1.04]
     lassign [lindex $p 0] px py
@@ -191,9 +191,9 @@ foreach {name x d} {xenp 144.0 pb xeip 147.0 enb} {
     lassign [lindex $p 2] px py
     m2line $px [sb en] $py ; via 2 $px [sb en]
 }
-hstrap m3 [dict get $sC pb] 141.0 144.2
-ntap 85.0 [expr {$yTC-0.08}] 150.0 [expr {$yTC+0.08}]
-r nwell 84.5 [expr {$yC-0.5}] 150.5 [expr {$yTC+0.6}]
+hstrap m3 [dict get $sC pb] 153.0 156.2
+ntap 85.0 [expr {$yTC-0.08}] 162.0 [expr {$yTC+0.08}]
+r nwell 84.5 [expr {$yC-0.5}] 162.5 [expr {$yTC+0.6}]
 
 # ---- Metal4 risers between rows ----
 proc riser {x y1 y2} { vstrap m4 $x $y1 $y2 ; via 3 $x $y1 ; via 3 $x $y2 }
@@ -209,7 +209,7 @@ via 3 119.5 23.5 ; via 2 119.5 23.5 ; via 1 119.5 23.5
 # ---- ports, on Metal3 ----
 pin vdd m3 85.0 [expr {[dict get $sC vdd]-0.15}] 86.0 [expr {[dict get $sC vdd]+0.15}]
 pin vss m3 -0.3 [expr {[dict get $sA vss]-0.15}] 0.7 [expr {[dict get $sA vss]+0.15}]
-pin en m3 147.1 [expr {[sb en]-0.15}] 148.1 [expr {[sb en]+0.15}]
+pin en m3 159.1 [expr {[sb en]-0.15}] 160.1 [expr {[sb en]+0.15}]
 pin pb m3 87.8 [expr {[sb pb]-0.15}] 88.8 [expr {[sb pb]+0.15}]
 pin nb m3 -0.3 [expr {[dict get $sA nb]-0.15}] 0.7 [expr {[dict get $sA nb]+0.15}]
 pin nc m3 116.0 [expr {[sb nc]-0.15}] 117.0 [expr {[sb nc]+0.15}]

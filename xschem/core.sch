@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {core: weak-inversion beta multiplier, K = 16; the NMOS side is cascoded from the loop's own diodes.
-I = n UT ln16 / R_core (R_core is the trim cell on rs): about 0.5 uA a branch at tt, code 16.} -640 -620 0 0 0.3 0.3 {}
+I = n UT ln16 / R_core (R_core is the trim cell on rs): about 1 uA a branch at tt, code 16.} -640 -620 0 0 0.3 0.3 {}
 C {iopin.sym} -640 -420 0 1 {name=p0 lab=vdd}
 C {iopin.sym} -640 80 0 1 {name=p1 lab=vss}
 C {ipin.sym} -640 -50 0 0 {name=p2 lab=en}
@@ -16,7 +16,7 @@ C {iopin.sym} 3300 40 0 0 {name=p6 lab=rs}
 C {ipin.sym} -360 -380 0 0 {name=p7 lab=inj}
 N -640 -420 600 -420 {}
 N -640 80 350 80 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=Mpb l=10u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=Mpb l=10u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 N 520 -330 520 -420 {}
 N 520 -300 600 -300 {}
 N 600 -300 600 -420 {}
@@ -24,15 +24,18 @@ N 520 -270 520 -190 {}
 N 520 -240 460 -240 {}
 N 460 -240 460 -300 {}
 N 520 -220 700 -220 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 1 {name=Mpa l=10u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 1 {name=Mpa l=10u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 N -20 -330 -20 -420 {}
 N -20 -300 -100 -300 {}
 N -100 -300 -100 -420 {}
 N -20 -270 -20 -190 {}
 N 20 -300 480 -300 {}
-T {Mpa, Mpb: PMOS 1:1, 4/10, long L, uncascoded: 0.5 uA at tt
-with VSG 0.51 V (0.57 V at slow_cold), so the diode branch fits
-at 1.08 V; gm/I 11.8 at slow_cold. Diode on the resistor branch.} 640 -400 0 0 0.2 0.2 {}
+T {Mpa, Mpb: PMOS 1:1, each two 4/10 units (m=2), long L, uncascoded:
+0.5 uA a unit at tt, as in the mirror bank, with VSG 0.51 V (0.57 V
+at slow_cold), so the diode branch fits at 1.08 V; gm/I 11.8 at
+slow_cold. Two units: twice the diode's gm against pb's load (the
+bank's unit gates), so the search's steps settle in 3 cycles.
+Diode on the resistor branch.} 640 -500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 1 {name=Mcd l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -20 -160 -80 -160 {}
 C {lab_pin.sym} -80 -160 0 0 {name=l1 lab=vss}

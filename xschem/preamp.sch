@@ -23,14 +23,14 @@ N 40 260 150 260 {}
 C {lab_wire.sym} 100 260 0 1 {name=l1 lab=enb}
 T {x1: kit inverter, cal_en (kit
 logic) to the tail switch gate} -110 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 80 0 0 {name=MT1 l=10u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 80 0 0 {name=MT1 l=5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 100 50 100 0 {}
 N 100 80 180 80 {}
 N 180 80 180 0 {}
 N 60 80 40 80 {}
 N 40 80 40 140 {}
 N 100 110 100 180 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 80 0 0 {name=MT2 l=10u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 80 0 0 {name=MT2 l=5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 280 50 280 0 {}
 N 280 80 360 80 {}
 N 360 80 360 0 {}
