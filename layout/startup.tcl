@@ -1,9 +1,10 @@
 # gannet-bias start-up, drawn with the kit's Magic device generators. No matching: compact.
-# Bottom row: the shunt and sense NMOS (xws 10/3; xsn 30/3, three fingers), the logic's NMOS
-# and the strong injector, over a pSD tie strip. Above them a band of Metal3 straps, one a net; Metal2 risers
-# drop onto it from every terminal. In the NWell on top: the logic's PMOS, an nSD tie strip, and
-# the weak injector and pull-up stacks as three 0.15/10 PMOS strips of six series fingers on
-# shared diffusion (U: the pull-up stack; W1, W2: the injector, joined at their right ends).
+# Bottom row: the shunt (xws 10/3), the sense's pull-down diode (xpdd 6/2) and mirror (xpd 0.3/2),
+# the logic's NMOS and the strong injector, over a pSD tie strip. Above them a band of Metal3
+# straps, one a net; Metal2 risers drop onto it from every terminal. In the NWell on top: the
+# logic's PMOS, the strong injector's lift (xsip) and the sense PMOS (xsp 0.5/10, gate pb), an nSD
+# tie strip, and the weak injector and the pull-down's feed as three 0.15/10 PMOS strips of six
+# series fingers on shared diffusion (U: the feed; W1, W2: the injector, joined at their right ends).
 # Run from the project's root; writes build/gds/startup.gds.
 
 units microns
@@ -71,7 +72,7 @@ proc smallpins {cols y h} {
 }
 
 # the band of Metal3 straps: a Metal2 riser from (x, y) to a net's strap
-set band {vss 1.8 nb 2.4 inj 3.0 sn 3.6 sb 4.2 sx 4.8 ok 5.4 en 6.0 enb 6.6 g1 7.2 gsi 7.8 si1 8.4 pb 9.0}
+set band {vss 1.8 pd 2.4 nb 3.0 inj 3.6 sn 4.2 sb 4.8 sx 5.4 ok 6.0 en 6.6 enb 7.2 g1 7.8 gsi 8.4 si1 9.0 pb 9.6}
 set reach {}
 proc tostrap {net x y} {
     global band reach
@@ -81,9 +82,9 @@ proc tostrap {net x y} {
     dict lappend reach $net $x
 }
 
-# ---- bottom row: xws (inj shunt) and xsn (sense), gates nb ----
-foreach {name x d nf} {xws 0.0 inj 1 xsn 5.0 sn 3} {
-    set cs [dev nmos $name $x 0 10 3 $nf]
+# ---- bottom row: xws (inj shunt, gate nb) and xpdd (the pull-down's diode, gate pd) ----
+foreach {name x d w l nf gn} {xws 0.0 inj 10 3 1 nb  xpdd 5.0 pd 6 2 1 pd} {
+    set cs [dev nmos $name $x 0 $w $l $nf]
     for {set k 0} {$k <= $nf} {incr k} {
         set c [lindex $cs $k]
         if {$k % 2 == 0} {
@@ -93,31 +94,35 @@ foreach {name x d nf} {xws 0.0 inj 1 xsn 5.0 sn 3} {
             m2line $c -0.92 0.5 ; via 1 $c -0.92
         }
     }
-    set g [expr {[lindex $cs 0] + 1.69}]
-    via 1 $g 10.59
-    tostrap nb $g 10.59
+    set g [expr {[lindex $cs 0] + 0.19 + $l/2.0}]
+    set yg [expr {$w + 0.59}]
+    via 1 $g $yg
+    tostrap $gn $g $yg
 }
-# the logic's NMOS (0.3/0.13) and the strong injector (two 0.3/2 in series): drain, source, gate
-set x 18.5
+# the pull-down mirror (0.3/2), the logic's NMOS (0.3/0.13) and the strong injector (two 0.3/2
+# in series): drain, source, gate
+set x 9.5
 foreach {name l d s g} {
-    xi1n 0.13 sb vss sn   xi2n 0.13 sx vss sb   xi3n 0.13 ok vss sx   xi4n 0.13 enb vss en
-    xn1n 0.13 gsi vss sb  xn2n 0.13 gsi vss enb xsi1 2 pb si1 gsi     xsi2 2 si1 vss gsi
+    xpd 2 sn vss pd
+    xi1n 0.13 sb vss sn   xi2n 0.13 sx vss sb   xi3n 0.13 ok vss sb   xi4n 0.13 enb vss en
+    xn1n 0.13 gsi vss sx  xn2n 0.13 gsi vss enb xsi1 2 pb si1 gsi     xsi2 2 si1 vss gsi
 } {
     set cs [dev nmos $name $x 0 0.3 $l 1 viasrc 0 viadrn 0]
     foreach pt [smallpins $cs 0 1.04] net [list $d $s $g] { tostrap $net {*}$pt }
     set x [expr {$x + ($l > 1 ? 4.0 : 2.5)}]
 }
-ptap -1.5 -1.0 65.0 -0.84
+ptap -1.5 -1.0 68.0 -0.84
 
-# ---- NWell: the logic's PMOS, sources to the tie strip above them ----
+# ---- NWell: the logic's PMOS, xsip and xsp, sources to the tie strip above them ----
 set yS 12.0
 set yT 14.3
-set x 42.0
-foreach {name w d s g} {
-    xi1p 0.3 sb vdd sn   xi2p 0.3 sx vdd sb   xi3p 0.6 ok vdd sx
-    xi4p 0.3 enb vdd en  xn1p 0.6 g1 vdd sb   xn2p 0.6 gsi g1 enb
+set x 37.0
+foreach {name w l d s g} {
+    xi1p 0.3 0.13 sb vdd sn   xi2p 0.3 0.13 sx vdd sb   xi3p 0.6 0.13 ok vdd sb
+    xi4p 0.3 0.13 enb vdd en  xn1p 0.6 0.13 g1 vdd sx   xn2p 0.6 0.13 gsi g1 enb
+    xsip 0.3 0.13 si1 vdd gsi xsp 0.5 10 sn vdd pb
 } {
-    set cs [dev pmos $name $x $yS $w 0.13 1 viasrc 0 viadrn 0]
+    set cs [dev pmos $name $x $yS $w $l 1 viasrc 0 viadrn 0]
     set h [expr {$w + 0.74}]
     set pts [smallpins $cs $yS $h]
     tostrap $d {*}[lindex $pts 0]
@@ -130,9 +135,9 @@ foreach {name w d s g} {
     }
     set x [expr {$x + 2.5}]
 }
-ntap -1.0 $yT 64.5 [expr {$yT+0.16}]
+ntap -1.0 $yT 67.5 [expr {$yT+0.16}]
 
-# ---- the series PMOS strips, gates at vss; U: vdd .. sn, W1: vdd .. w5, W2: inj .. w5 ----
+# ---- the series PMOS strips, gates at vss; U: vdd .. pd, W1: vdd .. w5, W2: inj .. w5 ----
 set strips {u 15.5 w1 17.8 w2 20.1}
 foreach {name y} $strips {
     set cs [dev pmos $name 0 $y 0.15 10 6 conn_gates 0 topc 0 viasrc 0 viadrn 0]
@@ -154,10 +159,11 @@ m2line $c [expr {$yT+0.08}] [expr {$y1+0.65}]
 set c [lindex $cols(w1) 6]
 via 1 $c [expr {$y1+0.65}] ; via 1 $c [expr {$y2+0.65}]
 m2line $c [expr {$y1+0.65}] [expr {$y2+0.65}]
-# sn: U's right end down to the band
+# pd: U's right end, out to the right of the PMOS row and down to the band
 set c [lindex $cols(u) 6]
-via 1 $c [expr {$yu+0.65}]
-tostrap sn $c [expr {$yu+0.65}]
+r m1 [expr {$c-0.13}] [expr {$yu+0.5}] 67.15 [expr {$yu+0.8}]
+via 1 67.0 [expr {$yu+0.65}]
+tostrap pd 67.0 [expr {$yu+0.65}]
 # inj: W2's left end, out to the left and down on Metal4
 set c [lindex $cols(w2) 0]
 r m1 -0.95 [expr {$y2+0.4}] $c [expr {$y2+0.7}]
@@ -169,7 +175,7 @@ dict lappend reach inj -0.8
 r m4 25.85 [dict get $band vss] 26.15 [expr {$y2-0.45}]
 via 3 26.0 [dict get $band vss]
 dict lappend reach vss 26.0
-r nwell -1.5 11.2 65.5 [expr {$y2+1.5}]
+r nwell -1.5 11.2 68.5 [expr {$y2+1.5}]
 
 # ---- the band's straps, each as long as its net reaches ----
 dict lappend reach vss -0.3

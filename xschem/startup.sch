@@ -81,7 +81,7 @@ N 20 1220 200 1220 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 1280 0 1 {name=Mws l=3u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 1310 20 1370 {}
 N 20 1280 -60 1280 {}
-N 60 1280 440 1280 {}
+N 60 1280 250 1280 {}
 N 160 1340 250 1340 {}
 N 250 1340 250 1280 {}
 T {Weak injector: twelve 0.15/10 PMOS
@@ -123,23 +123,52 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 500 560 0 1 {name=Mup5 l=10u w=0.15u ng=1 m=1 mod
 N 520 560 560 560 {}
 N 480 560 400 560 {}
 N 480 590 480 1250 {}
-C {lab_wire.sym} 480 700 0 0 {name=lsn lab=sn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 1280 0 0 {name=Msn l=3u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} 480 700 0 0 {name=lpd lab=pd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 1280 0 0 {name=Mpdd l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 480 1310 480 1370 {}
 N 480 1280 560 1280 {}
-N 480 1200 760 1200 {}
-T {Core-running sense: six 0.15/10
-PMOS (about twice the injector's
-current) against Msn, an NMOS copy
-of Mn1 at 1:1 (30/3). sn is high
-while the core is off, low once Mn1
-carries more than I_pullup (a tenth
-to a fifth of its final current).
-At 1/3 the sense sat at I_pullup at
-ss, -40 C, 1.32 V and the core
-oscillated.} 130 700 0 0 0.2 0.2 {}
+N 440 1280 440 1200 {}
+N 440 1200 480 1200 {}
+N 480 1200 600 1200 {}
+N 600 1200 600 1280 {}
+N 600 1280 640 1280 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 1280 0 0 {name=Mpd l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 680 1310 680 1370 {}
+N 680 1280 720 1280 {}
+N 720 1280 720 1370 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 1100 0 0 {name=Msp l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 1100 0 0 {name=lpb lab=pb}
+N 680 1070 680 960 {}
+N 680 960 820 960 {}
+N 680 1100 720 1100 {}
+N 720 1100 720 960 {}
+N 680 1130 680 1250 {}
+N 680 1200 760 1200 {}
+C {lab_wire.sym} 740 1200 0 1 {name=lsn lab=sn}
+T {Core-running sense, on the PMOS side:
+Msp (0.5/10, gate pb, 1/8 of a core
+PMOS unit) against Mpd, which sinks
+1/20 of the feed stack (six 0.15/10
+PMOS, gates at vss, 70-180 nA) through
+the diode Mpdd (6/2 against 0.3/2):
+4-9 nA. sn is low while the core is
+off (pb at vdd: Msp leaks pA) and high
+once the core carries more than 8-16
+times that (a tenth to a fifth of its
+final current). An NMOS copy on nb could
+not tell: at ff, 85 C Mn1 runs at a VGS
+of 64 mV, so its leakage with nb at 0 is
+a fifth of its running current.} 130 640 0 0 0.2 0.2 {}
 N 820 960 2650 960 {}
 N 2650 960 2650 0 {}
+N 2650 960 2650 1160 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1160 0 0 {name=Msip l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2580 1160 0 0 {name=lgsi2 lab=gsi}
+N 2620 1130 2620 1100 {}
+N 2620 1100 2650 1100 {}
+N 2620 1160 2650 1160 {}
+N 2620 1190 2620 1230 {}
+N 2620 1230 2420 1230 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1120 0 0 {name=Mi1p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 820 1090 820 960 {}
 N 820 1120 880 1120 {}
@@ -166,8 +195,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1280 0 0 {name=Mi2n l=0.13u w=0.3u ng=1 m=1 
 N 1020 1310 1020 1370 {}
 N 1020 1280 1100 1280 {}
 N 1100 1280 1100 1370 {}
-C {lab_wire.sym} 1090 1200 0 1 {name=lsx lab=sx}
-N 1020 1200 1160 1200 {}
+C {lab_wire.sym} 1060 1200 0 1 {name=lsx lab=sx}
+N 1020 1200 1070 1200 {}
+C {lab_pin.sym} 1160 1200 0 0 {name=lsb3 lab=sb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1120 0 0 {name=Mi3p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1220 1090 1220 960 {}
 N 1220 1120 1280 1120 {}
@@ -181,8 +211,9 @@ N 1220 1310 1220 1370 {}
 N 1220 1280 1300 1280 {}
 N 1300 1280 1300 1370 {}
 N 1220 1200 1320 1200 {}
-T {sb = !sn (core running); ok = sb through two
-inverters, a logic level for the synchroniser.} 760 860 0 0 0.2 0.2 {}
+T {sn high: core running. sb = !sn; ok = !sb and
+sx = !sb, logic levels for the synchroniser and
+the gate.} 760 860 0 0 0.2 0.2 {}
 N 1460 1200 1560 1200 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1120 0 0 {name=Mi4p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1620 1090 1620 960 {}
@@ -202,7 +233,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1010 0 0 {name=Mn1p l=0.13u w=0.6u ng=1 m=1 
 N 1820 980 1820 960 {}
 N 1820 1010 1880 1010 {}
 N 1880 1120 1880 960 {}
-C {lab_pin.sym} 1780 1010 0 0 {name=lsb1 lab=sb}
+C {lab_pin.sym} 1780 1010 0 0 {name=lsx1 lab=sx}
 N 1820 1040 1820 1090 {}
 C {lab_wire.sym} 1820 1065 0 1 {name=lg1 lab=g1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1120 0 0 {name=Mn2p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -212,7 +243,7 @@ N 1760 1120 1760 1280 {}
 N 1760 1120 1780 1120 {}
 N 1760 1280 1780 1280 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1280 0 0 {name=Mn1n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1980 1280 0 0 {name=lsb2 lab=sb}
+C {lab_pin.sym} 1980 1280 0 0 {name=lsx2 lab=sx}
 N 2020 1200 2020 1250 {}
 N 2020 1310 2020 1370 {}
 N 2020 1280 2120 1280 {}
@@ -223,7 +254,7 @@ N 1820 1280 1900 1280 {}
 N 1900 1280 1900 1370 {}
 N 1820 1200 2360 1200 {}
 C {lab_wire.sym} 2200 1200 0 1 {name=lgsi lab=gsi}
-T {gsi = en AND sn = NOR(enb, sb): the strong
+T {gsi = en AND !sn = NOR(enb, sx): the strong
 injector acts only while en = 1 and the core
 is off.} 1560 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1130 0 0 {name=Msi1 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -240,5 +271,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1280 0 0 {name=Msi2 l=2u w=0.3u ng=1 m=1 mod
 N 2420 1310 2420 1370 {}
 N 2420 1280 2500 1280 {}
 T {Strong injector: two 0.3/2 NMOS in series pull pb
-down by several uA while gsi is high; gate at vss
-afterwards, where the stack leaks about 0.1 nA from pb.} 2200 780 0 0 0.2 0.2 {}
+down by several uA while gsi is high. Once gsi is low
+Msip (0.3/0.13) holds si1 at vdd: Msi1 then sees pb as
+its source at a VGS of -0.5 V, and what Msi2 leaks at
+ff, 85 C (about 1.5 nA) comes from the supply, not pb.} 2200 780 0 0 0.2 0.2 {}
