@@ -39,14 +39,17 @@ build/xschem/%.spice: xschem/%.sch | env
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem $< > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
 	@test -s $@ || { echo "make: xschem wrote no netlist for $<"; exit 1; }
 
-# the drawn cells: each Magic Tcl script places the kit's devices and writes build/gds/CELL.gds
+# the drawn cells: each Magic Tcl script places the kit's devices and writes build/gds/CELL.gds;
+# scripts/rhigh_marks.py then adds the nSD and EXTBlock layers of its rhigh resistors, which Magic
+# leaves out of the GDS
 gds: $(GDS)
 
-build/gds/%.gds: layout/%.tcl | env
+build/gds/%.gds: layout/%.tcl scripts/rhigh_marks.py | env
 	@mkdir -p build/gds
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
 	@test -s $@ || { cat build/gds/$*.log; echo "make: $< wrote no $@"; exit 1; }
+	$(PYTHON_EXE) scripts/rhigh_marks.py $@
 
 # pictures of the drawn cells (not part of make test)
 plots: $(GDS)

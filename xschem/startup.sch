@@ -15,82 +15,56 @@ C {opin.sym} 200 1220 0 0 {name=p5 lab=inj}
 C {opin.sym} 1320 1200 0 0 {name=p6 lab=ok}
 N -200 0 2650 0 {}
 N -200 1370 2500 1370 {}
-N 20 30 20 0 {}
-N -60 60 -60 1370 {}
-N 100 1160 100 0 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 60 0 0 {name=Mwp0 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -20 60 -60 60 {}
-N 20 60 100 60 {}
-N 20 90 20 130 {}
-C {lab_wire.sym} 20 110 0 0 {name=lw0 lab=w0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 160 0 0 {name=Mwp1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -20 160 -60 160 {}
-N 20 160 100 160 {}
-N 20 190 20 230 {}
-C {lab_wire.sym} 20 210 0 0 {name=lw1 lab=w1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=Mwp2 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -20 260 -60 260 {}
-N 20 260 100 260 {}
-N 20 290 20 330 {}
-C {lab_wire.sym} 20 310 0 0 {name=lw2 lab=w2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 360 0 0 {name=Mwp3 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -20 360 -60 360 {}
-N 20 360 100 360 {}
-N 20 390 20 430 {}
-C {lab_wire.sym} 20 410 0 0 {name=lw3 lab=w3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 460 0 0 {name=Mwp4 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -20 460 -60 460 {}
-N 20 460 100 460 {}
-N 20 490 20 530 {}
-C {lab_wire.sym} 20 510 0 0 {name=lw4 lab=w4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 560 0 0 {name=Mwp5 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -20 560 -60 560 {}
-N 20 560 100 560 {}
-N 20 590 20 630 {}
-C {lab_wire.sym} 20 610 0 0 {name=lw5 lab=w5}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=Mwp6 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -20 660 -60 660 {}
-N 20 660 100 660 {}
-N 20 690 20 730 {}
-C {lab_wire.sym} 20 710 0 0 {name=lw6 lab=w6}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 760 0 0 {name=Mwp7 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -20 760 -60 760 {}
-N 20 760 100 760 {}
-N 20 790 20 830 {}
-C {lab_wire.sym} 20 810 0 0 {name=lw7 lab=w7}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 860 0 0 {name=Mwp8 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -20 860 -60 860 {}
-N 20 860 100 860 {}
-N 20 890 20 930 {}
-C {lab_wire.sym} 20 910 0 0 {name=lw8 lab=w8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=Mwp9 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -20 960 -60 960 {}
-N 20 960 100 960 {}
-N 20 990 20 1030 {}
-C {lab_wire.sym} 20 1010 0 0 {name=lw9 lab=w9}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1060 0 0 {name=Mwp10 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -20 1060 -60 1060 {}
-N 20 1060 100 1060 {}
-N 20 1090 20 1130 {}
-C {lab_wire.sym} 20 1110 0 0 {name=lw10 lab=w10}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1160 0 0 {name=Mwp11 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -20 1160 -60 1160 {}
-N 20 1160 100 1160 {}
-N 20 1190 20 1250 {}
 N 20 1220 200 1220 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 1280 0 1 {name=Mws l=3u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 1310 20 1370 {}
 N 20 1280 -60 1280 {}
+N -60 1280 -60 1370 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=Mwo l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 20 930 20 0 {}
+N 20 960 100 960 {}
+N 100 960 100 0 {}
+N 20 990 20 1250 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -140 960 0 1 {name=Mwd l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -160 930 -160 0 {}
+N -160 960 -180 960 {}
+N -180 960 -180 900 {}
+N -180 900 -160 900 {}
+N -120 960 -20 960 {}
+N -160 990 -160 1050 {}
+N -160 1020 -70 1020 {}
+N -70 1020 -70 960 {}
+C {lab_wire.sym} -70 990 0 1 {name=ld lab=d}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 1080 0 0 {name=Mcc l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -200 1080 0 0 {name=lpc2 lab=pc}
+N -160 1080 -120 1080 {}
+N -120 1080 -120 1370 {}
+N -160 1110 -160 1140 {}
+C {lab_wire.sym} -160 1125 0 1 {name=ldc lab=dc}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 1170 0 0 {name=Mwc l=2u w=90u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -200 1170 0 0 {name=lpd2 lab=pd}
+N -160 1170 -120 1170 {}
+N -160 1200 -160 1240 {}
+C {lab_wire.sym} -160 1220 0 1 {name=ls lab=s}
+C {sg13g2_pr/rhigh.sym} -160 1270 0 0 {name=Rw w=0.5u l=2520u model=rhigh body=vss spiceprefix=X b=0 m=1}
+N -160 1300 -160 1370 {}
 N 60 1280 250 1280 {}
 N 160 1340 250 1340 {}
 N 250 1340 250 1280 {}
-T {Weak injector: twelve 0.15/10 PMOS
-in series, gates at vss (long channel,
-cascoded by the stack): tens of nA
-into inj. Once the core runs, the shunt
-Mws (10/3, gate nb, 1/3 of Mn1) takes
-all of it, so what reaches the core no
-longer moves with the supply.} 130 100 0 0 0.2 0.2 {}
+T {Weak injector, log-compressed: the feed stack's
+current I_1 (70-180 nA, as (vdd - VT)^2) sets the
+diode Mpdd; Mwc (K = 60 times Mpdd's W/L) with Rw
+in its source carries I_o = n UT ln(K I_1 / I_o) / Rw,
+which moves 1/(1 + ln(K I_1/I_o)) as much as I_1
+(L = ln(...) near 5: under 10 % for the feed's
+70 % over 1.08-1.32 V). Mcc (10/2, gate pc, two
+diodes up) holds Mwc's drain against the supply. Rw (rhigh 0.5/2520, 6.9 MOhm,
+drawn as 90 segments of 28 um) sets I_o: 15 nA at
+slow_cold to 41 nA at fast_hot (n UT / R, PTAT over
+rhigh). Mwd and Mwo (0.3/10) turn it into a source
+into inj. Always on, no loop of its own: nothing to
+start. Once the core runs, the shunt Mws (10/3,
+gate nb, 1/3 of Mn1) takes all of it.} -620 300 0 0 0.2 0.2 {}
 N 480 30 480 0 {}
 N 560 60 560 1370 {}
 N 400 560 400 0 {}
@@ -122,43 +96,58 @@ C {lab_wire.sym} 480 510 0 0 {name=lu4 lab=u4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 560 0 1 {name=Mup5 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 520 560 560 560 {}
 N 480 560 400 560 {}
-N 480 590 480 1250 {}
-C {lab_wire.sym} 480 700 0 0 {name=lpd lab=pd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 1280 0 0 {name=Mpdd l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 480 590 480 870 {}
+C {lab_wire.sym} 480 700 0 0 {name=lpc lab=pc}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 900 0 0 {name=Mpdc l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 440 900 440 860 {}
+N 440 860 480 860 {}
+N 480 900 560 900 {}
+N 480 930 480 1250 {}
+C {lab_wire.sym} 480 1100 0 0 {name=lpd lab=pd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 1280 0 0 {name=Mpdd l=2u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 480 1310 480 1370 {}
 N 480 1280 560 1280 {}
 N 440 1280 440 1200 {}
 N 440 1200 480 1200 {}
 N 480 1200 600 1200 {}
-N 600 1200 600 1280 {}
-N 600 1280 640 1280 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 1280 0 0 {name=Mpd l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 680 1310 680 1370 {}
-N 680 1280 720 1280 {}
-N 720 1280 720 1370 {}
+N 600 1200 600 1250 {}
+N 600 1250 640 1250 {}
+N 640 1210 640 1290 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 1210 0 0 {name=Mpd1 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 1290 0 0 {name=Mpd2 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 680 1240 680 1260 {}
+C {lab_wire.sym} 680 1250 0 1 {name=lpm lab=pm}
+N 680 1320 680 1370 {}
+N 680 1210 720 1210 {}
+N 680 1290 720 1290 {}
+N 720 1210 720 1370 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 1100 0 0 {name=Msp l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 1100 0 0 {name=lpb lab=pb}
 N 680 1070 680 960 {}
 N 680 960 820 960 {}
 N 680 1100 720 1100 {}
 N 720 1100 720 960 {}
-N 680 1130 680 1250 {}
-N 680 1200 760 1200 {}
-C {lab_wire.sym} 740 1200 0 1 {name=lsn lab=sn}
+N 680 1130 680 1180 {}
+N 680 1160 760 1160 {}
+C {lab_wire.sym} 740 1160 0 1 {name=lsn lab=sn}
 T {Core-running sense, on the PMOS side:
 Msp (0.5/10, gate pb, 1/8 of a core
-PMOS unit) against Mpd, which sinks
-1/20 of the feed stack (six 0.15/10
-PMOS, gates at vss, 70-180 nA) through
-the diode Mpdd (6/2 against 0.3/2):
-4-9 nA. sn is low while the core is
-off (pb at vdd: Msp leaks pA) and high
-once the core carries more than 8-16
-times that (a tenth to a fifth of its
-final current). An NMOS copy on nb could
-not tell: at ff, 85 C Mn1 runs at a VGS
-of 64 mV, so its leakage with nb at 0 is
-a fifth of its running current.} 130 640 0 0 0.2 0.2 {}
+PMOS unit) against Mpd1-Mpd2 (0.3/10
+twice in series, gate pd), a mirror of
+the feed stack (six 0.15/10 PMOS, gates
+at vss, 70-180 nA) through the diode
+Mpdd (1.5/2): 2.6-13 nA. sn is low
+while the core is off (pb at vdd: Msp
+leaks pA) and high once Msp carries
+more: at the core's final current it
+gives 42-145 nA, 4 to 18 times the
+pull-down (ff, -40 C, 1.32 V closest).
+An NMOS copy on nb could not tell: at
+ff, 85 C Mn1 runs at a VGS of 64 mV, so
+with nb at 0 it leaks a fifth of its
+running current. Mpdc (0.3/2), a diode
+on top of Mpdd, biases the weak
+injector's cascode.} 130 600 0 0 0.2 0.2 {}
 N 820 960 2650 960 {}
 N 2650 960 2650 0 {}
 N 2650 960 2650 1160 {}
