@@ -51,20 +51,26 @@ N -160 1300 -160 1370 {}
 N 60 1280 250 1280 {}
 N 160 1340 250 1340 {}
 N 250 1340 250 1280 {}
-T {Weak injector, log-compressed: the feed stack's
-current I_1 (70-180 nA, as (vdd - VT)^2) sets the
-diode Mpdd; Mwc (K = 60 times Mpdd's W/L) with Rw
-in its source carries I_o = n UT ln(K I_1 / I_o) / Rw,
-which moves 1/(1 + ln(K I_1/I_o)) as much as I_1
-(L = ln(...) near 5: under 10 % for the feed's
-70 % over 1.08-1.32 V). Mcc (10/2, gate pc, two
-diodes up) holds Mwc's drain against the supply. Rw (rhigh 0.5/2520, 6.9 MOhm,
-drawn as 90 segments of 28 um) sets I_o: 15 nA at
-slow_cold to 41 nA at fast_hot (n UT / R, PTAT over
-rhigh). Mwd and Mwo (0.3/10) turn it into a source
-into inj. Always on, no loop of its own: nothing to
-start. Once the core runs, the shunt Mws (10/3,
-gate nb, 1/3 of Mn1) takes all of it.} -620 300 0 0 0.2 0.2 {}
+T {Weak injector, log-compressed: the
+feed stack's current I_1 (70-180 nA,
+as (vdd - VT)^2) sets the diode Mpdd;
+Mwc (K = 60 times Mpdd's W/L) with Rw
+in its source carries
+I_o = n UT ln(K I_1 / I_o) / Rw,
+which moves 1/(1 + ln(K I_1/I_o)) as
+much as I_1 (ln(...) near 5: under
+10 % for the feed's 70 % over
+1.08-1.32 V). Mcc (10/2, gate pc, two
+diodes up) holds Mwc's drain against
+the supply. Rw (rhigh 0.5/2520,
+6.9 MOhm, drawn as 90 segments of
+28 um) sets I_o: 13 nA at slow_cold to
+38 nA at fast_hot (n UT / R, PTAT over
+rhigh). Mwd and Mwo (0.3/10) turn it
+into a source into inj. Always on, no
+loop of its own: nothing to start.
+Once the core runs, the shunt Mws
+(10/3, gate nb, 1/3 of Mn1) takes it.} 130 100 0 0 0.2 0.2 {}
 N 480 30 480 0 {}
 N 560 60 560 1370 {}
 N 400 560 400 0 {}
