@@ -1,14 +1,14 @@
-# gannet-bias start-up, drawn with the kit's Magic device generators. No matching: compact.
+# gannet-bias start-up, drawn with the kit's Magic device generators. No matching.
 # Bottom row: the shunt (xws 10/3), the weak injector's cascode (xmcc 10/2) and degenerated device
 # (xmwc 90/2, nine fingers), the feed's two diodes (xpdd 1.5/2, xpdc 0.3/2), the sense's pull-down
-# (xpd, 0.3/10 twice in series), the logic's NMOS and the strong injector, over a pSD tie strip. Above them a band of
-# Metal3 straps, one a net; Metal2 risers drop onto it from every terminal of the bottom row.
-# In the NWell on top: the logic's PMOS and the strong injector's lift (xsip), an nSD tie strip,
-# the feed (U: six 0.15/10 PMOS on shared diffusion, gates at vss), and a row with the weak
-# injector's PMOS pair (xwp: 0.3/10 twice, source shared, drains d and inj) and the sense PMOS
-# (xsp 0.5/10, gate pb); their terminals drop onto the band on Metal4. Below the tie strip, the
-# weak injector's resistor Rw: 90 rhigh segments of 0.5/28 in series (2520 um, one device in the
-# schematic).
+# (xpd, 0.3/10 twice in series), the logic's NMOS and the strong injector, over a pSD tie strip.
+# Above them a band of Metal3 straps, one a net; Metal2 risers drop onto it from every terminal of
+# the bottom row. In the NWell on top: the logic's PMOS and the strong injector's lift (xsip), an
+# nSD tie strip, the feed (U: six 0.15/10 PMOS on shared diffusion, gates at vss), and a row with
+# the weak injector's PMOS pair (xwp: 0.3/10 twice, source shared, drains d and inj) and the sense
+# PMOS (xsp 0.5/10, gate pb); their terminals drop onto the band on Metal4. Below the tie strip,
+# the weak injector's resistor Rw: 90 rhigh segments of 0.5/28 in series (2520 um, one device in
+# the schematic). make gds adds the resistor's nSD and EXTBlock (scripts/rhigh_marks.py).
 # Run from the project's root; writes build/gds/startup.gds.
 
 units microns
