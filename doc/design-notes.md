@@ -126,14 +126,23 @@ schematic; notes 16 on come with corners, mismatch, the drawn cells and the benc
     place of 1.840 uA (stability bench at fast_hot, extracted against schematic); the calibrated
     code at slow_cold fell from 2 to 0. Fix: xpa and xpb drawn as single 4/10 fingers on one
     diffusion (AB) with 4/10 dummies; extracted and schematic then agree. A common-centroid pair
-    would need each of them as two 4/10 units in the schematic.
+    needed each of them as two 4/10 units in the schematic, which note 20's fix brought.
 20. **The search can decide before the comparator's input settles at slow_cold.** The code-step
     bench (`signoff sim signoff/gannet.toml codestep --corner slow_cold`) gives 9.1 us to 0.1 LSB
     after a 16-LSB step on the schematic (9.45 us in the CI run, with the drawn cells extracted), against the 3 cycles (6 us) that the search leaves before its strobe.
     One pole dominates, tau 1.75 us: about 5.3 pF of PMOS gate on pb (668 um2: core pair, mirror
     units, preamp tail, monitor) over the 4 uS of the core's PMOS diode at 0.34 uA, stretched
     1.36 times by the loop. The capacitance is set by the matching areas and gm by the 0.5 uA
-    branch. Not fixed: the row stays pending with the figure and the next step (5 cycles a bit).
+    branch. More cycles a bit would leave the row's 3 cycles unmet, so the fix is in the loop.
+    Fix: the core's PMOS diode and its pair are two 4/10 units each (m=2; drawn ABBA between
+    dummies), so the branch carries 1 uA at tt and the diode's gm doubles for 80 um2 more on pb;
+    R0 halves to 31 trim units (1 LSB a half unit, switches 13/0.13 for R_on 0.04 LSB), and the
+    preamp's tail leaves the unit size (a 2/5 pair: the same W/L, a quarter of the area). The
+    pair's higher current density raised x(code 16) by 2-3 %, so the trim's fixed part is 23.5
+    units (core_loop: 1.016 / 0.844 / 1.126 at tt / slow_cold / fast_hot, extracted). Same
+    bench: 4.67 us on the schematic, 4.85 us with the drawn cells extracted; the kick rose from
+    0.06 to 0.15 LSB with the wider switches. The quiescent current grows by 1 uA (4.33 uA at tt,
+    whole_cosim on the schematic, against 5).
 21. **A 1 ms ramp stopped ngspice at ss, -40 C** ('timestep too small', node vdd, at 407-450 us,
     the supply near 0.45-0.49 V, where the core is still off and the start-up's sense node is
     rising): first at the crossings (slow_cold_hi, ss_res_bcs), then at slow_cold itself in a CI
