@@ -127,3 +127,27 @@ C {lab_pin.sym} 320 -240 0 0 {name=l21 lab=d1}
 C {lab_pin.sym} 640 -210 0 1 {name=l22 lab=d2}
 C {lab_pin.sym} 720 -240 0 0 {name=l23 lab=pgb}
 C {lab_pin.sym} 820 -120 0 0 {name=l24 lab=okcb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -560 0 0 {name=Mr1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 -560 0 0 {name=l40 lab=vss}
+C {lab_pin.sym} 1120 -590 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} 1120 -560 0 1 {name=l42 lab=vdd}
+N 1120 -530 1120 -510 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -480 0 0 {name=Mr2 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 -480 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} 1120 -480 0 1 {name=l44 lab=vdd}
+N 1120 -450 1120 -430 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -400 0 0 {name=Mr3 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 -400 0 0 {name=l45 lab=vss}
+C {lab_pin.sym} 1120 -400 0 1 {name=l46 lab=vdd}
+N 1120 -370 1120 -350 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -320 0 0 {name=Mr4 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 -320 0 0 {name=l47 lab=vss}
+C {lab_pin.sym} 1120 -320 0 1 {name=l48 lab=vdd}
+N 1120 -290 1120 -240 {}
+N 840 -240 1120 -240 {lab=pgb}
+T {Mr1-Mr4: four 0.15/10 PMOS in series, gates at vss:
+they hold pgb at vdd (ok low) while the supply is too
+low for the comparator and M6 (at ss, -40 C, below about
+0.6 V okc and pgb sit mid-rail and the NOR let ok follow
+the supply); M5 overcomes their tens of nA once the tap
+passes vref; no current once cal_en = 0 (MU)} 1160 -520 0 0 0.2 0.2 {}

@@ -199,3 +199,82 @@ schematic; notes 16 on come with corners, mismatch, the drawn cells and the benc
     completed'. The run itself had finished with every figure (a CI run on a clean clone). Fix:
     scripts/simlog.tcl names the lines that void a run and leaves out those two notes only when
     the log goes on to say that source stepping completed (tcltest simlog.test).
+
+## Core and start-up, second round
+
+Figures are from `signoff sim signoff/gannet.toml BENCH --corner C` (with `--schematic` where it
+says schematic; otherwise core, startup and mirrors extracted), triplets tt / slow_cold /
+fast_hot, run on 2026-12-25/26.
+
+30. **The strong injector never fired at fast_hot (1.44 nA against 1 uA).** The core-running sense
+    compared the six-PMOS pull-up with an NMOS copy of MN1 on nb. At ff and 85 C MN1 carries the
+    core's current at a VGS of about 64 mV, so any NMOS on nb has an on/off ratio of only
+    exp(64 mV / n UT), about 5: with nb at 0 the copy leaked more than the pull-up supplied, sn sat
+    at 15 mV and gsi stayed low. A smaller copy cannot help, and at 1/3 the sense oscillated at ss,
+    -40 C, 1.32 V (note 17). Fix: the sense is on the PMOS side. Msp (0.5/10, gate pb) pulls sn up
+    against a rail-fed pull-down (the feed stack of six 0.15/10 PMOS into a diode, mirrored onto sn
+    through two 0.3/10 in series: 2.6-13.5 nA). With pb at vdd such a copy leaks 0.04-17 pA
+    (scratch DC run at five process and temperature pairs); at the core's current Msp carries
+    42-145 nA. The injector bench now holds pb at the supply for "core off" and 0.55 V below it,
+    with nb fed 0.5 uA, for "core running". Injector bench on the schematic: strong_ua 8.75 / 9.45 /
+    8.21 uA (was 7.9 / 8.9 / 0.0014).
+31. **The strong injector leaked 1.5 nA from pb at fast_hot once the core ran**: the two 0.3/2
+    series NMOS (gate gsi at 0) at ff and 85 C. Fix: Msip (0.3/0.13 PMOS, gate gsi) lifts their
+    middle node to vdd while gsi is low, so the upper one sees pb as its source at a VGS of about
+    -0.5 V and the lower one's leakage comes from the supply. leak_na 0.014 / 0.0034 / 0.058 nA
+    (schematic; was 0.03 / 0.00004 / 1.5).
+32. **The weak injector followed the supply (59-69 nA at 1.32 V, moving 58-83 %).** Twelve 0.15/10
+    PMOS in series with their gates at vss carry (vdd - VT)^2; a long channel or a cascode does not
+    change that, since the gate drive is the supply, and the injector must stay on with no loop of
+    its own to start. Three attempts, each with the injector bench at the three corners on the
+    schematic; every one compresses the feed's 70 % move by a logarithm, I_o = n UT ln(K I_1 / I_o)
+    / R, whose move is about ln(1.7) / (1 + ln(K I_1 / I_o)) of the feed's:
+    1. Plain: the feed into a 3/2 diode, Mwc (90/2, nine fingers, K = 30) with Rw (rhigh 0.5/2520,
+       6.9 MOhm) in its source, a 0.3/10 PMOS mirror into inj. 19.8 / 12.0 / 33.0 nA at 1.08 V,
+       21.9 / 13.4 / 36.0 nA at 1.32 V, moving 10.5 / 11.0 / 9.2 %. Dropped: the move misses at tt
+       and slow_cold; the rest of it is Mwc's drain following the supply (a scratch run with an
+       ideal cascode took 1.5-1.8 points off).
+    2. With the output fed back into the diode (a 1.2/10 PMOS, four times the mirror), so that the
+       feed matters less while still keeping the loop from zero. Scratch DC run only (Mwc 24/2 one
+       finger, Rw 0.5/1200): 32.6 / 19.7 / 55.3 nA and 35.2 / 21.6 / 58.7 nA, moving 8.0 / 9.4 /
+       6.2 %, drawing 190-360 nA. Dropped: 58.7 nA at fast_hot and three times the standing current.
+    3. Kept: as 1 with a cascode Mcc (10/2) on Mwc's drain, biased from a second diode (0.3/2) on
+       the 1.5/2 feed diode, K = 60. 21.8 / 13.5 / 34.7 nA and 23.6 / 14.7 / 37.7 nA, moving 8.6 /
+       9.3 / 8.6 % (extracted within 0.2 nA of these). It draws 2 I_o (44-75 nA), in place of the
+       stack's 36-69 nA. The price is area: Rw is 90 rhigh segments, and the start-up cell grew
+       from 1528 to 4623 um2. The move's margin is 0.7 point at slow_cold; mismatch is not
+       simulated for these rows.
+33. **The sense's pull-down reached 34 nA at ff, -40 C, 1.32 V** once the feed diode shrank to
+    1.5/2 for the weak injector: the diode runs in moderate inversion where the feed is strongest,
+    so one 0.3/8 mirror was no longer 1/20 of it, against 53 nA of sense at the ff_res_wcs crossing
+    at -40 C. Fix: two 0.3/10 in series, 2.6-13.5 nA (scratch DC runs at five process and
+    temperature pairs).
+34. **A nine-finger device carried 20 % less than a one-finger model of the same W/L**: Mwc sized
+    as one 90 um finger in a scratch deck moved 8.7 %; as nine 10 um fingers (ng=9, as drawn) it
+    carried 19.8 nA in place of 24.4 nA at tt and moved 10.5 %. Not traced (likely the model's
+    terms for the diffusion between fingers). Sizing decks use ng as drawn.
+35. **LVS found no resistor in the drawn rhigh.** Magic writes the kit's rhigh without its nSD
+    (7/0) and EXTBlock (111/0) layers (signoff's own help says so for IHP). Fix:
+    scripts/rhigh_marks.py, run by `make gds` after Magic, adds both by the kit's Magic GDS rules
+    (bloat-all, grow 0.18 um) to every cell holding PolyRes: 90 bodies in startup, none in core and
+    mirrors. LVS then matches, netgen adding the 90 segments of 0.5/28 into the schematic's one
+    0.5/2520; a cell without the marks fails it.
+36. **The rhigh generator's end contacts lack Metal1 enclosure along the resistor** (CntB.h1) and
+    its end pads are under the Metal1 area minimum: the script draws a 0.46 x 0.28 um Metal1 pad
+    over each end. A 0.3 um wide long PMOS's gate contacts sit on a Metal1 strip along the
+    diffusion's edge, so the S/D Metal1 of such strips starts at the contact (M1.b); the logic's
+    PMOS row drops to the strap band on Metal4, since its Metal2 risers met the bottom row's (M2.b).
+37. **With the core at 1 uA a branch and the old NMOS sense, ok rose at a 0.52 V supply at
+    slow_cold** (supmon bench on the schematic: threshold 0.52 V against 1.0-1.07). A trace of
+    that run showed okc following the supply from 0.36 V, where the monitor's output PMOS (gate
+    pb, VSG about 0.28 V at -40 C) cannot hold pgb up, so the NOR let ok follow the supply too;
+    the NMOS copy's doubled current is the likely reason okc rose so early (not traced further).
+    The PMOS-side sense of note 30 keeps okc low there: 1.044 V at slow_cold, same core.
+38. **At the ss_res_bcs crossing at -40 C ok followed the supply up to 0.54 V** (`make crossings`,
+    2026-12-26: supply_monitor 0.544 V against 1.0-1.07), with the core at 1 uA and the sense of
+    note 30. Below about 0.6 V the comparator and M6 are off, pgb and okc sit mid-rail (0.2-0.4 V in
+    a trace of that run) and the NOR read both as low. Fix: four 0.15/10 PMOS in series with their
+    gates at vss hold pgb at vdd while nothing else does; M5 overcomes their tens of nA once the
+    tap passes vref, and MU leaves them without a voltage once cal_en falls. The supmon bench then
+    gives 1.045 / 1.046 / 1.044 V at tt / slow_cold / fast_hot and 1.043-1.047 V at the six
+    crossings (schematic).
