@@ -1,5 +1,5 @@
 * mirror_match: the mirror bank alone. pb from a diode-connected kit PMOS, one core cell (4/10),
-* fed 0.35 uA by the bench: the branch current that calibration sets at slow_cold (outputs
+* fed 0.35 uA by the bench: the current of one core unit that calibration sets at slow_cold (outputs
 * 0.69 uA). en and cal_en high through 1 kOhm, ical held at vref, outputs held at 0.6 V.
 * Prints, if isnk0 held within 0.01 % over the last 5 us:
 *   sink_pct    100 (isnk1/isnk0 - 1)

@@ -3,7 +3,7 @@ gannet-bias: design review table
 
 The one table of every review finding: the design review of the plan (DR-1 to DR-10), its second
 round (DR-11, DR-12), the second review's two cases, the review of the first whole circuit (RV-1
-to RV-6), and the cases found at the crossings (XR-1, XR-2). Each row gives the failing case, its
+to RV-6), and the cases found at the crossings (XR-1 to XR-3). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 
 Runs: "CI" is ``signoff run signoff/gannet.toml`` inside ``.ci/run`` on a clean clone (its date and
@@ -36,25 +36,29 @@ their C-only extraction and the other cells from the schematic.
    * - DR-3
      - Trim range leaves out real terms; the code rails
      - high
-     - K = 16, switch R_on 0.03 LSB; then (RV-3) a fifth of the core resistor in rsil, whose
-       temperature coefficient takes out part of x's PTAT span (design notes 16)
-     - row code_margin (code 2..29, 30 samples at slow_cold and fast_hot), CI; the temperature
-       ends of either process (``signoff sim ... match --at temp=-40,27,85``): codes 6 to 24;
-       crossings: 5 to 27
+     - K = 16, switch R_on 0.04 LSB; then (RV-3) a fifth of the core resistor in rsil, whose
+       temperature coefficient takes out part of x's PTAT span (design notes 16); R0 then halved
+       with the core at 1 uA a branch, fixed part 23.5 units (design notes 20)
+     - row code_margin (code 2..29, 30 samples at slow_cold and fast_hot), CI; crossings
+       (``make crossings``, 2026-12-26): codes 5 to 26
    * - DR-4
      - The search decides before the core settles
      - high
-     - 4 cycles a bit, one strobe in the last, code 16 through a 4-cycle wait. Not closed: 0.1 LSB
-       after a 16-LSB step takes 9.1-9.5 us at slow_cold against 3 cycles (design notes 20)
-     - row settling (codestep bench), CI: pending with its figure; rows calibration, function
-       and accuracy with samples at tt and slow_cold, CI
+     - 4 cycles a bit, one strobe in the last, code 16 through a 4-cycle wait; the core's PMOS
+       diode at two units (1 uA a branch) doubles the gm that drives pb's unit gates, and the
+       preamp's tail leaves the unit size (design notes 20): 0.1 LSB after a 16-LSB step in
+       4.9 us at slow_cold (was 9.5 us) against 3 cycles (6 us)
+     - row settling (codestep bench, slow_cold), CI; crossings: at most 5.1 us; rows calibration,
+       function and accuracy with samples at tt and slow_cold, CI
    * - DR-5
      - The weak injector breaks the line
      - high
-     - injection into the 1x diode stack, shunted once the core runs; its own current is not
-       supply-independent (59-69 nA at 1.32 V, moving 58-83 %), kept from the core by the shunt
+     - injection into the 1x diode stack, shunted once the core runs; the injector itself is a
+       log-compressed, cascoded source, I = n UT ln(K I_1 / I) / R, from a rail-fed stack
+       (design notes 32: three attempts, the third kept): 14.7-37.5 nA at 1.32 V, moving
+       8.6-9.3 % from 1.08 V
      - row line (every corner), CI; rows weak_injector_high and weak_injector_move (injector
-       bench, extracted), CI: pending with their figures; startup bench inj_na
+       bench, extracted), CI; row weak_injector in signoff/startup.toml; startup bench inj_na
    * - DR-6
      - Compliance and match at a current never carried
      - medium
@@ -152,12 +156,23 @@ their C-only extraction and the other cells from the schematic.
    * - XR-1
      - The start-up oscillated at ss, -40 C, 1.32 V: the sense sat at its threshold
      - high
-     - the sense copy of MN1 at 1:1 (design notes 17)
+     - the sense copy of MN1 at 1:1 (design notes 17); since replaced by the PMOS-side sense
+       (design notes 30): one injector pulse in a trace of that corner
      - crossings (slow_cold_hi): stability, compliance, match and codestep run; startup and restart
    * - XR-2
      - The strong injector never acts at fast_hot: with MN1's VGS near 64 mV the sense cannot tell a
-       stopped core from a running one
+       stopped core from a running one; and it leaked 1.5 nA from pb there once the core ran
      - low
-     - none: the core starts there from the weak injector and its own leakage
-     - row strong_injector (injector bench, extracted), CI: pending with its figure; rows
-       startup_time and startup_zero at fast_hot, CI; crossings (fast_hot_lo)
+     - the core-running sense moved to the PMOS side (a 0.5/10 copy on pb against a rail-fed
+       pull-down), and a PMOS lifts the injector's middle node to vdd while it is off (design
+       notes 30, 31)
+     - rows strong_injector and strong_injector_leak (injector bench, extracted), CI; rows
+       startup_time and startup_zero at every corner, CI; crossings
+   * - XR-3
+     - At the ss_res_bcs crossing at -40 C ok followed the supply to 0.54 V: below about 0.6 V
+       the monitor's comparator is off and pgb and okc sit mid-rail
+     - medium
+     - four 0.15/10 PMOS in series, gates at vss, hold pgb at vdd until M5 takes it down
+       (design notes 38)
+     - crossings (ss_res_bcs and ff_res_wcs at -40 and 85 C, slow_cold_hi, fast_hot_lo): row
+       supply_monitor, 1.043-1.047 V; row supply_monitor at every corner, CI

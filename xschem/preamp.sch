@@ -40,10 +40,10 @@ N 280 110 280 180 {}
 N -120 140 220 140 {}
 N 100 180 280 180 {}
 C {lab_wire.sym} 240 180 0 1 {name=l2 lab=tl}
-T {MT1, MT2: tail, two units of the core's PMOS on pb
-(4/10 each): 1.0 uA at tt (0.7 slow_cold, 1.6 fast_hot);
-two separate instances, no m=, so pb carries two unit
-gates (80 um2)} 400 30 0 0 0.2 0.2 {}
+T {MT1, MT2: tail on pb, 2/5 each: the W/L of two core
+units, a quarter of their gate area on pb (20 um2, which
+the search's settling sees); 1.0 uA at tt (0.7 slow_cold,
+1.6 fast_hot); the tail needs no matching} 400 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 170 260 0 0 {name=MSW l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 190 230 190 180 {}
 N 190 290 190 330 {}
