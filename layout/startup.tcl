@@ -7,8 +7,8 @@
 # nSD tie strip, the feed (U: six 0.15/10 PMOS on shared diffusion, gates at vss), and a row with
 # the weak injector's PMOS pair (xwp: 0.3/10 twice, source shared, drains d and inj) and the sense
 # PMOS (xsp 0.5/10, gate pb); their terminals drop onto the band on Metal4. Below the tie strip,
-# the weak injector's resistor Rw: 90 rhigh segments of 0.5/28 in series (2520 um, one device in
-# the schematic). make gds adds the resistor's nSD and EXTBlock (scripts/rhigh_marks.py).
+# the weak injector's resistor Rw: 30 rhigh segments of 0.5/84 in series along the rows (2520 um,
+# one device in the schematic). make gds adds the resistor's nSD and EXTBlock (scripts/rhigh_marks.py).
 # Run from the project's root; writes build/gds/startup.gds.
 
 units microns
@@ -213,13 +213,15 @@ via 1 $c1 [expr {$yw+0.75}] ; via 1 $c1 [expr {$yT+0.08}]
 m2line $c1 [expr {$yT+0.08}] [expr {$yw+0.75}]
 r nwell -1.5 11.2 $xr [expr {$yw+1.6}]
 
-# ---- Rw: 90 rhigh segments of 0.5/28 in series (2520 um), 0.98 um apart, joined alternately at
-# the bottom and top ends (Metal1); the chain's first top end to the tie strip (vss), its last up to
-# s on Metal4 ----
-set nseg 90
-set lseg 28.0
-set yr [expr {-3.2 - $lseg - 0.86}]
-box 0um [format %.3fum $yr] 0um [format %.3fum $yr]
+# ---- Rw: 30 rhigh segments of 0.5/84 in series (2520 um), 0.98 um apart, joined alternately at
+# their ends on Metal1. They are drawn upright in a cell of their own (startup_rw) and placed
+# turned a quarter clockwise, so that they lie along the rows: thirty long segments in place of
+# ninety short ones, each a device in the extracted netlist. The chain's first end goes up to the
+# tie strip (vss), its last up to s on Metal4 ----
+set nseg 30
+set lseg 84.0
+load startup_rw
+box 0um 0um 0um 0um
 magic::gencell sg13g2::rhigh xrw w 0.5 l $lseg nx $nseg snake 0 guard 0 vias 0
 select cell xrw
 lassign [box values] ox oy bx2 by2
@@ -236,9 +238,24 @@ for {set k 0} {$k < $nseg-1} {incr k} {
     set yc [expr {$k % 2 == 0 ? 0.15 : $yt}]
     r m1 $xa [expr {$oy+$yc-0.08}] $xb [expr {$oy+$yc+0.08}]
 }
-r m1 [expr {$ox+0.02}] [expr {$oy+$yt-0.08}] [expr {$ox+0.48}] -0.84
-set xe [expr {$ox + 0.98*($nseg-1) + 0.25}]
-drop4 s $xe [expr {$oy+$yt-0.04}]
+select top cell
+lassign [box values] cx1 cy1 cx2 cy2
+load startup
+# turned clockwise, a point (x, y) of startup_rw lands at (X0 + y - cy1, Y0 + cx2 - x)
+set X0 [expr {-1.0}]
+set Y0 [expr {-3.2 - ($cx2 - $cx1)}]
+box [format %.3fum $X0] [format %.3fum $Y0] [format %.3fum $X0] [format %.3fum $Y0]
+getcell startup_rw 90
+proc rwpt {x y} {
+    global X0 Y0 cx1 cx2 cy1
+    return [list [expr {$X0 + $y - $cy1}] [expr {$Y0 + $cx2 - $x}]]
+}
+# segment 0 (now the top one): its free end (the upright top) up to the tie strip
+lassign [rwpt [expr {$ox+0.25}] [expr {$oy+$yt}]] xa ya
+r m1 [expr {$xa-0.08}] [expr {$ya-0.23}] [expr {$xa+0.08}] -0.84
+# the last segment (now the bottom one): its free end (the upright top) up to s
+lassign [rwpt [expr {$ox+0.98*($nseg-1)+0.25}] [expr {$oy+$yt}]] xe ye
+drop4 s $xe $ye
 
 # ---- the band's straps, each as long as its net reaches ----
 dict lappend reach vss -0.3

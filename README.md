@@ -136,7 +136,9 @@ alone are 50 CPU-minutes.
 schematics, the source of their netlists; the regular arrays trim and rcal are typed out by
 `scripts/spice2sch.py` from `xschem/src/`, which `scripts/gen_resistors.py` writes.
 `spice/gannet_bias.spice` the hand-written top level. `layout/` the Magic Tcl scripts of the
-drawn cells (core, startup, mirrors; `make` writes their GDS into build/gds); `signoff/CELL.toml`
+drawn cells (core, startup, mirrors; `make` writes their GDS into build/gds, and
+`scripts/rhigh_marks.py` then adds the nSD and EXTBlock layers that Magic leaves off the kit's
+rhigh resistors, by the kit's own Magic rules, without which LVS sees no resistor); `signoff/CELL.toml`
 signs each off, with the corners of `signoff/drawn/corners.toml`. `rtl/sar.sv` the logic,
 `scripts/synth/` its synthesis and SPICE typing, `tb/` its Icarus benches and its d_cosim wrapper.
 `benches/` the ngspice decks and the whole-circuit command benches (`benches/whole.tcl`);

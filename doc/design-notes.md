@@ -278,3 +278,11 @@ fast_hot, run on 2026-12-25/26.
     tap passes vref, and MU leaves them without a voltage once cal_en falls. The supmon bench then
     gives 1.045 / 1.046 / 1.044 V at tt / slow_cold / fast_hot and 1.043-1.047 V at the six
     crossings (schematic).
+39. **The CI run grew from 31.5 to 48.3 min (260 CPU-min)** with the weak injector of note 32
+    (`.ci/run` on a clean clone of d91a519). Its Rw was drawn as 90 rhigh segments of 0.5/28, and
+    each is a device of its own in the extracted netlist (the kit's rhigh is a three-terminal
+    compact model), in place of the schematic's one: the match bench at tt took 31 s extracted
+    against 9 s on the schematic, and the 90 match runs of the sign-off rose from 1101 to 4424
+    CPU-s. Fix: 30 segments of 0.5/84, drawn upright in a cell of their own and placed turned a
+    quarter, along the rows, in the same footprint (4625 um2): the same bench takes 20 s; the
+    restart bench at fast_hot 19 s.
