@@ -55,7 +55,7 @@ their C-only extraction and the other cells from the schematic.
      - high
      - injection into the 1x diode stack, shunted once the core runs; the injector itself is a
        log-compressed, cascoded source, I = n UT ln(K I_1 / I) / R, from a rail-fed stack
-       (design notes 32: three attempts, the third kept): 14.7-37.5 nA at 1.32 V, moving
+       (design notes 32: three attempts, the third kept): 14.7-37.6 nA at 1.32 V, moving
        8.6-9.3 % from 1.08 V
      - row line (every corner), CI; rows weak_injector_high and weak_injector_move (injector
        bench, extracted), CI; row weak_injector in signoff/startup.toml; startup bench inj_na

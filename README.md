@@ -13,8 +13,8 @@ clock off.
 The outputs are 1 uA at typical and track VREF over R_cal, not a fixed current: each is
 VREF / (2 R_cal), scaled by (1 - LSB/2), with R_cal the kit's value of the calibration resistor
 at the corner and temperature. In the CI run below R_cal was 200, 290 and 132 kOhm and the sinks
-carried 0.996 uA at tt, 0.693 uA at slow_cold and 1.517 uA at fast_hot (extracted core, start-up
-and mirror bank). A system that needs a current independent of the resistor's process and
+carried 1.009 uA at tt, 0.697 uA at slow_cold and 1.519 uA at fast_hot (extracted core, start-up
+and mirror bank). The core itself runs 1 uA a branch at tt. A system that needs a current independent of the resistor's process and
 temperature must scale for it.
 
 ```
@@ -39,66 +39,70 @@ through once the core runs and vdd x 5/13 has passed VREF (about 1.04 V), so tha
 starts early on a slow ramp waits for the supply; 2 cycles to synchronise ok, 4 cycles of settling
 at code 16, 5 bits of 4 cycles; cal_en falls; 8 more cycles for the outputs to settle; done rises,
 and VREF and the clock may go. With a 1 us ramp done rises 67.0 us after the supply passes 1.08 V
-at every corner (CI run). Code 0 or 31 with done = 1 means the search ran out of range (VREF
+at every corner in the CI run; in the schematic run it rose one clock cycle later at slow_cold
+(69.0 us). Code 0 or 31 with done = 1 means the search ran out of range (VREF
 absent or out of specification); done = 0 means no calibration has completed. en low powers down
 and clears; en high again recalibrates.
 
 ## Results
 
-Two runs on this machine on 2026-12-25, both on commit d788a01:
-- **CI**: `signoff run signoff/gannet.toml` inside `.ci/run` on a clean clone (empty HOME). Core,
-  startup and mirrors are simulated from their C-only extraction (the layout keys in
-  signoff/gannet.toml), the other cells from the schematic. signoff's own table labels these rows
-  "met on the schematic"; the netlists in each run's folder (cells.spice) are the extracted ones.
+Two runs on this machine on 2026-12-26:
+- **CI**: `signoff run signoff/gannet.toml` inside `.ci/run` on a clean clone of commit a9a5ec4
+  (empty HOME). Core, startup and mirrors are simulated from their C-only extraction (the layout
+  keys in signoff/gannet.toml), the other cells from the schematic. signoff's own table labels
+  these rows "met on the schematic"; the netlists in each run's folder (cells.spice) are the
+  extracted ones.
 - **sim --schematic**: `signoff sim signoff/gannet.toml startup restart whole compliance match
-  stability supmon codestep injector modes ramp offset drift --schematic --samples 0 -j 8`: every
-  cell from its schematic, the same decks, no mismatch samples.
+  stability supmon codestep injector modes ramp offset drift --schematic --samples 0 -j 8` on
+  commit 5da32c9 (its schematics are those of a9a5ec4, which redraws only the start-up's
+  resistor): every cell from its schematic, the same decks, no mismatch samples. 18 min 50 s of
+  wall time, 82 CPU-minutes.
 
 Triplets are tt / slow_cold / fast_hot. Rows marked "project" are the project's own, in
 signoff/gannet.toml; the others are the specification's locked limits.
 
 | row (limit) | schematic (sim --schematic) | extracted (CI) | bench |
 |---|---|---|---|
-| calibration: done after the supply passes 1.08 V (100 us) | 67.0 / 67.0 / 67.0 us | 67.0 / 67.0 / 67.0 us | whole, logic on kit transistors |
-| held code (16 nominal) | 16 / 6 / 23 | 16 / 6 / 23 | whole |
-| sink current 0.1 us after done (absolute) | - | 0.996 / 0.693 / 1.517 uA | whole |
-| source current 0.1 us after done (absolute) | - | 0.992 / 0.694 / 1.506 uA | whole |
-| function_tt, function: worst output error 0.1 us after done (4%) | 0.70 / 0.61 / 0.69 % | 0.69 / 0.62 / 0.69 % | whole |
-| accuracy: worst error in sleep, VREF 0 V, clock stopped (4%) | 0.69 / 0.62 / 0.69 % | 0.69 / 0.62 / 0.69 % | whole |
-| accuracy_mismatch: worst of 10 samples at tt (4%; stretch 3%) | not run | 1.68 % (0.52 to 1.68) | whole, d_cosim |
-| accuracy_slow_cold: worst of 5 samples (4%, project) | not run | 2.09 % (0.89 to 2.09) | whole, d_cosim |
-| line: 1.08 to 1.32 V at the held code (2%) | 0.79 / 1.03 / 1.43 % | 0.79 / 1.05 / 1.43 % | whole |
-| quiescent, outputs excluded (5 uA, typical only) | 3.29 uA | 3.29 uA (2.30 and 5.79 uA at the other corners, not bound) | whole |
-| bridge_dev: d_cosim against kit transistors, any output (0.1%, project) | 2.0e-5 / 1.4e-5 / 0 % | 2.0e-5 / 1.4e-5 / 6.6e-5 % | whole |
+| calibration: done after the supply passes 1.08 V (100 us) | 67.0 / 69.0 / 67.0 us | 67.0 / 67.0 / 67.0 us | whole, logic on kit transistors |
+| held code (16 nominal) | 16 / 6 / 24 | 16 / 6 / 24 | whole |
+| sink current 0.1 us after done (absolute) | 1.009 / 0.697 / 1.519 uA | 1.009 / 0.697 / 1.519 uA | whole |
+| source current 0.1 us after done (absolute) | 1.006 / 0.697 / 1.508 uA | 1.006 / 0.697 / 1.508 uA | whole |
+| function_tt, function: worst output error 0.1 us after done (4%) | 0.95 / 1.16 / 0.58 % | 0.95 / 1.16 / 0.58 % | whole |
+| accuracy: worst error in sleep, VREF 0 V, clock stopped (4%) | 0.95 / 1.16 / 0.58 % | 0.95 / 1.16 / 0.58 % | whole |
+| accuracy_mismatch: worst of 10 samples at tt (4%; stretch 3%) | not run | 2.01 % (0.39 to 2.01) | whole, d_cosim |
+| accuracy_slow_cold: worst of 5 samples (4%, project) | not run | 2.15 % (0.65 to 2.15) | whole, d_cosim |
+| line: 1.08 to 1.32 V at the held code (2%) | 0.76 / 1.00 / 1.06 % | 0.76 / 1.00 / 1.06 % | whole |
+| quiescent, outputs excluded (5 uA, typical only) | 4.35 uA | 4.35 uA (3.00 and 7.35 uA at the other corners, not bound) | whole |
+| bridge_dev: d_cosim against kit transistors, any output (0.1%, project) | 0 / 1.4e-5 / 0 % | 9.9e-5 / 1.4e-5 / 0 % | whole |
 | bridge_code: held code, d_cosim against kit transistors (0, project) | 0 / 0 / 0 | 0 / 0 / 0 | whole |
 | modes at tt, through d_cosim (project): VREF absent: code, done | 31, 1 | 31, 1 | modes |
 | modes: en pulsed after sleep, VREF valid: code change, done | 0, 1 | 0, 1 | modes |
 | modes: override mid-search: code - trim_ovr, done | 0, 1 | 0, 1 | modes |
 | modes: override left: code, done (until en is cycled) | 16, 0 | 16, 0 | modes |
-| ramp_accuracy: 1 ms ramp at fast_hot, en tied to the supply (4%, project) | 0.43 %, code 22 | 0.41 %, code 22, first strobe at 1.063 V, done 36.8 us after 1.08 V | ramp, d_cosim |
-| supply_monitor: threshold (1.0 to 1.07 V, project) | 1.043 / 1.044 / 1.042 V | 1.043 / 1.044 / 1.042 V | supmon |
-| startup_time, 1 us ramp; the 1 ms ramp gives 0 (20 us) | 3.41 / 4.31 / 2.01 us | 3.74 / 4.58 / 2.01 us | startup |
-| startup_zero (1000 us) | 3.41 / 4.26 / 5.18 us | 3.59 / 4.46 / 5.44 us | restart |
+| ramp_accuracy: 1 ms ramp at fast_hot, en tied to the supply (4%, project) | 0.87 %, code 23 | 0.88 %, code 23, first strobe at 1.063 V, done 36.8 us after 1.08 V | ramp, d_cosim |
+| supply_monitor: threshold (1.0 to 1.07 V, project) | 1.045 / 1.046 / 1.044 V | 1.045 / 1.046 / 1.044 V | supmon |
+| startup_time, 1 us ramp; the 1 ms ramp gives 0 (20 us) | 2.66 / 4.00 / 1.19 us | 0.79 / 0.61 / 0.86 us | startup |
+| startup_zero (1000 us) | 1.18 / 2.63 / 0.90 us | 1.83 / 2.27 / 1.38 us | restart |
 | compliance, 0.35 to 0.8 V (2%) | 0.21 / 0.15 / 0.23 % | 0.21 / 0.16 / 0.23 % | compliance |
-| matching, sigma sink/sink, 30 samples at tt (1%) | not run | 0.39 % | match |
-| matching_sources, 30 samples at tt (1%) | not run | 0.35 % | match |
-| matching_slow_cold, sinks / sources, 30 samples (1%, project) | not run | 0.54 / 0.48 % | match |
-| code_margin: code over 30 samples at slow_cold and fast_hot (2 to 29, project) | not run | 5 to 24 | match |
-| stability: overshoot after a 2% step at rs (10%) | 0 / 0.0003 / 0.0011 % | 0.0001 / 0.0004 / 0 % | stability |
-| settling: 0.1 LSB after a 16-LSB code step, slow_cold (6 us, project) | 9.13 us (unmet) | 9.45 us (unmet) | codestep |
-| code_step_kick (0.25 LSB, project) | 0.056 / 0.061 / 0.056 LSB | 0.050 / 0.056 / 0.051 LSB | codestep |
-| weak injector at 1.32 V (50 nA, project) | 61 / 69 / 59 nA (unmet) | 61 / 69 / 59 nA (unmet) | injector |
-| weak injector's move, 1.08 to 1.32 V (10%, project) | 70 / 83 / 58 % (unmet) | 70 / 83 / 58 % (unmet) | injector |
-| strong injector, core off (1 uA, project) | 7.9 / 8.9 / 0.0014 uA (unmet at fast_hot) | the same | injector |
-| strong injector's leakage, core running (1 nA, project) | 0.03 / 0.00004 / 1.5 nA (unmet at fast_hot) | the same | injector |
+| matching, sigma sink/sink, 30 samples at tt (1%) | not run | 0.41 % | match |
+| matching_sources, 30 samples at tt (1%) | not run | 0.42 % | match |
+| matching_slow_cold, sinks / sources, 30 samples (1%, project) | not run | 0.57 / 0.55 % | match |
+| code_margin: code over 30 samples at slow_cold and fast_hot (2 to 29, project) | not run | 5 to 25 | match |
+| stability: overshoot after a 2% step at rs (10%) | 0.0001 / 0.0002 / 0 % | 0.0001 / 0.0003 / 0 % | stability |
+| settling: 0.1 LSB after a 16-LSB code step, slow_cold (6 us, project) | 4.69 us (4.04 and 3.45 us at tt and fast_hot) | 4.87 us (4.20 and 3.56 us at tt and fast_hot) | codestep |
+| code_step_kick (0.25 LSB, project) | 0.129 / 0.143 / 0.123 LSB | 0.119 / 0.132 / 0.113 LSB | codestep |
+| weak injector at 1.32 V (50 nA, project) | 23.6 / 14.7 / 37.7 nA | 23.6 / 14.7 / 37.6 nA | injector |
+| weak injector's move, 1.08 to 1.32 V (10%, project) | 8.6 / 9.3 / 8.6 % | 8.6 / 9.3 / 8.6 % | injector |
+| strong injector, core off (1 uA, project) | 8.75 / 9.45 / 8.21 uA | 8.75 / 9.45 / 8.21 uA | injector |
+| strong injector's leakage, core running (1 nA, project) | 0.014 / 0.0034 / 0.058 nA | 0.014 / 0.0034 / 0.058 nA | injector |
 | comparator offset, sigma of 30 samples at tt (reported) | not run | 0.32 mV | offset |
-| drift -40 to 85 C at the held code (reported) | 28 / 75 / 44 % | 28 / 75 / 44 % | drift |
+| drift -40 to 85 C at the held code (reported) | 28 / 77 / 45 % | 28 / 77 / 45 % | drift |
 | own rule script on the drawn cells: LU.b and wide-line spacing (0 each, project) | - | 0 violations in 18 counts | rules |
 | drawn cells: DRC, LVS, C-only extraction (signoff/core.toml, startup.toml, mirrors.toml) | - | SIGNOFF PASS each | - |
 
-The CI run ends SIGNOFF OPEN: every failing row is on `signoff/pending` with its figure and reason
-(the model, the logic's bench around it and the flow, which are not built; settling; the four
-injector rows). The drift row is reported, not bound: the trim is made once, at the temperature
+The CI run ends SIGNOFF OPEN: the five failing rows are on `signoff/pending` with their reason
+(the model, the logic's bench around it and the flow, which are not built); every other row is met,
+and both planted faults are caught. The drift row is reported, not bound: the trim is made once, at the temperature
 of power-up, so the outputs move by that much if the temperature moves afterwards; a system that
 needs less recalibrates by cycling en.
 
@@ -122,13 +126,14 @@ SG13G2 kit under PDK_ROOT (the KLayout program for `make plots`). Only a signoff
 line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the
 pending list.
 
-Time, from the clean-clone CI run on 8 processors (d788a01): 31 min 33 s of wall time and
-162 CPU-minutes (9669 s user, 43 s system), `make test` 1891 s of it. That is over the aims of
+Time, from the clean-clone CI run on 8 processors (a9a5ec4): 35 min 0 s of wall time and
+181 CPU-minutes (10813 s user, 46 s system), `make test` 2098 s of it. That is over the aims of
 30 min and 100 CPU-minutes. In the same run, one whole run each way, side by side at each corner
-(benches/whole.tcl times each deck): with the logic on kit-cell transistors 991 / 1043 / 950 s
-wall at tt / slow_cold / fast_hot, through d_cosim 154 / 150 / 148 s; a mismatch sample runs the
-d_cosim deck alone (145-177 s). The kit-transistor runs are the long pole: the three of them
-alone are 50 CPU-minutes.
+(benches/whole.tcl times each deck): with the logic on kit-cell transistors 1080 / 1099 / 1015 s
+wall at tt / slow_cold / fast_hot, through d_cosim 168 / 156 / 165 s; a mismatch sample runs the
+d_cosim deck alone (155-192 s). The kit-transistor runs are the long pole: the three of them
+alone are 53 CPU-minutes, the fifteen samples 44. (A CI run of d91a519, with the start-up's
+resistor drawn as 90 short segments, took 48 min 20 s and 260 CPU-minutes: design notes 39.)
 
 ## Files
 

@@ -140,9 +140,9 @@ schematic; notes 16 on come with corners, mismatch, the drawn cells and the benc
     preamp's tail leaves the unit size (a 2/5 pair: the same W/L, a quarter of the area). The
     pair's higher current density raised x(code 16) by 2-3 %, so the trim's fixed part is 23.5
     units (core_loop: 1.016 / 0.844 / 1.126 at tt / slow_cold / fast_hot, extracted). Same
-    bench: 4.67 us on the schematic, 4.85 us with the drawn cells extracted; the kick rose from
-    0.06 to 0.15 LSB with the wider switches. The quiescent current grows by 1 uA (4.33 uA at tt,
-    whole_cosim on the schematic, against 5).
+    bench: 4.69 us on the schematic, 4.87 us with the drawn cells extracted (the CI run of
+    a9a5ec4); the kick rose from 0.06 to 0.13-0.14 LSB with the wider switches. The quiescent
+    current grows by 1 uA (4.35 uA at tt in the same run, against 5).
 21. **A 1 ms ramp stopped ngspice at ss, -40 C** ('timestep too small', node vdd, at 407-450 us,
     the supply near 0.45-0.49 V, where the core is still off and the start-up's sense node is
     rising): first at the crossings (slow_cold_hi, ss_res_bcs), then at slow_cold itself in a CI
