@@ -20,13 +20,13 @@ CELLS_V    = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 STDCELLS_V = $(CELLS_V)/sg13g2_stdcell.v $(CELLS_V)/sg13g2_udp.v
 SAR_PORTS  := clk en ok ovr_en trim_ovr0 trim_ovr1 trim_ovr2 trim_ovr3 trim_ovr4 cmp code0 code1 code2 code3 code4 done cal_en strobe
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TOOLS      := xschem yosys iverilog vvp tclsh ngspice python3 signoff magic patch
+TOOLS      := xschem yosys iverilog vvp tclsh ngspice python3 signoff magic patch openvaf
 WHOLE_TT   := build/signoff/gannet.sim.whole_cosim/spec/whole_cosim/tt
 PYTHON_EXE ?= python3
 
 .PHONY: all env gds plots sim test check-generated tcltest rules-test rule-figures logic-bench reset-figure unknown-test signoff schematics crossings clean
 
-all: env $(NETLISTS) build/sar/sar.spice gds
+all: env $(NETLISTS) build/sar/sar.spice gds build/model/gannet_bias.osdi
 
 env:
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set (the kit is expected in \$$PDK_ROOT/ihp-sg13g2)"; exit 1; }
@@ -38,6 +38,12 @@ build/xschem/%.spice: xschem/%.sch | env
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem $< > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
 	@test -s $@ || { echo "make: xschem wrote no netlist for $<"; exit 1; }
+
+# the Verilog-A model, compiled by OpenVAF (loaded by every simulation of signoff/gannet.toml)
+build/model/gannet_bias.osdi: model/gannet_bias.va | env
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+	@test -s $@ || { echo "make: openvaf wrote no $@"; exit 1; }
 
 # the drawn cells: each Magic Tcl script places the kit's devices and writes build/gds/CELL.gds;
 # scripts/rhigh_marks.py then adds the nSD and EXTBlock layers of its rhigh resistors, which Magic
