@@ -24,7 +24,7 @@ TOOLS      := xschem yosys iverilog vvp tclsh ngspice python3 signoff magic patc
 WHOLE_TT   := build/signoff/gannet.sim.whole_cosim/spec/whole_cosim/tt
 PYTHON_EXE ?= python3
 
-.PHONY: all env gds plots sim test check-generated tcltest rules-test rule-figures logic-bench reset-figure unknown-test signoff schematics crossings clean
+.PHONY: all env gds plots sim yield test check-generated tcltest rules-test rule-figures logic-bench reset-figure unknown-test signoff schematics crossings clean
 
 all: env $(NETLISTS) build/sar/sar.spice gds build/model/gannet_bias.osdi
 
@@ -138,15 +138,21 @@ unknown-test: build/sar/sar_syn.v
 	@grep -o "gannet_sar_cosim: unknown logic output at .*" $(UNK)/bug/ngspice.log | head -n 2
 	@echo "unknown-test: the product's netlist passes; the planted unknown fails the run, as it must"
 
+# every configuration at once (the drawn cells' runs are short beside gannet's), each to its own
+# log; then each log in turn, and a run that ends other than PASS or OPEN fails the target
 signoff: all
 	@test -n "$(CONFIGS)" || { echo "make: no configuration in signoff/"; exit 1; }
-	@for c in $(CONFIGS); do \
-	  echo "== signoff run $$c"; \
-	  signoff run $$c | tee build/signoff-$$(basename $$c .toml).log; \
-	  last=$$(tail -n 1 build/signoff-$$(basename $$c .toml).log); \
-	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "make: $$c ended: $$last"; exit 1;; esac; \
-	done
-	@echo "== signoff/pending (open items)"; cat signoff/pending
+	@pids=""; for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); \
+	  ( start=$$(date +%s); signoff run $$c > build/signoff-$$n.log 2>&1; rc=$$?; \
+	    echo "make: signoff run $$c took $$(( $$(date +%s) - start )) s, exit $$rc" > build/signoff-$$n.time ) & pids="$$pids $$!"; \
+	done; wait $$pids
+	@rc=0; for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); \
+	  echo "== signoff run $$c"; cat build/signoff-$$n.log build/signoff-$$n.time; \
+	  last=$$(tail -n 1 build/signoff-$$n.log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "make: $$c ended: $${last:-no verdict}"; rc=1;; esac; \
+	done; echo "== signoff/pending (open items)"; cat signoff/pending; exit $$rc
 
 # the whole bench's deck with the logic through d_cosim alone (bench whole_cosim); the sign-off
 # run's whole bench runs it after the same deck with the logic on kit-cell transistors
@@ -157,6 +163,30 @@ sim: all
 	@grep -E "^(t_done_us|code|rcal_ohm|iq_ua) = " $(WHOLE_TT)/command.log
 	@echo "supply passes 1.08 V at t_ref = 0.9 us (1 us ramp to 1.2 V); t_done_us counts from it; outputs read 0.1 us after done"
 	tclsh scripts/worst.tcl err_pct $(WHOLE_TT)/cosim/done.dat
+
+# Calibration yield on the model (a record too long for CI): at each corner the model bench fits
+# the model, 30 mismatch samples of the match and offset benches give the sigmas, and 1000 draws
+# (temperature over -40..85 C and mismatch, fixed seed) calibrate the model with the search's
+# rule; the yield within 4 % and 3 % goes to build/yield/CORNER/report.txt, the error histogram
+# to hist.dat, the output against code (model, with the transistors' points) to curve.dat.
+YIELD_CORNERS := tt slow_cold fast_hot
+YIELD_SEED    := 1
+YIELD_DRAWS   := 1000
+YIELD_JOBS    ?= 8
+yield: all
+	@for c in $(YIELD_CORNERS); do \
+	  d=build/yield/$$c; rm -rf $$d; mkdir -p $$d; \
+	  signoff sim signoff/gannet.toml model --corner $$c --samples 0 --out $$d/model > $$d/model.log 2>&1 || { cat $$d/model.log; exit 1; }; \
+	  signoff sim signoff/gannet.toml match offset --corner $$c --samples 30 -j $(YIELD_JOBS) --out $$d/sigma > $$d/sigma.log 2>&1 || { cat $$d/sigma.log; exit 1; }; \
+	  tclsh scripts/yield.tcl sigmas $$d/sigma/spec $$c > $$d/sigmas.txt; \
+	  tclsh scripts/yield.tcl deck $$d/model/spec/model/$$c/model.params $$d/sigmas.txt $(YIELD_SEED) $(YIELD_DRAWS) $$d/yield.sp; \
+	  tclsh scripts/yield.tcl curve $$d/model/spec/model/$$c/model.params $$d/curve.sp; \
+	  (cd $$d && SPICE_USERINIT_DIR=model/spice ngspice -b yield.sp > yield.log 2> yield.err) || { echo "make: the yield run failed ($$d/yield.err)"; exit 1; }; \
+	  (cd $$d && SPICE_USERINIT_DIR=model/spice ngspice -b curve.sp > curve.log 2> curve.err) || { echo "make: the curve run failed ($$d/curve.err)"; exit 1; }; \
+	  tclsh scripts/yield.tcl table $$d/curve.log $$d/curve.err $$d/model/spec/model/$$c $$d/curve.dat; \
+	  { echo "corner = $$c"; grep -E '^(agree_pct|code_model|code_transistors) = ' $$d/model/spec/model/$$c/command.log; \
+	    cat $$d/sigmas.txt; tclsh scripts/yield.tcl report $$d/yield.log $$d/yield.err $$d/hist.dat; } | tee $$d/report.txt; \
+	done
 
 test: all check-generated tcltest rules-test logic-bench unknown-test signoff
 

@@ -1,9 +1,17 @@
 # yield.tcl - calibration yield of gannet-bias on its Verilog-A model, over mismatch and
 # temperature (make yield).
 #
+#   tclsh scripts/yield.tcl sigmas SPEC CORNER                prints the sigmas of a sample run
 #   tclsh scripts/yield.tcl deck PARAMS SIGMAS SEED N DECK    writes the yield deck
+#   tclsh scripts/yield.tcl curve PARAMS DECK                 writes the output-against-code deck
+#   tclsh scripts/yield.tcl table LOG ERR MODELDIR OUT        the curve's table, with the transistors' points
 #   tclsh scripts/yield.tcl report LOG ERR HIST               prints the yield, writes the histogram
 #
+# sigmas: SPEC is the spec folder of `signoff sim signoff/gannet.toml match offset --corner
+# CORNER --samples N`; each sample's run.log (match/CORNER_sample_K, offset/CORNER_sample_K)
+# holds "sink_pct = x", "source_pct = x", "offset_mv = x". Prints offset_mv, sink_pct and
+# source_pct: each the sample standard deviation (n - 1) over the samples, with n_match and
+# n_offset; fails with fewer than 2 samples or a sample that lacks its figure.
 # deck: PARAMS is a model card fitted at a corner (model.params of the model bench: one .model
 # line with the corner's temperature t0c and supply vdd0). SIGMAS holds "name = value" lines:
 # offset_mv (sigma of the comparator's offset), sink_pct and source_pct (sigma of one output
@@ -17,6 +25,12 @@
 # and the deck calibrates the model at T with the search's rule (bit 4 down to 0: set it, keep
 # it while the comparator says too much current), then echoes one line a draw:
 #   draw K T CODE ERR     ERR = worst output's |I / (VREF / (2 R_cal(T))) - 1| in %
+# curve: the model at the card's corner (its t0c and vdd0), every code 0..31 applied in turn;
+# echoes "code K isnk0 I" (A) and "target I" (VREF / (2 R_cal)).
+# table: reads the curve run's log (LOG, ERR as for report) and the model bench's run folder
+# MODELDIR (core.log: isnk0 at codes 0 and 31; search.log: the transistors' calibrated code and
+# isnk0 there), and writes OUT: "code model_ua transistor_ua target_ua", transistor_ua "-" where
+# no transistor point was simulated. Fails on a missing code, a repeated one, or a missing file.
 # report: reads those lines from the ngspice log LOG (its standard output; ERR is its standard
 # error, and an error line in either fails, scripts/simlog.tcl); prints n, yield_4pct, yield_3pct (in % of the
 # draws), worst_pct and the codes' range, and writes HIST (bins of 0.25 % of ERR: lower edge,
@@ -210,10 +224,125 @@ proc yield::report {log err hist} {
         worst_pct $worst code_min $cmin code_max $cmax]
 }
 
+# sample standard deviation of the values of NAME in the run.log of each sample folder
+proc yield::sample_sigma {dirs name} {
+    set xs {}
+    foreach d $dirs {
+        set text [read_file [file join $d run.log]]
+        set hits [regexp -all -inline -line "^$name = (\\S+)\\s*\$" $text]
+        if {[llength $hits] != 2} { fail "[file join $d run.log]: [expr {[llength $hits] / 2}] lines '$name = ...', one is needed" }
+        lappend xs [number "$name in $d" [lindex $hits 1]]
+    }
+    set n [llength $xs]
+    if {$n < 2} { fail "$n samples of $name, at least 2 are needed" }
+    set m [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
+    set ss 0.0
+    foreach x $xs { set ss [expr {$ss + ($x - $m) ** 2}] }
+    return [list [expr {sqrt($ss / ($n - 1))}] $n]
+}
+
+proc yield::sample_dirs {spec bench corner} {
+    set dirs [lsort -dictionary [glob -nocomplain -types d -directory [file join $spec $bench] ${corner}_sample_*]]
+    if {![llength $dirs]} { fail "no sample of $bench at $corner in $spec" }
+    return $dirs
+}
+
+proc yield::sigma_figures {spec corner} {
+    set m [sample_dirs $spec match $corner]
+    set o [sample_dirs $spec offset $corner]
+    lassign [sample_sigma $o offset_mv] so no
+    lassign [sample_sigma $m sink_pct] sk nm
+    lassign [sample_sigma $m source_pct] sr -
+    return [list offset_mv $so sink_pct $sk source_pct $sr n_match $nm n_offset $no]
+}
+
+proc yield::curve {params deckfile} {
+    lassign [card [read_file $params]] line p
+    set vdd [dict get $p vdd0]
+    set l [list "* gannet-bias output against code on the model (written by scripts/yield.tcl)" \
+        "* card: $params" ".temp [dict get $p t0c]" $line \
+        "vsup vdd 0 $vdd" "ven en 0 $vdd" "vce ce 0 0" "vrf vref 0 0.4" \
+        "vt0 t0 0 0" "vt1 t1 0 0" "vt2 t2 0 0" "vt3 t3 0 0" "vt4 t4 0 0" \
+        "vk0 k0 0 0.6" "vk1 k1 0 0.6" "vk2 k2 0 0.6" "vk3 k3 0 0.6" "vs0 s0 0 0.6" "vs1 s1 0 0.6" \
+        "nbias vdd 0 en ce t0 t1 t2 t3 t4 vref vc cmp ok k0 k1 k2 k3 s0 s1 gb" ".control"]
+    for {set c 0} {$c < 32} {incr c} {
+        for {set b 0} {$b < 5} {incr b} { lappend l "alter vt$b dc = [expr {(($c >> $b) & 1) ? $vdd : 0}]" }
+        lappend l op "let a = abs(i(vk0))" "echo \"code $c isnk0 \$&a\""
+    }
+    set rc [dict get $p rcal]
+    lappend l [format "echo \"target %.8g\"" [expr {0.4 / (2.0 * $rc)}]] .endc .end
+    set fh [open $deckfile w]
+    puts $fh [join $l \n]
+    close $fh
+}
+
+proc yield::curve_points {text} {
+    set pts [dict create]
+    set target {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*code\s} $line]} {
+            if {![regexp {^\s*code\s+(\d+)\s+isnk0\s+(\S+)\s*$} $line - c i]} { fail "garbled curve line: '$line'" }
+            number "isnk0 at code $c" $i
+            if {[dict exists $pts $c]} { fail "code $c appears twice" }
+            dict set pts $c $i
+        } elseif {[regexp {^\s*target\s} $line]} {
+            if {![regexp {^\s*target\s+(\S+)\s*$} $line - target]} { fail "garbled target line: '$line'" }
+            number target $target
+        }
+    }
+    for {set c 0} {$c < 32} {incr c} {
+        if {![dict exists $pts $c]} { fail "no model point at code $c" }
+    }
+    if {$target eq {}} { fail "no target line" }
+    return [list $pts $target]
+}
+
+proc yield::value_of {text name file} {
+    set hits [regexp -all -inline -line "^$name = (\\S+)\\s*\$" $text]
+    if {[llength $hits] != 2} { fail "$file: [expr {[llength $hits] / 2}] lines '$name = ...', one is needed" }
+    return [number $name [lindex $hits 1]]
+}
+
+proc yield::table {log err modeldir out} {
+    set text [read_file $log]
+    set bad [concat [simlog::failures $text] [simlog::failures [read_file $err]]]
+    if {[llength $bad]} { fail "the curve run failed: [lindex $bad 0]" }
+    lassign [curve_points $text] pts target
+    set core [file join $modeldir core.log]
+    set search [file join $modeldir search.log]
+    set ctext [read_file $core]
+    set stext [read_file $search]
+    set tr [dict create 0 [value_of $ctext isnk0_c0 $core] 31 [value_of $ctext isnk0_c31 $core]]
+    set tc [value_of $stext t_code $search]
+    if {$tc != int($tc) || $tc < 0 || $tc > 31} { fail "$search: t_code $tc is not a code" }
+    dict set tr [expr {int($tc)}] [value_of $stext t_isnk0 $search]
+    set fh [open $out w]
+    puts $fh "# code model_ua transistor_ua target_ua (model: $log; transistors: $modeldir)"
+    for {set c 0} {$c < 32} {incr c} {
+        set t [expr {[dict exists $tr $c] ? [format %.6g [expr {1e6 * [dict get $tr $c]}]] : "-"}]
+        puts $fh [format "%d %.6g %s %.6g" $c [expr {1e6 * [dict get $pts $c]}] $t [expr {1e6 * $target}]]
+    }
+    close $fh
+}
+
 if {[info exists argv0] && [file tail $argv0] eq "yield.tcl"} {
     set cmd [lindex $argv 0]
     if {[catch {
         switch -- $cmd {
+            sigmas {
+                if {$argc != 3} { yield::fail "usage: yield.tcl sigmas SPEC CORNER" }
+                foreach {n v} [yield::sigma_figures {*}[lrange $argv 1 end]] {
+                    puts [format "%s = %.6g" $n $v]
+                }
+            }
+            curve {
+                if {$argc != 3} { yield::fail "usage: yield.tcl curve PARAMS DECK" }
+                yield::curve {*}[lrange $argv 1 end]
+            }
+            table {
+                if {$argc != 5} { yield::fail "usage: yield.tcl table LOG ERR MODELDIR OUT" }
+                yield::table {*}[lrange $argv 1 end]
+            }
             deck {
                 if {$argc != 6} { yield::fail "usage: yield.tcl deck PARAMS SIGMAS SEED N DECK" }
                 yield::deck {*}[lrange $argv 1 end]

@@ -129,6 +129,21 @@ test draws-badseed {a seed that is not a positive integer fails} -body {
     yield::draws [dict create offset_mv 1 sink_pct 1 source_pct 1] abc 10
 } -returnCodes error -match glob -result {*seed*}
 
+# sample sigmas: sink 1, 2, 3 -> 1; source 0, 0, 3 -> sqrt(3); offset -1, 1, 1 -> sqrt(4/3)
+# (a population sigma, n in place of n - 1, would give 0.816, 1.414 and 0.943)
+test sigmas-samples {sample standard deviations of the sample runs} -body {
+    set f [yield::sigma_figures [file join $cases spec] tt]
+    lmap k {offset_mv sink_pct source_pct n_match n_offset} { format %.4f [dict get $f $k] }
+} -result {1.1547 1.0000 1.7321 3.0000 3.0000}
+
+test sigmas-samples-missing {a sample without its figure fails} -body {
+    yield::sigma_figures [file join $cases bad] tt
+} -returnCodes error -match glob -result {*0 lines 'sink_pct = ...'*}
+
+test sigmas-samples-corner {no sample at the corner fails} -body {
+    yield::sigma_figures [file join $cases spec] slow_cold
+} -returnCodes error -match glob -result {*no sample of match at slow_cold*}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
