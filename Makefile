@@ -5,6 +5,8 @@
 #   make test     what CI runs: build, generated-file check, Tcl tests, rule-script tests, logic
 #                 benches, the unknown-output test, signoff run
 #   make plots    pictures of the drawn cells in doc/ (KLayout)
+#   make flow     the logic through the kit's stock OpenROAD flow to a routed, filled GDS
+#   make flow-figures   the flow's slack at slow and fast and its violation count
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 .DEFAULT_GOAL := all
@@ -24,7 +26,7 @@ TOOLS      := xschem yosys iverilog vvp tclsh ngspice python3 signoff magic patc
 WHOLE_TT   := build/signoff/gannet.sim.whole_cosim/spec/whole_cosim/tt
 PYTHON_EXE ?= python3
 
-.PHONY: all env gds plots sim test check-generated tcltest rules-test rule-figures logic-bench reset-figure unknown-test signoff schematics crossings clean
+.PHONY: all env gds plots flow flow-figures flow-env flow-plot sim test check-generated tcltest rules-test rule-figures logic-bench reset-figure unknown-test signoff schematics crossings clean
 
 all: env $(NETLISTS) build/sar/sar.spice gds
 
@@ -55,6 +57,65 @@ build/gds/%.gds: layout/%.tcl scripts/rhigh_marks.py | env
 plots: $(GDS)
 	@command -v klayout >/dev/null || { echo "make: klayout not found on PATH"; exit 1; }
 	for c in $(DRAWN); do klayout -zz -r scripts/layout_png.py -rd gds=build/gds/$$c.gds -rd png=doc/layout_$$c.png; done
+
+# the logic through the kit's stock OpenROAD flow (ORFS under FLOW_HOME, platform ihp-sg13g2;
+# flow/config.mk): synthesis by ORFS's slang front end, floorplan, placement, clock tree,
+# routing, filler cells, metal fill, GDS, and the platform's KLayout DRC deck on the GDS (make
+# drc). The same deck runs again with its global density rules off (densityRules=false, the
+# deck's own switch): the violations figure counts that run (flow/config.mk says why). Everything
+# goes under build/flow (ORFS's WORK_HOME); the run starts afresh each time its inputs change.
+# flow_time.txt holds ORFS's wall and CPU time; flow.log the whole of ORFS's output.
+FLOW_DIR   := build/flow
+FLOW_RES   := $(FLOW_DIR)/results/ihp-sg13g2/gannet_sar/base
+FLOW_REP   := $(FLOW_DIR)/reports/ihp-sg13g2/gannet_sar/base
+FLOW_LOG   := $(FLOW_DIR)/logs/ihp-sg13g2/gannet_sar/base
+FLOW_SRC   := rtl/sar.sv flow/config.mk flow/constraint.sdc flow/make_tracks.tcl flow/fastroute.tcl flow/post_cts.tcl
+ORFS        = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+              WORK_HOME=$(CURDIR)/$(FLOW_DIR) FLOW_ROOT=$(CURDIR) NUM_CORES=2
+KIT_LIB     = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+FLOW_DRC_DECK = $(FLOW_HOME)/platforms/ihp-sg13g2/drc/sg13g2_minimal.lydrc
+
+flow-env: env
+	@test -n "$(FLOW_HOME)" && test -f "$(FLOW_HOME)/Makefile" || { echo "make: FLOW_HOME does not hold the OpenROAD flow (ORFS)" >&2; exit 1; }
+	@for t in openroad yosys klayout; do command -v $$t >/dev/null || { echo "make: $$t not found on PATH" >&2; exit 1; }; done
+	@env time -o /dev/null true 2>/dev/null || { echo "make: GNU time (env time) not found" >&2; exit 1; }
+
+flow: $(FLOW_RES)/6_final.gds $(FLOW_REP)/6_drc_block.lyrdb
+
+$(FLOW_RES)/6_final.gds: $(FLOW_SRC) | flow-env
+	@rm -rf $(FLOW_DIR) && mkdir -p $(FLOW_DIR)
+	@echo "flow: ORFS on gannet_sar, 2 threads, into $(FLOW_DIR) (log $(FLOW_DIR)/flow.log)" >&2
+	@env time -f "wall_s = %e\ncpu_user_s = %U\ncpu_sys_s = %S" -o $(FLOW_DIR)/flow_time.txt \
+	  $(ORFS) finish drc > $(FLOW_DIR)/flow.log 2>&1 || { tail -n 40 $(FLOW_DIR)/flow.log >&2; echo "make: the OpenROAD flow failed (log $(FLOW_DIR)/flow.log)" >&2; rm -f $@; exit 1; }
+	@test -s $@ || { echo "make: the flow wrote no $@" >&2; exit 1; }
+	@test -s $(FLOW_REP)/6_drc_count.rpt || { echo "make: the flow's KLayout DRC wrote no count" >&2; rm -f $@; exit 1; }
+	@sed 's/^/flow: /' $(FLOW_DIR)/flow_time.txt >&2
+
+$(FLOW_REP)/6_drc_block.lyrdb: $(FLOW_RES)/6_final.gds
+	@rm -f $@
+	@klayout -zz -rd in_gds=$(CURDIR)/$< -rd report_file=$(CURDIR)/$@ -rd densityRules=false \
+	  -r $(FLOW_DRC_DECK) > $(FLOW_LOG)/6_drc_block.log 2>&1 || { tail -n 20 $(FLOW_LOG)/6_drc_block.log >&2; echo "make: the block-level KLayout DRC failed" >&2; rm -f $@; exit 1; }
+	@test -s $@ || { echo "make: the block-level KLayout DRC wrote no $@" >&2; exit 1; }
+
+# the figures of the routed logic: OpenSTA on its own at each corner (slow, then fast; the SDC,
+# its 5% derate, the flow's routed parasitics), then scripts/flow_post.tcl, which prints
+# setup_slack_ns and hold_slack_ns (worst of both corners) and violations
+flow-figures: flow
+	@mkdir -p $(FLOW_DIR)/sta
+	@for c in slow fast; do \
+	  case $$c in slow) lib=$(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib;; fast) lib=$(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib;; esac; \
+	  STA_CORNER=$$c STA_LIB=$$lib STA_RESULTS=$(FLOW_RES) GANNET_SDC=flow/constraint.sdc \
+	    openroad -no_init -threads 1 -exit flow/sta_corner.tcl > $(FLOW_DIR)/sta/$$c.log 2>&1 \
+	    || { tail -n 20 $(FLOW_DIR)/sta/$$c.log >&2; echo "make: OpenSTA failed at $$c ($(FLOW_DIR)/sta/$$c.log)" >&2; exit 1; }; \
+	done
+	@tclsh scripts/flow_post.tcl $(FLOW_DIR)/sta/slow.log $(FLOW_DIR)/sta/fast.log $(FLOW_LOG)/5_2_route.log \
+	  $(FLOW_REP)/5_route_drc.rpt $(FLOW_REP)/6_drc_block.lyrdb $(FLOW_REP)/6_finish.rpt
+	@echo "flow: the deck with its global density rules (make drc): $$(cat $(FLOW_REP)/6_drc_count.rpt) items, not counted" >&2
+
+# a picture of the routed logic in doc/ (KLayout)
+flow-plot: flow
+	@command -v klayout >/dev/null || { echo "make: klayout not found on PATH"; exit 1; }
+	klayout -zz -r scripts/layout_png.py -rd gds=$(FLOW_RES)/6_final.gds -rd png=doc/layout_sar.png -rd width=500 -rd hollow=1 -rd hide_dt=22
 
 # the logic: Yosys to kit cells, then typed out as a SPICE subcircuit of kit cells
 build/sar/sar_syn.v: rtl/sar.sv scripts/synth/sar_synth.tcl | env

@@ -106,6 +106,26 @@ and both planted faults are caught. The drift row is reported, not bound: the tr
 of power-up, so the outputs move by that much if the temperature moves afterwards; a system that
 needs less recalibrates by cycling en.
 
+The logic's layout: `make flow` takes rtl/sar.sv through the kit's stock OpenROAD flow (ORFS
+under FLOW_HOME, platform ihp-sg13g2; flow/config.mk, flow/constraint.sdc): synthesis by ORFS's
+slang front end, floorplan, placement, the clock tree through the two kit clock gates, repair at
+the slow and fast corners, routing, filler cells, metal fill, GDS and the platform's KLayout DRC
+deck. `make flow-figures` then times the routed block in OpenSTA at each corner on its own (kit
+Liberty slow 1.08 V 125 C and fast 1.32 V -40 C, the 500 kHz clock, a 5% derate early and late,
+the flow's OpenRCX parasitics of the routed layout) and adds up its violations. In the run
+`signoff sim signoff/gannet.toml flow --corner tt -j 2` on 2026-12-26, from an empty build/flow,
+all three flow rows were met, from the routed and extracted layout: 110 cells on a 98.6 um square
+die (1706 um2 of cells, 45% of the core); worst setup slack 498.775 ns at slow (an asynchronous
+input's quarter-period budget through the override multiplexer to code, with the output's
+half-period budget; register to register 1998.3 ns in the same layout at slow); worst hold
+slack 0.188 ns at fast; 0 violations (detailed-route DRC, antenna nets, the KLayout deck with its
+global density rules off, max slew, fanout and capacitance, 0 each). The full deck gives 13
+density items: Metal1 to 5, Activ and GatPoly are below the kit's global minimum on a block this
+size, which the kit states for the whole chip and the chip's fill sets; they are not counted.
+ORFS took 59.6 s of wall time and 71.7 CPU-seconds (57.2 s user, 14.6 s system) on 2 threads;
+the timing and counts under 2 s more. `make flow-plot` draws doc/layout_sar.png from that GDS
+(outlines, metal fill left out).
+
 ## Use
 
 - `make sim` runs the main job: the whole circuit at typical on transistors, with the logic
@@ -119,10 +139,14 @@ needs less recalibrates by cycling en.
 - `make crossings` runs each block's shortest bench at the crossings (signoff/crossings/), outside
   CI; `make plots` draws the pictures of the drawn cells in doc/; `make rule-figures` prints the
   rule script's counts.
+- `make flow` runs the logic through the OpenROAD flow into build/flow (about a minute on
+  2 threads); `make flow-figures` prints its slack and violations (the flow bench); `make
+  flow-plot` draws doc/layout_sar.png.
 
 The project needs `signoff`, the sign-off command installed on this machine, besides xschem,
 ngspice, Yosys, Icarus Verilog, Magic, tclsh, python3 with the klayout module, patch and the IHP
-SG13G2 kit under PDK_ROOT (the KLayout program for `make plots`). Only a signoff run whose last
+SG13G2 kit under PDK_ROOT, and for the logic's flow OpenROAD, the OpenROAD flow scripts (ORFS)
+under FLOW_HOME, the KLayout program (also for `make plots`) and GNU time. Only a signoff run whose last
 line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the
 pending list.
 
@@ -145,7 +169,8 @@ drawn cells (core, startup, mirrors; `make` writes their GDS into build/gds, and
 `scripts/rhigh_marks.py` then adds the nSD and EXTBlock layers that Magic leaves off the kit's
 rhigh resistors, by the kit's own Magic rules, without which LVS sees no resistor); `signoff/CELL.toml`
 signs each off, with the corners of `signoff/drawn/corners.toml`. `rtl/sar.sv` the logic,
-`scripts/synth/` its synthesis and SPICE typing, `tb/` its Icarus benches and its d_cosim wrapper.
+`scripts/synth/` its synthesis and SPICE typing, `tb/` its Icarus benches and its d_cosim wrapper,
+`flow/` its OpenROAD flow (configuration, SDC, the flow's hooks, the per-corner timing script).
 `benches/` the ngspice decks and the whole-circuit command benches (`benches/whole.tcl`);
 `scripts/` the Tcl post-processing and `scripts/rules.py`, the project's own measure of LU.b and
 the wide-line spacing; `tests/` the tcltest cases, `tests/rules_test.py`, and in `tests/faults/`
