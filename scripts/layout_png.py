@@ -1,4 +1,5 @@
-# A picture of a drawn cell, or of the routed logic, for the docs: KLayout draws the GDS with the kit's layer colours.
+# A picture of a drawn cell, or of the routed logic, for the docs: KLayout draws the GDS with
+# the kit's layer colours.
 #   klayout -zz -r scripts/layout_png.py -rd gds=build/gds/core.gds -rd png=doc/layout_core.png
 # Optional: -rd width=1200 (pixels; the height follows the cell's aspect); -rd hollow=1 draws
 # every layer as outlines only (a routed block's picture stays a few tens of kB); -rd hide_dt=22
