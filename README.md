@@ -122,8 +122,9 @@ slack 0.188 ns at fast; 0 violations (detailed-route DRC, antenna nets, the KLay
 global density rules off, max slew, fanout and capacitance, 0 each). The full deck gives 13
 density items: Metal1 to 5, Activ and GatPoly are below the kit's global minimum on a block this
 size, which the kit states for the whole chip and the chip's fill sets; they are not counted.
-ORFS took 59.6 s of wall time and 71.7 CPU-seconds (57.2 s user, 14.6 s system) on 2 threads;
-the timing and counts under 2 s more. `make flow-plot` draws doc/layout_sar.png from that GDS
+ORFS took 59.6 s of wall time and 71.7 CPU-seconds (57.2 s user, 14.6 s system) on 2 threads,
+the timing and counts under 2 s more; the same run after `make clean all` gave the same figures
+in 67.6 s (81.1 CPU-seconds), other jobs sharing the machine. `make flow-plot` draws doc/layout_sar.png from that GDS
 (outlines, metal fill left out).
 
 ## Use
