@@ -1,5 +1,6 @@
-// gannet_sar_cosim: the synthesised gannet_sar with the kit cells' Verilog, as ngspice's d_cosim
-// runs it in Icarus. One input vector and one output vector; element k of each is d_cosim's
+// gannet_sar_cosim: gannet_sar with the kit cells' Verilog, as ngspice's d_cosim runs it in
+// Icarus: the synthesised netlist in the whole-circuit benches, rtl/sar.sv in the logic bench
+// around the model. One input vector and one output vector; element k of each is d_cosim's
 // port k (the shim maps port 0 to the leftmost bit).
 //   in:  clk en ok ovr_en trim_ovr[0] .. trim_ovr[4] cmp
 //   out: code[0] .. code[4] done cal_en strobe unknown
