@@ -106,6 +106,28 @@ and both planted faults are caught. The drift row is reported, not bound: the tr
 of power-up, so the outputs move by that much if the temperature moves afterwards; a system that
 needs less recalibrates by cycling en.
 
+The logic's bench around the model (`benches/logic.tcl`, row logic_bench, figure
+logic.failures) runs the search as written, rtl/sar.sv with the kit cells' Verilog for its
+clock gates, event-driven in Icarus through ngspice's d_cosim, against the Verilog-A model with
+the card that the model bench fitted at tt, in one transient of 2.05 ms. Each of 16 trim cases
+is its own instance of the model with the core current scaled by a factor from 0.5 to 1.5, so
+the crossing of the model's equation runs from below code 0 to past code 31 (each at least
+0.47 LSB from a code boundary); the case passes when the code equals the one the model's
+equations give (computed in Tcl from the same card), done rises at the 34th clock edge after
+ok (66.5 us after it here), and code 16 and done 0 hold while en is low. Then, on one instance
+(code 23): the override after done (trim_ovr at once, with done 1 and cal_en 0, and followed
+while it is held; released, the held code with done 1), the clock and VREF gone after done
+(code and done held 100 us, an override answered with the clock stopped), en cycled (code 16
+and done 0 while low, the same code again), the override raised mid-search and left (code 16
+and done 0 until en is cycled, then a full calibration), the clock stopped for 60 us
+mid-search (the code, done 0 and cal_en 1 held; the search then ends on its 34th edge with the
+same code), VREF at 0 V at en rising (code 31, done on time), and the wrapper's unknown flag
+low throughout. It prints a line for each of the 24 cases and `failures = N`. In
+`signoff sim signoff/gannet.toml logic --corner tt` on commit 678bdef (model and RTL, no
+transistor) it printed failures = 0 in 8.2 s of wall time (ngspice 4.5 s); the planted fault
+tests/faults/sar_lsb_ignores_cmp.patch (the last decision ignores cmp), run the same way on a
+patched copy of that commit, gave failures = 14.
+
 ## Use
 
 - `make sim` runs the main job: the whole circuit at typical on transistors, with the logic
@@ -149,7 +171,8 @@ signs each off, with the corners of `signoff/drawn/corners.toml`. `rtl/sar.sv` t
 `benches/` the ngspice decks and the whole-circuit command benches (`benches/whole.tcl`);
 `scripts/` the Tcl post-processing and `scripts/rules.py`, the project's own measure of LU.b and
 the wide-line spacing; `tests/` the tcltest cases, `tests/rules_test.py`, and in `tests/faults/`
-the planted faults (the supply monitor's tap, the start-up's tie strip, and the unknown logic
-output of `make unknown-test`). `signoff/` the configurations, the locked limits, the crossings
+the planted faults (the supply monitor's tap, the start-up's tie strip, the unknown logic
+output of `make unknown-test`, and the search's last decision ignoring cmp, which the logic's
+bench around the model catches). `signoff/` the configurations, the locked limits, the crossings
 configuration and the pending list. `doc/` the design review table (design_review.rst), the
 design notes and the pictures of the drawn cells.
