@@ -5,6 +5,8 @@
 #   make test     what CI runs: build, generated-file check, Tcl tests, rule-script tests, logic
 #                 benches, the unknown-output test, signoff run
 #   make plots    pictures of the drawn cells in doc/ (KLayout)
+#   make curves   the runs behind the datasheet's curves, into build/curves/ (not in CI)
+#   make datasheet-plots   the datasheet's curves in doc/curve_*.png from those runs (gnuplot)
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 .DEFAULT_GOAL := all
@@ -163,6 +165,50 @@ crossings: all
 	signoff sim signoff/crossings/crossings.toml $(CROSS_BENCHES) --corner slow_cold_hi,fast_hot_lo --samples 0 -j 2 --out build/crossings/supply 2>&1 | tee build/crossings/supply.log || rc=1; \
 	signoff sim signoff/crossings/crossings.toml $(CROSS_BENCHES) --corner ss_res_bcs,ff_res_wcs --samples 0 -j 2 --at temp=-40,85 --out build/crossings/passives 2>&1 | tee build/crossings/passives.log || rc=1; \
 	exit $$rc
+
+# the datasheet's curves, outside CI: each bench once, one after the other, two cores each, into
+# build/curves/NAME (bash's time prints each run's wall time); then datasheet-plots turns their
+# files into tables (scripts/curves.tcl, which prints each curve's figures) and doc/curve_*.png
+CURVES     := powerup supply drift compliance startup
+CORNERS3   := tt slow_cold fast_hot
+CURVE_SIM  := signoff sim signoff/gannet.toml
+.PHONY: curves $(CURVES:%=curve-%) datasheet-plots
+curves: $(CURVES:%=curve-%)
+
+curve-powerup: all
+	time $(CURVE_SIM) whole_cosim --corner tt --samples 0 -j 2 --out build/curves/powerup
+
+curve-supply curve-drift curve-compliance: curve-%: all
+	time $(CURVE_SIM) $* --corner tt,slow_cold,fast_hot --samples 0 -j 2 --out build/curves/$*
+
+curve-startup: all
+	time $(CURVE_SIM) startup --corner tt,slow_cold,fast_hot --at tramp=1e-6,1e-3 --samples 0 -j 2 --out build/curves/startup
+
+# the datasheet's curves from the runs of make curves: scripts/curves.tcl writes each table and
+# prints its figures, scripts/plots/*.gp draws doc/curve_*.png
+CTAB       := build/curves/tab
+CRUN       := build/curves
+DRAWN_TXT  := extracted core, start-up and mirrors; other cells schematic
+HELD_TXT   := extracted core, start-up and mirrors; trim and rcal schematic
+datasheet-plots:
+	@command -v gnuplot >/dev/null || { echo "make: gnuplot not found on PATH"; exit 1; }
+	@mkdir -p $(CTAB)
+	@echo "== powerup: whole_cosim at tt"
+	tclsh scripts/curves.tcl powerup $(CRUN)/powerup/spec/whole_cosim/tt/cosim $(CTAB)/powerup.tab
+	gnuplot -e "tab='$(CTAB)/powerup.tab'; png='doc/curve_powerup.png'; run='whole_cosim bench, tt, logic through d_cosim; $(DRAWN_TXT)'" scripts/plots/powerup.gp
+	@for b in supply drift compliance; do for c in $(CORNERS3); do \
+	  echo "== $$b at $$c"; \
+	  tclsh scripts/curves.tcl $$b $(CRUN)/$$b/spec/$$b/$$c $(CTAB)/$${b}_$$c.tab; \
+	done; done
+	gnuplot -e "dir='$(CTAB)'; png='doc/curve_supply.png'; run='supply bench; $(HELD_TXT)'" scripts/plots/supply.gp
+	gnuplot -e "dir='$(CTAB)'; png='doc/curve_drift.png'; run='drift bench; $(HELD_TXT)'" scripts/plots/drift.gp
+	gnuplot -e "dir='$(CTAB)'; png='doc/curve_compliance.png'; run='compliance bench; $(HELD_TXT)'" scripts/plots/compliance.gp
+	@for c in $(CORNERS3); do for r in 1us:1e-06 1ms:0.001; do \
+	  echo "== startup at $$c, $${r%%:*} ramp"; \
+	  tclsh scripts/curves.tcl startup $(CRUN)/startup/spec/startup/$${c}_tramp_$${r#*:} $(CTAB)/startup_$${c}_$${r%%:*}.tab; \
+	done; done
+	gnuplot -e "dir='$(CTAB)'; png='doc/curve_startup.png'; run='startup bench; $(HELD_TXT)'" scripts/plots/startup.gp
+	@ls -l doc/curve_*.png
 
 clean:
 	rm -rf build

@@ -7,6 +7,9 @@
 * output, the same all along the ramp and at its 0.6 V reference, so it cancels in the ratio
 * (a 200 us ramp gives the same figure within 0.01 %). No figure unless the search settled and
 * isnk0 held still (0.01 %) over the first microsecond at 0.6 V.
+* Writes compliance.dat (the transient: the sink voltage v(k0) and the four sinks, taken positive)
+* and compliance_ref.dat (the ramp's start and end times), from which scripts/curves.tcl draws the
+* datasheet's curve.
 .include $ROOT/benches/held.inc
 .param ct0=2u ct1=3u ct2=6u tramp=50u
 .csparam ct0='ct0'
@@ -60,5 +63,17 @@ if settled
 else
   echo "compliance: not settled; no figure"
 end
+let isnk0 = -i(vk0)
+let isnk1 = -i(vk1)
+let isnk2 = -i(vk2)
+let isnk3 = -i(vk3)
+set wr_singlescale
+set wr_vecnames
+wrdata compliance.dat v(k0) isnk0 isnk1 isnk2 isnk3
+setplot new
+let idx = 0
+let t_ramp0 = ct2
+let t_ramp1 = ct3
+wrdata compliance_ref.dat t_ramp0 t_ramp1
 .endc
 .end

@@ -1,7 +1,9 @@
 * drift: output isrc0 (held at 0.6 V) at the held code found at the corner (the trim search in
-* held.inc), the temperature then stepped to -40, 0, 27, 55 and 85 C with the code kept.
+* held.inc), the temperature then stepped from -40 to 85 C (nine steps) with the code kept.
 * The first run is at the corner's own temperature (.temp), read back from a B source on temper.
-*   drift_pct  100 x max over the five temperatures of |I(T)/I(T_corner) - 1|
+*   drift_pct  100 x max over the nine temperatures of |I(T)/I(T_corner) - 1|
+* Writes drift.dat: per temperature (temp_c, the scale) isrc0, isnk0 (taken positive) and the
+* rhigh unit, from which scripts/curves.tcl draws the datasheet's curve.
 * A replica rhigh unit (mismatch off) shows that the kit's resistor follows the temperature:
 * rtc_ppm is its mean slope from -40 to 85 C over its 27 C value, about -2300 ppm/K.
 * No figure unless the search settled and isrc0 held within 0.01 % over each run's last 5 us.
@@ -22,20 +24,32 @@ let drift = 0
 let rlo = 0
 let rhi = 0
 let rnom = 0
+* the curve's table, one entry a temperature (nine: the figure's five and four between them)
+let tl = vector(9)
+let isl = vector(9)
+let ikl = vector(9)
+let rul = vector(9)
+let n = 0
 * at the corner's temperature (reset in held.inc restored .temp)
 tran 50n $&tset
 meas tran tcorner find v(tcn) at=$&tmeas
 meas tran icorner find i(vs0) at=$&tmeas
 let iref = icorner
 echo "at the corner, $&tcorner C: isrc0 $&iref A"
-foreach t -40 0 27 55 85
+foreach t -40 -20 0 10 27 40 55 70 85
   option temp = $t
   tran 50n $&tset
   meas tran tnow find v(tcn) at=$&tmeas
   meas tran it find i(vs0) at=$&tmeas
+  meas tran ik find i(vk0) at=$&tmeas
   meas tran it5 find i(vs0) at=$&tchk
   meas tran iru find i(vru) at=$&tmeas
   let runit = -5m/iru
+  let tl[n] = tnow
+  let isl[n] = it
+  let ikl[n] = -ik
+  let rul[n] = runit
+  let n = n + 1
   let dev_pct = 100*(it/iref - 1)
   let moved_pct = 100*(it/it5 - 1)
   if abs(it/it5 - 1) > 1e-4
@@ -63,5 +77,13 @@ if settled
 else
   echo "drift: not settled; no figures"
 end
+setplot new
+let temp_c = const.tl
+let isrc0 = const.isl
+let isnk0 = const.ikl
+let runit = const.rul
+set wr_singlescale
+set wr_vecnames
+wrdata drift.dat isrc0 isnk0 runit
 .endc
 .end

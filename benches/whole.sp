@@ -2,7 +2,9 @@
 * sleep (VREF to 0 V, clock stopped), supply stepped to 1.08 V and 1.32 V at the held code.
 * benches/whole.tcl includes it after the top level and one of the two gannet_sar subcircuits
 * (kit cells, or d_cosim). Echoes t_done_us, code, rcal_ohm, iq_ua; writes done.dat, sleep.dat,
-* line.dat and state.dat, from which scripts/whole_post.tcl and scripts/bridge_post.tcl work.
+* line.dat and state.dat, from which scripts/whole_post.tcl and scripts/bridge_post.tcl work, and
+* wave.dat and wave_ref.dat, the power-up waveforms on the run's 20 ns grid and the times of the
+* stimulus, from which scripts/curves.tcl draws the datasheet's timing diagram.
 * The at-done figures are read 0.1 us after done rises.
 .param tramp=1u
 .param tref='tramp*1.08/vdd'
@@ -66,6 +68,8 @@ xrh rh 0 0 rhigh w=4u l=3.525u m=1 b=0 mm_ok=0
 vrh rh 0 5m
 .save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(vdd) v(en) v(xdut.ok) v(xdut.vc)
 + i(vk0) i(vk1) i(vk2) i(vk3) i(vs0) i(vs1) i(vsup) i(vru) i(vrh)
+* for the timing diagram only
+.save v(clk) v(vref) v(xdut.strobe) v(xdut.cal_en)
 * Kit stdcells need chgtol=1e-16 (a cell node's charge swing is about 1 fC: at the default
 * 1e-14 C, steps where a latch flips are accepted wrongly); reltol 1e-3 also gives wrong logic.
 * trtol=1 (default 7): at slow_cold the run stopped 3-4 ns into a falling clock edge ('timestep
@@ -163,5 +167,15 @@ let t_done_us = tran1.t_done_us
 let code = tran1.code
 wrdata state.dat t_done_us code
 wrdata line.dat lo_isnk0 lo_isnk1 lo_isnk2 lo_isnk3 lo_isrc0 lo_isrc1 hi_isnk0 hi_isnk1 hi_isnk2 hi_isnk3 hi_isrc0 hi_isrc1
+* the timing diagram's waveforms, linearized to the 20 ns step of the tran (about 1.4 MB, in the
+* run's folder only), and the stimulus: the time the supply passes 1.08 V, the time VREF starts to
+* fall (sleep entry; the clock has stopped before it) and the corner's supply
+let tref = tref
+let tsleep = tsleep
+let vsupply = vsupply
+wrdata wave_ref.dat tref tsleep vsupply
+setplot tran1
+linearize v(vdd) v(en) v(vref) v(xdut.ok) v(clk) v(xdut.strobe) v(code0) v(code1) v(code2) v(code3) v(code4) v(done) v(xdut.cal_en)
+wrdata wave.dat v(vdd) v(en) v(vref) v(xdut.ok) v(clk) v(xdut.strobe) v(code0) v(code1) v(code2) v(code3) v(code4) v(done) v(xdut.cal_en)
 .endc
 .end

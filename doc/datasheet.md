@@ -1,0 +1,279 @@
+# gannet-bias: datasheet
+
+gannet-bias is a self-calibrating bias generator for the analog peripherals of a low-power
+microcontroller on IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, -40 to 85 C). A weak-inversion
+self-biased cascode core makes a current of n U_T ln K over a trimmed rhigh resistor. At power-up
+a 5-bit successive-approximation search trims that resistor until a scaled copy of the current,
+across a calibration resistor R_cal of the same rhigh unit, equals the chip's reference VREF
+(0.4 V). The code is then held in flip-flops: four NMOS sinks and two PMOS sources keep their
+current through sleep with VREF and the clock off.
+
+Each output is VREF / (2 R_cal), scaled by (1 - LSB/2), with R_cal the kit's value of the
+calibration resistor at the process corner and temperature: 1 uA at typical, about 0.70 uA at
+slow_cold and 1.5 uA at fast_hot. The outputs follow VREF over the resistor, not a fixed current;
+a system that needs a current independent of the resistor's process and temperature must scale
+for it (see Drift).
+
+Status: a first draft. Every figure below names the run that made it. The electrical
+characteristics table is not filled yet (see Electrical characteristics).
+
+## Block diagram
+
+```
+ vdd ─┬────────────┬────────────────────────┬───────────────────────────┐
+ en ─►│ startup    │ inj                    │ pb                        │
+      │ strong +   ├─────►┌──────────┐  pb  ┌┴─────────────────────────┐ │
+      │ weak inj.  │ sense│ core     ├─────►│ mirrors: 2 PMOS sources, ├─┼─► isrc[1:0]
+      └──┬─────────┘◄─────┤ K = 16,  │      │ cal copy, nref, 4 cas-   ◄─┼── isnk[3:0]
+         │ okc            │ NMOS cas-│      │ coded NMOS sinks         │ │
+  ┌──────┴─────┐ vref     │ coded    │      └──┬───────────────────────┘ │
+  │ supmon:    │◄──       └────┬─────┘         │ ical (cal_en)           │
+  │ okc and    │                │ rs       ┌────┴────┐ vc ┌────────┐  ┌───┴──────┐
+  │ vdd > 1.04 │           ┌────┴─────┐    │ rcal    ├───►│ preamp ├─►│ latch    ├─ cmp
+  └──────┬─────┘           │ trim 5 b │    └─────────┘    └───▲────┘  └───▲──────┘
+         │ ok              └────▲─────┘              vref ────┘   strobe  │
+ clk, ovr_en, trim_ovr ──►[ sar: SystemVerilog on sg13g2 stdcells ]──► code[4:0], done, cal_en
+```
+
+- **core**: a 1:16 NMOS pair in weak inversion with low-voltage cascodes biased from the loop's
+  own diode-connected devices, a long-channel uncascoded PMOS mirror; en low pulls it off.
+- **startup**: a strong injector that acts during the supply ramp or at en rising and is then
+  turned fully off; a weak always-on injector of tens of nA into the 1x diode stack; `okc`, a
+  logic level that says the core runs.
+- **supmon**: lets `ok` through to the logic once the core runs and vdd x 5/13 has passed VREF
+  (about 1.045 V), so that a search started early on a slow ramp waits for the supply.
+- **trim**: R_core = R0 (0.75 + 0.5 code/31), binary rhigh segments shorted by NMOS switches.
+- **mirrors**: the PMOS sources, the calibration copy (switched by cal_en), the nref feed and
+  the four cascoded NMOS sinks, common centroid with dummies.
+- **rcal, preamp, latch**: the calibration resistor and the comparator (a PMOS-input
+  preamplifier and a StrongARM latch with an SR stage); off once cal_en = 0.
+- **sar**: the search logic, synthesised to the kit's sg13g2 standard cells; it gates its own
+  clock once done.
+
+Core, startup and mirrors are drawn and extracted (capacitance only); sign-off simulates their
+extraction in every bench that uses them. trim, rcal, supmon, preamp, latch and the logic are
+simulated from their schematics (the logic from its synthesised netlist).
+
+## Pins
+
+| pin | dir | level | function |
+|---|---|---|---|
+| vdd | supply | 1.08-1.32 V | supply of every block; all devices sg13_lv |
+| vss | supply | 0 V | ground |
+| en | in | logic (vdd) | 0: analog off, logic reset (code 16, done 0); 1: start, calibrate, hold. The system's enable and reset |
+| clk | in | logic, 500 kHz | the search's clock; may stop once done = 1 |
+| vref | in | 0.4 V | the calibration reference; valid from en rising until done rises; may fall to 0 V after |
+| ovr_en | in | logic | 1: code = trim_ovr at once, no search, done = 1, cal_en = 0 |
+| trim_ovr0..4 | in | logic | the override code (bit 0 first) |
+| isnk0..3 | out | 0.35-0.8 V | NMOS sinks, cascoded: current into the pin |
+| isrc0..1 | out | 0.6 V in every bench | PMOS sources: current out of the pin; the specification gives them no compliance range |
+| code0..4 | out | logic (vdd) | the held code (bit 0 first); 16 in reset |
+| done | out | logic (vdd) | 1 once the code is final; 0 in reset and while a search runs |
+
+The benches drive and load the pins as a system would: VREF through 10 kOhm; clk, en and the
+override inputs through 1 kOhm with 10 ns edges; outputs held at 0.6 V with 1 pF of wiring;
+code and done each load one kit buffer input. cal_en, strobe, ok and cmp are internal nodes;
+cal_en and strobe appear in the timing diagram below.
+
+## Power-up sequence
+
+![Power-up timing diagram](curve_powerup.png)
+
+The diagram is one run of the whole circuit on transistors with the logic event-driven through
+ngspice's d_cosim (kit buffers on transistors at every crossing), at tt: supply ramp of 1 us to
+1.2 V, en rising as the supply passes 1.08 V, VREF 0.4 V and the 500 kHz clock from the bench.
+Times are from the supply passing 1.08 V (t_ref = 0.9 us); figures printed by
+`scripts/curves.tcl powerup` from that run:
+
+| event | time | what it is |
+|---|---|---|
+| en rises | 0.01 us | the bench's en edge (10 ns through 1 kOhm) |
+| ok rises | 0.23 us | core running and vdd x 5/13 above VREF |
+| first strobe | 17.01 us | the 9th rising clock edge after ok (2 synchroniser cycles, 4 settling cycles at code 16, then bit 4's 4th cycle) |
+| strobes | 5 | one a bit, bits 4 to 0; code 16, 24, 20, 18, 17, held 16 |
+| cal_en falls | 51.01 us | the 26th rising clock edge after ok: preamp, latch and calibration copy off; ok falls with it (the supply monitor runs while cal_en is high) |
+| done rises | 67.01 us | the 34th edge: 8 cycles after cal_en for the outputs to settle; the logic's clock is then gated |
+| VREF valid window | 67.0 us | en rising to done |
+| VREF falls (bench) | 80 us | the bench's sleep entry; the bench's last clock edge is at 77.01 us |
+
+The sequence in words:
+
+1. The supply ramps. en may rise at any time during or after the ramp; it may be tied to the
+   supply (the ramp bench: 1 ms ramp at fast_hot, en tied to vdd, error 0.88 % at done in the CI
+   run of the extracted cells).
+2. With en high the core starts (t95 within 1 us after the supply passes 1.08 V on a 1 us ramp,
+   see Start-up), and the supply monitor raises ok once vdd has passed about 1.045 V.
+3. The logic synchronises ok (2 cycles), waits 4 cycles at code 16, then decides bits 4 to 0,
+   4 cycles each, with one strobe of the comparator at the end of each bit.
+4. cal_en falls after the last decision; 8 cycles later done rises. From then on VREF and the
+   clock may go: the code is held, and the outputs keep their current (accuracy in sleep with
+   VREF at 0 V and the clock stopped, within 1.2 % at every corner in the CI run).
+
+With a 500 kHz clock done rises 68 us after ok (34 cycles); in the CI run with a 1 us ramp done
+rose 67.0 us after the supply passed 1.08 V at every corner (the specification's limit is 100
+us).
+
+### What the system must honour
+
+| signal | requirement |
+|---|---|
+| VREF | 0.4 V, valid from en rising until done rises (67 us in the run above); may fall to 0 V after |
+| clk | 500 kHz, running from en rising until done rises; may stop once done = 1 |
+| en | high for the whole calibration; a low pulse restarts it (below) |
+| ovr_en | low for a calibration |
+| supply | 1.08-1.32 V once the search runs (the supply monitor holds the search below about 1.045 V) |
+
+### When a requirement is not met, and the other modes
+
+These are the modes bench's cases (whole circuit, logic through d_cosim, tt; CI run of the
+extracted cells and the schematic run, same results):
+
+- **VREF absent at en rising** (0 V): the search runs against 0 V and ends with code 31 and
+  done = 1. Code 0 or 31 with done = 1 means the search ran out of range (VREF absent or out of
+  its specification); the system can read it from code0..4.
+- **Recalibration**: en low, then high again, with VREF and the clock valid, runs a new search
+  (the bench holds en low for 2 us). After sleep it found the same code (change 0). VREF must
+  be valid again from the new en rising until done. A system recalibrates this way when the
+  temperature has moved since the last calibration (see Drift).
+- **en low**: the analog blocks are off and the logic is reset: code 16, done 0.
+- **Override**: ovr_en = 1 gives code = trim_ovr and done = 1 at once, with no clock, and
+  cal_en = 0. Raised mid-search it abandons the search (the code was trim_ovr 0.2 us later,
+  done = 1). Lowered again after that, the code returns to 16 with done = 0 until en is cycled:
+  an abandoned search is not resumed.
+- **done = 0** with en high means no calibration has completed.
+
+## Curves
+
+Runs of 2026-12-26 on this machine, one bench at a time, on the sources of the commit that
+adds this datasheet (its parent is e65b47a). Each was made by `make curves` (one target a curve,
+below) and drawn by `make datasheet-plots`, which runs `scripts/curves.tcl` on the run's files
+(it prints the figures quoted here) and the gnuplot scripts in `scripts/plots/`. Corners: tt (tt,
+1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, rhigh wcs), fast_hot (ff, 1.32 V, 85 C, rhigh bcs).
+Core, startup and mirrors are simulated from their extracted layout (capacitance only); the
+other cells from their schematics.
+
+### Power-up
+
+The timing diagram above: `make curve-powerup`, that is `signoff sim signoff/gannet.toml
+whole_cosim --corner tt --samples 0 -j 2 --out build/curves/powerup` (benches/whole.sp through
+benches/whole.tcl, logic through d_cosim), tt. Whole circuit; extracted core, startup, mirrors.
+Its run also printed t_done_us = 67.0066, code = 16, err_pct = 0.948, line_pct = 0.757.
+
+### Output against supply
+
+![Outputs against supply](curve_supply.png)
+
+`make curve-supply`: `signoff sim signoff/gannet.toml supply --corner tt,slow_cold,fast_hot
+--samples 0 -j 2 --out build/curves/supply` (benches/supply.sp): core, startup, trim, mirrors
+and rcal; the trim search finds the code at the corner's own supply and temperature (16 / 6 /
+24), then the supply is stepped from 1.08 to 1.32 V in 30 mV with the code held. cal_en is high
+in this bench (calibration copy on). Extracted core, startup, mirrors.
+
+| corner | code | largest change over 1.08-1.32 V (supply_pct) | sinks | sources |
+|---|---|---|---|---|
+| tt | 16 | 0.757 % | +0.734 % | +0.757 % |
+| slow_cold | 6 | 1.001 % | +1.001 % | +0.903 % |
+| fast_hot | 24 | 1.060 % | +0.979 % | +1.060 % |
+
+The outputs rise with the supply, almost linearly. The whole bench's line figure (in sleep, cal
+copy off) was 0.76 / 1.00 / 1.06 % in the CI run; the specification's limit is 2 %.
+
+### Output against temperature (drift)
+
+![Output against temperature](curve_drift.png)
+
+`make curve-drift`: `signoff sim signoff/gannet.toml drift --corner tt,slow_cold,fast_hot
+--samples 0 -j 2 --out build/curves/drift` (benches/drift.sp): the trim search finds the code at
+the corner (its own temperature: 27, -40 and 85 C), then the temperature is stepped from -40 to
+85 C with the code held. Extracted core, startup, mirrors.
+
+| corner | code | drift_pct (from the calibration temperature) | I(85 C) / I(-40 C) - 1 | isrc0 at 27 C |
+|---|---|---|---|---|
+| tt | 16 | 28.4 % | +79.1 % | 1.006 uA |
+| slow_cold | 6 | 77.0 % | +77.0 % | 0.969 uA |
+| fast_hot | 24 | 44.6 % | +80.5 % | 1.168 uA |
+
+Why it drifts: the calibration is made once, at the temperature of power-up, and the code is
+then held. The core's current is n U_T ln K over the trimmed rhigh resistor, and rhigh has a
+temperature coefficient of about -2300 ppm/K (the bench's replica unit: -2319 ppm/K from -40 to
+85 C). So with the code held the output follows T / R(T): it rises with temperature on both
+counts. The dashed lines are T/R(T) through each corner's 27 C value; the outputs depart from
+them by up to 7.3 % (tt), 7.8 % (slow_cold) and 7.3 % (fast_hot) at the ends of the range,
+rising less than T/R(T) (tr_dev_pct; the core's V_R is not exactly proportional to T).
+
+What a system does about it: the drift is reported by the specification, not bound. A system
+that needs the output within its accuracy at another temperature recalibrates by cycling en when
+the temperature has moved (with VREF valid from en rising until done, and the clock running),
+for example on a temperature sensor's reading or on each wake-up. At the held code the outputs
+move by about 0.45 % per kelvin near 27 C (tt: 0.929 uA at 10 C, 1.067 uA at 40 C).
+
+### Sink current against its voltage (compliance)
+
+![Sink current against its voltage](curve_compliance.png)
+
+`make curve-compliance`: `signoff sim signoff/gannet.toml compliance --corner
+tt,slow_cold,fast_hot --samples 0 -j 2 --out build/curves/compliance` (benches/compliance.sp):
+the four sinks at the held code, their voltage held at 0.35 V and then ramped to 0.8 V in 50 us.
+Extracted core, startup, mirrors.
+
+| corner | isnk0 at 0.6 V | worst change over 0.35-0.8 V (dev_pct) | within 2 % |
+|---|---|---|---|
+| tt | 1.010 uA | 0.211 % | the whole ramp, 0.350-0.8 V |
+| slow_cold | 0.697 uA | 0.161 % | the whole ramp |
+| fast_hot | 1.520 uA | 0.231 % | the whole ramp |
+
+The four sinks lie within 0.002 % of each other here (no mismatch in these runs). The hook in
+the first 10 mV of the ramp is the bench's ramp starting (the sink nodes' capacitance takes
+C dV/dt from then on), not a property of the sinks at rest; the worst change is read there.
+The ramp does not go below 0.35 V, so the curve does not show where compliance ends; the
+specification's range is 0.35-0.8 V with a 2 % limit.
+
+### Start-up
+
+![Start-up](curve_startup.png)
+
+`make curve-startup`: `signoff sim signoff/gannet.toml startup --corner tt,slow_cold,fast_hot
+--at tramp=1e-6,1e-3 --samples 0 -j 2 --out build/curves/startup` (benches/startup.sp): core,
+startup, trim at code 16 and mirrors; the supply ramps in 1 us or 1 ms, en with it. The current
+is the core's resistor branch, over the final current of a second copy started at full supply
+(the reference of the +-5 % band, dotted). Extracted core, startup, mirrors.
+
+| corner | final core current | t95, 1 us ramp | t95, 1 ms ramp |
+|---|---|---|---|
+| tt | 1.015 uA | 0.79 us | 0 |
+| slow_cold | 0.581 uA | 0.61 us | 0 |
+| fast_hot | 1.746 uA | 0.86 us | 0 |
+
+t95 is the last entry into the +-5 % band after the supply passes 1.08 V, 0 when the core is
+already in the band then: on the 1 ms ramp the core reaches half its final current at 0.48 V
+(fast_hot) to 0.58 V (slow_cold) of supply, 455 to 484 us before the crossing (read from the
+tables). At fast_hot the 1 ms curve ends below 1 because the supply is still
+ramping (1.15 V at the run's end) while the reference runs at 1.32 V. The specification's limit
+is 20 us.
+
+## Electrical characteristics
+
+**STUB: to be filled from the next sign-off run** (`signoff run signoff/gannet.toml`, the
+table it leaves in spec/table.md). The rows below are the specification's; no value is given
+here until that run names it.
+
+| parameter | condition | limit | tt | slow_cold | fast_hot | run |
+|---|---|---|---|---|---|---|
+| output current, sink and source | after calibration, outputs at 0.6 V | VREF / (2 R_cal) (1 - LSB/2) | - | - | - | - |
+| accuracy after calibration | every corner, mismatch samples | 4 % (stretch 3 %) | - | - | - | - |
+| line | 1.08-1.32 V, held code | 2 % | - | - | - | - |
+| compliance | 0.35-0.8 V | 2 % | - | - | - | - |
+| matching, sigma | output over output | 1 % | - | - | - | - |
+| start-up, t95 | 1 us and 1 ms ramps | 20 us | - | - | - | - |
+| calibration time | done after the supply passes 1.08 V | 100 us | - | - | - | - |
+| quiescent, outputs excluded | tt, 1.2 V, 27 C | 5 uA | - | - | - | - |
+| drift at the held code | -40 to 85 C | reported | - | - | - | - |
+| comparator offset, sigma | untrimmed | reported | - | - | - | - |
+
+## Curves made elsewhere
+
+**PLACEHOLDER: these three are made outside this datasheet's runs and are not here yet.**
+
+- Output against code at the three corners (the trim's transfer).
+- The yield histogram over mismatch samples.
+- Layout plots of the drawn cells (core, startup, mirrors) and of the routed logic.
