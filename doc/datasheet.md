@@ -89,7 +89,7 @@ Times are from the supply passing 1.08 V (t_ref = 0.9 us); figures printed by
 |---|---|---|
 | en rises | 0.01 us | the bench's en edge (10 ns through 1 kOhm) |
 | ok rises | 0.23 us | core running and vdd x 5/13 above VREF |
-| first strobe | 17.01 us | the 9th rising clock edge after ok (2 synchroniser cycles, 4 settling cycles at code 16, then bit 4's 4th cycle) |
+| first strobe | 17.01 us | with the 9th rising clock edge after ok (the bench's clock rises at 1, 3, 5 ... us): 2 synchroniser cycles, 4 settling cycles at code 16, then bit 4, strobed in its 4th cycle |
 | strobes | 5 | one a bit, bits 4 to 0; code 16, 24, 20, 18, 17, held 16 |
 | cal_en falls | 51.01 us | the 26th rising clock edge after ok: preamp, latch and calibration copy off; ok falls with it (the supply monitor runs while cal_en is high) |
 | done rises | 67.01 us | the 34th edge: 8 cycles after cal_en for the outputs to settle; the logic's clock is then gated |
@@ -109,9 +109,9 @@ The sequence in words:
    clock may go: the code is held, and the outputs keep their current (accuracy in sleep with
    VREF at 0 V and the clock stopped, within 1.2 % at every corner in the CI run).
 
-With a 500 kHz clock done rises 68 us after ok (34 cycles); in the CI run with a 1 us ramp done
-rose 67.0 us after the supply passed 1.08 V at every corner (the specification's limit is 100
-us).
+done rises with the 34th rising clock edge after ok: 66 to 68 us after ok at 500 kHz, as ok
+rises between two edges. In the CI run with a 1 us ramp done rose 67.0 us after the supply
+passed 1.08 V at every corner (the specification's limit is 100 us).
 
 ### What the system must honour
 
@@ -144,10 +144,11 @@ extracted cells and the schematic run, same results):
 
 ## Curves
 
-Runs of 2026-12-26 on this machine, one bench at a time, on the sources of the commit that
-adds this datasheet (its parent is e65b47a). Each was made by `make curves` (one target a curve,
-below) and drawn by `make datasheet-plots`, which runs `scripts/curves.tcl` on the run's files
-(it prints the figures quoted here) and the gnuplot scripts in `scripts/plots/`. Corners: tt (tt,
+Runs of 2026-12-26 on this machine, one bench at a time with two cores, on the sources of
+commit 8a9484e (the commit that adds this datasheet; the benches as committed there). Each was
+made by `make curves` (one target a curve, below) and drawn by `make datasheet-plots`, which
+runs `scripts/curves.tcl` on the run's files (it prints the figures quoted here) and the gnuplot
+scripts in `scripts/plots/`. Corners: tt (tt,
 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, rhigh wcs), fast_hot (ff, 1.32 V, 85 C, rhigh bcs).
 Core, startup and mirrors are simulated from their extracted layout (capacitance only); the
 other cells from their schematics.
@@ -158,6 +159,7 @@ The timing diagram above: `make curve-powerup`, that is `signoff sim signoff/gan
 whole_cosim --corner tt --samples 0 -j 2 --out build/curves/powerup` (benches/whole.sp through
 benches/whole.tcl, logic through d_cosim), tt. Whole circuit; extracted core, startup, mirrors.
 Its run also printed t_done_us = 67.0066, code = 16, err_pct = 0.948, line_pct = 0.757.
+3 min 20 s of wall time.
 
 ### Output against supply
 
@@ -167,7 +169,7 @@ Its run also printed t_done_us = 67.0066, code = 16, err_pct = 0.948, line_pct =
 --samples 0 -j 2 --out build/curves/supply` (benches/supply.sp): core, startup, trim, mirrors
 and rcal; the trim search finds the code at the corner's own supply and temperature (16 / 6 /
 24), then the supply is stepped from 1.08 to 1.32 V in 30 mV with the code held. cal_en is high
-in this bench (calibration copy on). Extracted core, startup, mirrors.
+in this bench (calibration copy on). Extracted core, startup, mirrors. 1 min 34 s of wall time.
 
 | corner | code | largest change over 1.08-1.32 V (supply_pct) | sinks | sources |
 |---|---|---|---|---|
@@ -185,7 +187,7 @@ copy off) was 0.76 / 1.00 / 1.06 % in the CI run; the specification's limit is 2
 `make curve-drift`: `signoff sim signoff/gannet.toml drift --corner tt,slow_cold,fast_hot
 --samples 0 -j 2 --out build/curves/drift` (benches/drift.sp): the trim search finds the code at
 the corner (its own temperature: 27, -40 and 85 C), then the temperature is stepped from -40 to
-85 C with the code held. Extracted core, startup, mirrors.
+85 C with the code held. Extracted core, startup, mirrors. 1 min 32 s of wall time.
 
 | corner | code | drift_pct (from the calibration temperature) | I(85 C) / I(-40 C) - 1 | isrc0 at 27 C |
 |---|---|---|---|---|
@@ -214,7 +216,7 @@ move by about 0.45 % per kelvin near 27 C (tt: 0.929 uA at 10 C, 1.067 uA at 40 
 `make curve-compliance`: `signoff sim signoff/gannet.toml compliance --corner
 tt,slow_cold,fast_hot --samples 0 -j 2 --out build/curves/compliance` (benches/compliance.sp):
 the four sinks at the held code, their voltage held at 0.35 V and then ramped to 0.8 V in 50 us.
-Extracted core, startup, mirrors.
+Extracted core, startup, mirrors. 39 s of wall time.
 
 | corner | isnk0 at 0.6 V | worst change over 0.35-0.8 V (dev_pct) | within 2 % |
 |---|---|---|---|
@@ -236,7 +238,8 @@ specification's range is 0.35-0.8 V with a 2 % limit.
 --at tramp=1e-6,1e-3 --samples 0 -j 2 --out build/curves/startup` (benches/startup.sp): core,
 startup, trim at code 16 and mirrors; the supply ramps in 1 us or 1 ms, en with it. The current
 is the core's resistor branch, over the final current of a second copy started at full supply
-(the reference of the +-5 % band, dotted). Extracted core, startup, mirrors.
+(the reference of the +-5 % band, dotted). Extracted core, startup, mirrors. 2 min 0 s of wall
+time.
 
 | corner | final core current | t95, 1 us ramp | t95, 1 ms ramp |
 |---|---|---|---|
