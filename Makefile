@@ -270,7 +270,7 @@ crossings: all
 CURVES     := powerup supply drift compliance startup
 CORNERS3   := tt slow_cold fast_hot
 CURVE_SIM  := signoff sim signoff/gannet.toml
-.PHONY: curves $(CURVES:%=curve-%) datasheet-plots
+.PHONY: curves $(CURVES:%=curve-%) datasheet-plots yield-plots
 curves: $(CURVES:%=curve-%)
 
 curve-powerup: all
@@ -307,6 +307,16 @@ datasheet-plots:
 	done; done
 	gnuplot -e "dir='$(CTAB)'; png='doc/curve_startup.png'; run='startup bench; $(HELD_TXT)'" scripts/plots/startup.gp
 	@ls -l doc/curve_*.png
+
+# the output against code and the yield histogram, from the runs of make yield
+yield-plots:
+	@command -v gnuplot >/dev/null || { echo "make: gnuplot not found on PATH"; exit 1; }
+	@for c in $(CORNERS3); do for f in curve.dat hist.dat; do \
+	  test -s build/yield/$$c/$$f || { echo "make: no build/yield/$$c/$$f (run make yield)"; exit 1; }; \
+	done; done
+	gnuplot -e "dir='build/yield'; png='doc/curve_code.png'; run='lines: model fitted at each corner; points: transistors (extracted core, start-up, mirrors)'" scripts/plots/code.gp
+	gnuplot -e "dir='build/yield'; png='doc/curve_yield.png'; run='model cards of make yield; sigmas of 30 samples a corner'" scripts/plots/yield.gp
+	@ls -l doc/curve_code.png doc/curve_yield.png
 
 clean:
 	rm -rf build

@@ -1,11 +1,12 @@
 # Output (isnk0) against the trim code at three corners: the model fitted at each corner (lines),
 # the transistors at codes 0 and 31 and at their calibrated code (points), and the calibration
 # target VREF / (2 R_cal) (dashed). Data: build/yield/CORNER/curve.dat (make yield).
-#   gnuplot -e "dir='build/yield'; out='doc/curve_code.png'" scripts/plots/code.gp
-set terminal pngcairo size 640,400 font ",10"
-set output out
+#   gnuplot -e "dir='build/yield'; png='doc/curve_code.png'; run='...'" scripts/plots/code.gp
+set terminal pngcairo size 640,400 font ",10" noenhanced
+set output png
 set datafile missing "-"
 set xlabel "trim code"
+set title sprintf("Output against the trim code\n%s", run)
 set ylabel "isnk0 (uA)"
 set xrange [-0.5:31.5]
 set xtics 0,4,31

@@ -286,3 +286,48 @@ fast_hot, run on 2026-12-25/26.
     CPU-s. Fix: 30 segments of 0.5/84, drawn upright in a cell of their own and placed turned a
     quarter, along the rows, in the same footprint (4625 um2): the same bench takes 20 s; the
     restart bench at fast_hot 19 s.
+40. **The model agreed with the transistors exactly (0 %) at tt, and so proved nothing there.**
+    The first model bench fitted n ln K and the output bank's ratios at code 16, where the
+    transistors also calibrate at tt (`signoff sim signoff/gannet.toml model --corner tt`). Fix:
+    the core block runs at the trim's two ends, codes 0 and 31, and the fit takes the mean of
+    the two, so the calibrated code lies between the fitted points and the agreement tests the
+    law R0 (0.75 + 0.5 code/31) and the ratios across the range: 1.38 / 1.01 / 0.25 % at tt /
+    slow_cold / fast_hot, the model's code one above the transistors' at tt and one below at
+    fast_hot.
+41. **The model's card stopped OpenVAF's setup** ("errors occurred during initialization
+    detected in routine OSDI setup_model") with tc_cal = -0.1/K: benches/model.tcl divided two
+    resistances that ngspice had printed as integers, and Tcl's integer division gave 0. The
+    parameter's declared range (-0.01 to 0.01) caught it. Fix: the ratio in floating point;
+    tc_cal -2279 ppm/K at tt.
+42. **A figure's line split by a note of ngspice** ("isnk1_lo Note: Starting dynamic gmin
+    stepping"): standard output and standard error went to one log. Fix: each deck of the model
+    bench writes them to two files; figures come from the first, and an error line in either
+    fails the run.
+43. **The yield deck could not alter the mismatch draws** ("no such parameter vos"): a Verilog-A
+    parameter is a model parameter unless declared an instance one. Fix: vos and the dm_* carry
+    (*type="instance"*), so each draw alters the one instance.
+44. **The supply bench's first runs** (datasheet curves): `echo "$&const.supply_pct"` is not
+    ngspice (the figure must be echoed from the plot that holds it), and `$o[0]` inside a foreach
+    is the first word of the variable, not the first element, so a toy deck read a 5 % change as
+    0. Fix: echo before `setplot new`; copy the vector and index the copy.
+45. **The compliance figure is read where the ramp starts**: the held row at exactly 0.35 V and
+    the ramp's rows differ by the sink node's C dV/dt (0.03 %), which cancels against the 0.6 V
+    reference read on the same ramp; the curve shows the hook in its first 10 mV. Left as it is:
+    the figure (0.21 / 0.16 / 0.23 %) is the deck's own, far inside 2 %.
+46. **Drift is not quite T / R(T)**: with the code held the output rises 7.3 / 7.8 / 7.3 % less
+    than T / R(T) through its 27 C value at the ends of -40..85 C (V_R goes as about T^0.72 from
+    -40 to 27 C at tt). Not traced further (n's temperature dependence, the cascodes' VDS and the
+    weak injector's share at -40 C are candidates).
+47. **The logic's flow: first constraints** gave -0.86 ns setup slack at slow on en, ovr_en and
+    trim_ovr through the override multiplexer to code (asynchronous inputs and outputs each at
+    half a period). Fix: asynchronous inputs at a quarter period (500 ns), outputs at a half,
+    their hold and removal checks off (no clock relation; the RTL takes each crossing). strobe
+    under a plain output delay was timed as data from clk's falling edge (-0.18 ns at fast): it is
+    now a forwarded clock (a generated clock on the port), and cmp's input delay counts from it
+    (100 ns, the latch's resolution time).
+48. **The logic's flow: global density** (KLayout deck of the platform): 13 items, Metal1 to 5,
+    Activ and GatPoly under the kit's global minimum (Metal1 12 % against 35 %) on a 98.6 um
+    block, with ORFS's metal fill on. The kit states these rules for the whole chip (any
+    800 x 800 um2 area), whose fill sets them; the kit's filler script added nothing in one
+    attempt. The flow's violations figure counts the same deck with its densityRules switch off;
+    `make flow-figures` prints the 13 density items on every run (README).
