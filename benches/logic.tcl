@@ -23,23 +23,10 @@
 # measurement can't be made.
 
 set root [pwd]
+set bench_name logic.tcl
+source [file join $root scripts bench.tcl]
 source [file join $root scripts simlog.tcl]
 source [file join $root scripts logic_post.tcl]
-
-proc fail {msg} {
-    puts stderr "logic.tcl: $msg"
-    exit 1
-}
-
-proc env_of {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} { fail "$name is not set (run through signoff)" }
-    return $::env($name)
-}
-
-proc need_file {path} {
-    if {![file readable $path]} { fail "missing file: $path" }
-    return $path
-}
 
 set dir [env_of SIGNOFF_DIR]
 set vdd [env_of SIGNOFF_VDD]

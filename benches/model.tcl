@@ -24,23 +24,10 @@
 # simulation fails or does not settle, or a figure is missing.
 
 set root [pwd]
+set bench_name model.tcl
+source [file join $root scripts bench.tcl]
 source [file join $root scripts simlog.tcl]
 source [file join $root scripts model_fit.tcl]
-
-proc fail {msg} {
-    puts stderr "model.tcl: $msg"
-    exit 1
-}
-
-proc env_of {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} { fail "$name is not set (run through signoff)" }
-    return $::env($name)
-}
-
-proc need_file {path} {
-    if {![file readable $path]} { fail "missing file: $path" }
-    return $path
-}
 
 # writes DIR/NAME.sp from LINES, runs it in DIR, returns its standard output; fails on a
 # non-zero exit or an error line in either stream

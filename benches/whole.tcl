@@ -15,22 +15,9 @@
 # transistor-logic run (architecture, Blocks; design review DR-11).
 
 set root [pwd]
+set bench_name whole.tcl
+source [file join $root scripts bench.tcl]
 source [file join $root scripts simlog.tcl]
-
-proc fail {msg} {
-    puts stderr "whole.tcl: $msg"
-    exit 1
-}
-
-proc env_of {name} {
-    if {![info exists ::env($name)]} { fail "$name is not set (run through signoff)" }
-    return $::env($name)
-}
-
-proc need_file {path} {
-    if {![file readable $path]} { fail "missing file: $path" }
-    return $path
-}
 
 # the kit cells (sg13g2_*) that X lines of FILE instantiate
 proc kit_cells_of {file} {
@@ -165,7 +152,7 @@ foreach p [dict get {whole {whole_post bridge_post} whole_cosim {whole_post} mod
     source [need_file [file join $root scripts $p.tcl]]
 }
 set dir [env_of SIGNOFF_DIR]
-set seed [env_of SIGNOFF_SEED]
+set seed [env_of SIGNOFF_SEED 1]
 env_of SIGNOFF_CORNER
 if {![info exists ::env(PDK_ROOT)]} { fail "PDK_ROOT is not set" }
 need_file [env_of SIGNOFF_HEADER]

@@ -165,11 +165,20 @@ patched copy of that commit, gave failures = 14.
 - `make flow` runs the logic through the OpenROAD flow into build/flow (about a minute on
   2 threads); `make flow-figures` prints its slack and violations (the flow bench); `make
   flow-plot` draws doc/layout_sar.png.
+- `make yield` is the calibration yield on the model, a record too long for CI (36 min on this
+  machine): at each corner the model bench's fit, 30 mismatch samples of the match and offset
+  benches for the sigmas, and 1000 fixed-seed draws over mismatch and -40 to 85 C; each corner's
+  report goes to build/yield/CORNER/report.txt. `make yield-plots` draws the output against code
+  and the yield histogram from it.
+- `make curves` makes the runs behind the datasheet's other curves (power-up, supply,
+  temperature, compliance, start-up) into build/curves, and `make datasheet-plots` draws them
+  into doc/ with scripts/curves.tcl and gnuplot.
 
 The project needs `signoff`, the sign-off command installed on this machine, besides xschem,
 ngspice, Yosys, Icarus Verilog, Magic, tclsh, python3 with the klayout module, patch and the IHP
-SG13G2 kit under PDK_ROOT, and for the logic's flow OpenROAD, the OpenROAD flow scripts (ORFS)
-under FLOW_HOME, the KLayout program (also for `make plots`) and GNU time. Only a signoff run whose last
+SG13G2 kit under PDK_ROOT, OpenVAF for the Verilog-A model, and for the logic's flow OpenROAD,
+the OpenROAD flow scripts (ORFS) under FLOW_HOME, the KLayout program (also for `make plots`)
+and GNU time; gnuplot draws the datasheet's curves (not in CI). Only a signoff run whose last
 line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the
 pending list.
 
@@ -194,11 +203,17 @@ rhigh resistors, by the kit's own Magic rules, without which LVS sees no resisto
 signs each off, with the corners of `signoff/drawn/corners.toml`. `rtl/sar.sv` the logic,
 `scripts/synth/` its synthesis and SPICE typing, `tb/` its Icarus benches and its d_cosim wrapper,
 `flow/` its OpenROAD flow (configuration, SDC, the flow's hooks, the per-corner timing script).
-`benches/` the ngspice decks and the whole-circuit command benches (`benches/whole.tcl`);
-`scripts/` the Tcl post-processing and `scripts/rules.py`, the project's own measure of LU.b and
-the wide-line spacing; `tests/` the tcltest cases, `tests/rules_test.py`, and in `tests/faults/`
-the planted faults (the supply monitor's tap, the start-up's tie strip, the unknown logic
-output of `make unknown-test`, and the search's last decision ignoring cmp, which the logic's
-bench around the model catches). `signoff/` the configurations, the locked limits, the crossings
-configuration and the pending list. `doc/` the design review table (design_review.rst), the
-design notes and the pictures of the drawn cells.
+`model/gannet_bias.va` the Verilog-A model (OpenVAF). `benches/` the ngspice decks and the
+command benches: the whole circuit (`benches/whole.tcl`), the model's fit and agreement
+(`benches/model.tcl`) and the logic's bench around the model (`benches/logic.tcl`); `scripts/`
+the Tcl post-processing (among it `scripts/model_fit.tcl`, `scripts/yield.tcl`,
+`scripts/logic_post.tcl`, `scripts/flow_post.tcl` and `scripts/curves.tcl`), the gnuplot scripts
+of the datasheet's curves (`scripts/plots/`) and `scripts/rules.py`, the project's own measure of
+LU.b and the wide-line spacing; `tests/` the tcltest cases, `tests/rules_test.py`, and in
+`tests/faults/` the planted faults (the supply monitor's tap, the start-up's tie strip, a trim
+segment a unit short, which the model bench's fit shows, the search's last decision ignoring
+cmp, which the logic's bench around the model catches, and the unknown logic output of `make
+unknown-test`). `signoff/` the configurations, the locked limits, the crossings configuration
+and the pending list. `doc/` the datasheet (datasheet.md) with its curves (curve_*.png), the
+design review table (design_review.rst), the design notes and the layout pictures
+(layout_*.png).

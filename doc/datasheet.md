@@ -273,10 +273,97 @@ here until that run names it.
 | drift at the held code | -40 to 85 C | reported | - | - | - | - |
 | comparator offset, sigma | untrimmed | reported | - | - | - | - |
 
-## Curves made elsewhere
+### Output against code
 
-**PLACEHOLDER: these three are made outside this datasheet's runs and are not here yet.**
+![Output against code](curve_code.png)
 
-- Output against code at the three corners (the trim's transfer).
-- The yield histogram over mismatch samples.
-- Layout plots of the drawn cells (core, startup, mirrors) and of the routed logic.
+`make yield` (below) runs the model bench at each corner and then the model alone at every code
+(scripts/yield.tcl curve); `make yield-plots` draws the curve. Lines: isnk0 of the Verilog-A
+model with the card fitted at the corner; points: the transistors (extracted core, start-up and
+mirror bank; trim and rcal schematic) at codes 0 and 31, where the model bench fits the core, and
+at the code that their own calibration picks; dashed: the target VREF / (2 R_cal) at the corner.
+A calibration ends where a curve crosses its target: at the corners' own temperatures the
+transistors' codes leave 6 codes to spare below at slow_cold and 7 above at fast_hot.
+
+| corner | R_cal | target | code, transistors / model | isnk0 at code 0 / 31, transistors | agree_pct |
+|---|---|---|---|---|---|
+| tt | 200.1 kOhm | 0.999 uA | 16 / 17 | 1.365 / 0.812 uA | 1.38 % |
+| slow_cold | 290.1 kOhm | 0.689 uA | 6 / 6 | 0.797 / 0.457 uA | 1.01 % |
+| fast_hot | 131.8 kOhm | 1.517 uA | 24 / 23 | 2.229 / 1.392 uA | 0.25 % |
+
+### Calibration yield (model)
+
+![Calibration yield](curve_yield.png)
+
+`make yield` on 2026-12-26, sources of commit 55dbf86, 36 min of wall time with three cores for
+the sample runs (other jobs sharing the machine). At each corner: the model bench fits the card
+(block benches on transistors: extracted core, start-up and mirror bank), 30 fixed-seed
+mismatch samples of the match and offset benches give the sigmas (sample standard deviation),
+and 1000 draws, seed 1, each calibrate the model with the search's rule at a temperature drawn
+uniformly over -40 to 85 C, with the comparator's offset and each output's mismatch drawn from
+those sigmas (scripts/yield.tcl). The figure is the worst of the six outputs against
+VREF / (2 R_cal) at the draw's temperature.
+
+| corner (card) | offset sigma | sink / source sigma | within 4 % | within 3 % | worst | codes |
+|---|---|---|---|---|---|---|
+| tt | 0.32 mV | 0.41 / 0.42 % | 100 % | 100 % | 2.25 % | 6-24 |
+| slow_cold | 0.29 mV | 0.57 / 0.55 % | 100 % | 100 % | 2.40 % | 6-25 |
+| fast_hot | 0.47 mV | 0.31 / 0.33 % | 100 % | 100 % | 2.51 % | 5-23 |
+
+No draw failed. The error is the code step (up to one LSB, about 1.6 % of the current), the
+output bank's ratio against the calibration copy (m_snk / m_cal is 0.4976 at tt against the
+ideal 0.5) and the mismatch; the comparator's offset, under 0.5 mV against 400 mV, adds little.
+The record does not draw process (each corner's card is one process point) nor the trim's own
+mismatch beyond the code step, and its temperature enters only through the card's coefficients
+and U_T.
+
+## The model
+
+model/gannet_bias.va (OpenVAF, compiled by `make` into build/model/gannet_bias.osdi and loaded
+in every simulation of signoff/gannet.toml) gives the outputs against code, supply and
+temperature:
+
+    I_core = n U_T ln K / R_core(code, T)
+    R_core = R0 (0.75 + 0.5 code / 31) (1 + tc_core (T - T0))
+    I_snk  = m_snk I_core (1 + kline (V(vdd) - vdd0)),   I_src and I_cal alike with m_src, m_cal
+    V(vc)  = I_cal R_cal,  R_cal = rcal (1 + tc_cal (T - T0));   cmp = 1 when V(vc) > VREF + vos
+
+with T0 the corner's temperature. Its ports are those of the top level less the logic (the code
+bits in, vc, cmp and ok out), continuous-time only. The model bench (`benches/model.tcl`, row
+model_agreement) fits it at each corner from block benches that it runs itself: the trim alone
+at all 32 codes and rcal alone (R0 by least squares, the law's worst residual and step error,
+the coefficients from a second point 10 C warmer), and core, start-up, trim, output bank and
+rcal at codes 0 and 31 and at 1.08 and 1.32 V (n ln K, the ratios, kline). It then calibrates
+the same blocks on transistors with the search's rule (benches/held.inc) and the model with the
+same rule, and prints agree_pct, the worst output of the model against the transistors at their
+calibrated codes (limit 3 %). The cards of `make yield`'s runs:
+
+| corner | n ln K | R0 | tc_core | R_cal | tc_cal | m_snk | m_src | m_cal | kline | law residual / step error |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.080 | 77.9 kOhm | -1243 ppm/K | 200.1 kOhm | -2279 ppm/K | 0.997 | 0.994 | 2.003 | 3.40 %/V | 0.26 / 0.07 LSB |
+| slow_cold | 3.078 | 104.9 kOhm | -1418 ppm/K | 290.1 kOhm | -2201 ppm/K | 0.991 | 0.991 | 1.997 | 4.30 %/V | 1.03 / 0.14 LSB |
+| fast_hot | 3.133 | 56.7 kOhm | -1006 ppm/K | 131.8 kOhm | -2330 ppm/K | 1.000 | 0.994 | 2.003 | 4.35 %/V | 1.85 / 0.13 LSB |
+
+n ln K of 3.08 is n = 1.11 with K = 16. The trim's law holds to within 2 LSB at the corners: its
+fixed part holds rsil (+3100 ppm/K) beside rhigh, so the fixed fraction is not exactly 0.75 away
+from 27 C; the steps (row trim_dnl, limit 0.5 LSB) stay within 0.15 LSB. A trim segment drawn a
+unit short (the planted fault tests/faults/trim_short_segment.patch) gives a step error of
+2.10 LSB and moves the fitted R0 from 77.9 to 76.7 kOhm at tt (`signoff sim signoff/gannet.toml
+model --corner tt` on a patched copy).
+
+The logic's bench around the model (`benches/logic.tcl`, row logic_bench) runs rtl/sar.sv through
+d_cosim against this model: 16 trim cases from past code 0 to past code 31, the override, en
+cycling, a stopped clock, VREF absent at en rising, and no unknown output; the README lists the
+cases.
+
+## Layout
+
+Core, start-up and output mirror bank (Magic Tcl scripts in layout/, `make plots`), and the
+logic routed by the kit's stock OpenROAD flow (`make flow-plot`).
+
+| cell | picture |
+|---|---|
+| core | ![core](layout_core.png) |
+| start-up | ![start-up](layout_startup.png) |
+| output mirror bank | ![mirrors](layout_mirrors.png) |
+| logic (routed, ORFS) | ![logic](layout_sar.png) |
