@@ -1,12 +1,15 @@
 # whole.tcl: the whole-circuit command benches. Each writes its decks in $SIGNOFF_DIR around
-# signoff's $SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs them in ngspice one at a time, and prints
-# their figures; it exits 1 when a simulation or a measurement fails.
+# signoff's $SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs them in ngspice, and prints their
+# figures; it exits 1 when a simulation or a measurement fails.
 #
 #   tclsh benches/whole.tcl whole         at a corner: benches/whole.sp with the logic on kit-cell
 #                                         transistors (build/sar/sar.spice), every figure from it;
-#                                         then the same deck with the logic through d_cosim
-#                                         (benches/sar_cosim.spice) and the largest differences.
+#                                         beside it the same deck with the logic through d_cosim
+#                                         (benches/sar_cosim.spice), and the largest differences.
 #                                         In a mismatch sample: the d_cosim deck alone.
+#   ... whole --ramp-at CORNER            the same; at CORNER the 1 ms ramp case (benches/ramp.sp
+#                                         through d_cosim) runs beside them too, its figures
+#                                         printed with the prefix ramp_
 #   tclsh benches/whole.tcl whole_cosim   benches/whole.sp through d_cosim alone
 #   tclsh benches/whole.tcl modes         benches/modes.sp through d_cosim
 #   tclsh benches/whole.tcl ramp          benches/ramp.sp through d_cosim
@@ -68,8 +71,9 @@ proc compile_vvp {root dir} {
     }
 }
 
-# Writes DIR/deck.sp and runs it; fails on a non-zero exit or any error line in the log.
-proc run_deck {root dir title logic body {extra {}}} {
+# Writes DIR/deck.sp and starts ngspice on it in DIR, in the background, its standard output and
+# error copied into DIR/ngspice.log; returns the job for finish_deck. Several may run at once.
+proc start_deck {root dir title logic body {extra {}}} {
     file mkdir $dir
     set lines [list "* $title (written by benches/whole.tcl)" \
         ".include \"[env_of SIGNOFF_HEADER]\"" \
@@ -82,15 +86,34 @@ proc run_deck {root dir title logic body {extra {}}} {
     set fh [open [file join $dir deck.sp] w]
     puts $fh [join $lines \n]
     close $fh
-    set log [file join $dir ngspice.log]
     set here [pwd]
     cd $dir
-    set t0 [clock milliseconds]
-    set c0 [child_cpu]
-    set rc [catch {exec ngspice -b deck.sp >& $log < /dev/null} msg opts]
-    set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
-    set dc [expr {[child_cpu] - $c0}]
+    if {[catch {open |[list ngspice -b deck.sp < /dev/null 2>@1] r} ch]} {
+        cd $here
+        fail "$title: ngspice did not start: $ch"
+    }
     cd $here
+    set out [open [file join $dir ngspice.log] w]
+    fconfigure $ch -translation binary
+    fconfigure $out -translation binary
+    set ::copied($dir) 0
+    chan copy $ch $out -command [list copied $dir]
+    return [dict create ch $ch out $out dir $dir title $title t0 [clock milliseconds]]
+}
+
+# chan copy's callback: the copy of DIR's output has ended (ERR, if any, is reported by close);
+# keeps the time it ended, for the run's wall time
+proc copied {dir bytes {err {}}} {
+    set ::copied($dir) [clock milliseconds]
+}
+
+# Waits for a job of start_deck; fails on a non-zero exit or any error line in the log.
+proc finish_deck {job} {
+    dict with job {}
+    while {$::copied($dir) eq "0"} { vwait ::copied($dir) }
+    close $out
+    set rc [catch {close $ch} msg]
+    set log [file join $dir ngspice.log]
     set fh [open $log r]
     set text [read $fh]
     close $fh
@@ -99,7 +122,7 @@ proc run_deck {root dir title logic body {extra {}}} {
         foreach l [lsort -unique $bad] { puts stderr "  $l" }
         fail "$title: the simulation failed ([expr {$rc ? $msg : {an error in the log}}]; log $log)"
     }
-    puts stderr [format "whole.tcl: %s: %.1f s wall, %.1f s CPU" $title $dt $dc]
+    puts stderr [format "whole.tcl: %s: %.1f s wall" $title [expr {($::copied($dir) - $t0) / 1000.0}]]
 }
 
 # CPU seconds of the finished child processes (user + system), from /proc; -1 where unknown
@@ -143,17 +166,22 @@ proc whole_figures {dir} {
     return $f
 }
 
-if {$argc != 1 || [lindex $argv 0] ni {whole whole_cosim modes ramp}} {
-    fail "usage: tclsh benches/whole.tcl whole|whole_cosim|modes|ramp"
+set usage "usage: tclsh benches/whole.tcl whole|whole_cosim|modes|ramp \[--ramp-at CORNER\]"
+set ramp_at {}
+if {$argc == 3 && [lindex $argv 1] eq "--ramp-at" && [lindex $argv 0] eq "whole"} {
+    set ramp_at [lindex $argv 2]
+} elseif {$argc != 1} {
+    fail $usage
 }
 set bench [lindex $argv 0]
-foreach p [dict get {whole {whole_post bridge_post} whole_cosim {whole_post} modes {modes_post}
+if {$bench ni {whole whole_cosim modes ramp}} { fail $usage }
+foreach p [dict get {whole {whole_post bridge_post ramp_post} whole_cosim {whole_post} modes {modes_post}
                      ramp {ramp_post}} $bench] {
     source [need_file [file join $root scripts $p.tcl]]
 }
 set dir [env_of SIGNOFF_DIR]
 set seed [env_of SIGNOFF_SEED 1]
-env_of SIGNOFF_CORNER
+set corner [env_of SIGNOFF_CORNER]
 if {![info exists ::env(PDK_ROOT)]} { fail "PDK_ROOT is not set" }
 need_file [env_of SIGNOFF_HEADER]
 set netlist [need_file [env_of SIGNOFF_NETLIST]]
@@ -164,16 +192,32 @@ set cosim_check [need_file [file join $root benches sar_cosim_check.sp]]
 set body [need_file [file join $root benches [expr {$bench eq "whole_cosim" ? "whole" : $bench}].sp]]
 
 set kit_run [expr {$bench eq "whole" && $seed eq ""}]
-check_cells $netlist [concat [expr {$kit_run ? [list $kit_logic] : {}}] [list $cosim_logic $body]]
+set ramp_run [expr {$kit_run && $corner eq $ramp_at}]
+set ramp_body [need_file [file join $root benches ramp.sp]]
+check_cells $netlist [concat [expr {$kit_run ? [list $kit_logic] : {}}] [list $cosim_logic $body] \
+    [expr {$ramp_run ? [list $ramp_body] : {}}]]
 
+# At a corner the d_cosim deck (and, at the corner --ramp-at names, the 1 ms ramp case through
+# d_cosim) run beside the kit-transistor deck, so that the longest runs of the sign-off start
+# together; each is its own ngspice process, one thread each.
 cd $dir
-file delete -force kit cosim
-if {$kit_run} {
-    run_deck $root [file join $dir kit] "$bench, logic on kit-cell transistors" $kit_logic $body
-}
+file delete -force kit cosim ramp
+set c0 [child_cpu]
+set t0 [clock milliseconds]
 file mkdir cosim
 compile_vvp $root [file join $dir cosim]
-run_deck $root [file join $dir cosim] "$bench, logic through d_cosim" $cosim_logic $body [list $cosim_check]
+set jobs [list [start_deck $root [file join $dir cosim] "$bench, logic through d_cosim" $cosim_logic $body [list $cosim_check]]]
+if {$ramp_run} {
+    file mkdir ramp
+    compile_vvp $root [file join $dir ramp]
+    lappend jobs [start_deck $root [file join $dir ramp] "ramp, logic through d_cosim" $cosim_logic $ramp_body [list $cosim_check]]
+}
+if {$kit_run} {
+    lappend jobs [start_deck $root [file join $dir kit] "$bench, logic on kit-cell transistors" $kit_logic $body]
+}
+foreach j $jobs { finish_deck $j }
+puts stderr [format "whole.tcl: %d run(s): %.1f s wall, %.1f s CPU" [llength $jobs] \
+    [expr {([clock milliseconds] - $t0) / 1000.0}] [expr {[child_cpu] - $c0}]]
 
 switch -- $bench {
     whole - whole_cosim {
@@ -183,6 +227,10 @@ switch -- $bench {
             if {[catch {print_figures [bridge::figures kit cosim]} msg]} { fail $msg }
         } else {
             print_figures [whole_figures cosim]
+        }
+        if {$ramp_run} {
+            if {[catch {ramp::figures ramp} f]} { fail $f }
+            foreach {n v} $f { print_figures [list ramp_$n $v] }
         }
     }
     modes {

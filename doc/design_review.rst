@@ -40,7 +40,9 @@ their C-only extraction and the other cells from the schematic.
        temperature coefficient takes out part of x's PTAT span (design notes 16); R0 then halved
        with the core at 1 uA a branch, fixed part 23.5 units (design notes 20)
      - row code_margin (code 2..29, 30 samples at slow_cold and fast_hot), CI; crossings
-       (``make crossings``, 2026-12-26): codes 5 to 26
+       (``make crossings``, 2026-12-26): codes 5 to 26; row trim_dnl (the model bench's fit of
+       the trim law, every step within 0.5 LSB, every corner) and its planted fault
+       trim_short_segment, CI; ``make yield`` (codes 5 to 25 over -40 to 85 C)
    * - DR-4
      - The search decides before the core settles
      - high
@@ -83,7 +85,8 @@ their C-only extraction and the other cells from the schematic.
      - en is the enable and reset; VREF valid from en rising to done; code 31 after done means
        out of range
      - modes bench through d_cosim at tt, rows modes_noref_*, modes_enlow_done, modes_recal_*,
-       modes_ovr_*, CI
+       modes_ovr_*, CI; the logic's bench around the model (row logic_bench: VREF absent at en
+       rising, en cycled, the clock stopped mid-search and after done), CI
    * - DR-10
      - Mismatch statistics at the easy corner, inside their own noise
      - medium
@@ -102,7 +105,8 @@ their C-only extraction and the other cells from the schematic.
      - the wrapper has an output that is high while any logic output is x or z; the deck fails the
        run on it
      - ``make unknown-test`` in CI: the product's netlist passes, a patched copy whose flops hold
-       x fails, naming the output
+       x fails, naming the output; the logic's bench around the model counts a case on the same
+       flag (row logic_bench), CI
    * - second review 1
      - A core that never starts could pass both start-up rows
      - high
@@ -115,7 +119,7 @@ their C-only extraction and the other cells from the schematic.
      - override is a multiplexer that never alters the held code and forces cal_en low; leaving it
        with no search completed gives done = 0 and code 16 until en is cycled
      - Icarus sar_tb (RTL and netlist); rows modes_left_code and modes_left_done (through d_cosim),
-       CI
+       CI; the logic's bench around the model (override after done, mid-search and left), CI
    * - RV-1
      - The whole bench's cost: 195 CPU-min in CI, 130 of them in ten accuracy samples
      - high

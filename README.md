@@ -46,17 +46,20 @@ and clears; en high again recalibrates.
 
 ## Results
 
-Two runs on this machine on 2026-12-26:
-- **CI**: `signoff run signoff/gannet.toml` inside `.ci/run` on a clean clone of commit a9a5ec4
+Runs on this machine on 2026-12-26:
+- **CI**: `signoff run signoff/gannet.toml` inside `.ci/run` on a clean clone of commit CICOMMIT
   (empty HOME). Core, startup and mirrors are simulated from their C-only extraction (the layout
   keys in signoff/gannet.toml), the other cells from the schematic. signoff's own table labels
   these rows "met on the schematic"; the netlists in each run's folder (cells.spice) are the
   extracted ones.
 - **sim --schematic**: `signoff sim signoff/gannet.toml startup restart whole compliance match
   stability supmon codestep injector modes ramp offset drift --schematic --samples 0 -j 8` on
-  commit 5da32c9 (its schematics are those of a9a5ec4, which redraws only the start-up's
-  resistor): every cell from its schematic, the same decks, no mismatch samples. 18 min 50 s of
-  wall time, 82 CPU-minutes.
+  commit 5da32c9 (its schematics are those of the CI run; the start-up's layout has changed
+  since, not its schematic): every cell from its schematic, the same decks, no mismatch
+  samples. 18 min 50 s of wall time, 82 CPU-minutes.
+- **make yield**: the calibration yield on the Verilog-A model (sources of commit 55dbf86): the
+  model bench at each corner, 30 mismatch samples of the match and offset benches, 1000 draws
+  a corner (below, and the datasheet).
 
 Triplets are tt / slow_cold / fast_hot. Rows marked "project" are the project's own, in
 signoff/gannet.toml; the others are the specification's locked limits.
@@ -79,7 +82,7 @@ signoff/gannet.toml; the others are the specification's locked limits.
 | modes: en pulsed after sleep, VREF valid: code change, done | 0, 1 | 0, 1 | modes |
 | modes: override mid-search: code - trim_ovr, done | 0, 1 | 0, 1 | modes |
 | modes: override left: code, done (until en is cycled) | 16, 0 | 16, 0 | modes |
-| ramp_accuracy: 1 ms ramp at fast_hot, en tied to the supply (4%, project) | 0.87 %, code 23 | 0.88 %, code 23, first strobe at 1.063 V, done 36.8 us after 1.08 V | ramp, d_cosim |
+| ramp_accuracy: 1 ms ramp at fast_hot, en tied to the supply (4%, project) | 0.87 %, code 23 | 0.88 %, code 23, first strobe at 1.063 V, done 36.8 us after 1.08 V | ramp case (the whole bench at fast_hot in CI), d_cosim |
 | supply_monitor: threshold (1.0 to 1.07 V, project) | 1.045 / 1.046 / 1.044 V | 1.045 / 1.046 / 1.044 V | supmon |
 | startup_time, 1 us ramp; the 1 ms ramp gives 0 (20 us) | 2.66 / 4.00 / 1.19 us | 0.79 / 0.61 / 0.86 us | startup |
 | startup_zero (1000 us) | 1.18 / 2.63 / 0.90 us | 1.83 / 2.27 / 1.38 us | restart |
@@ -97,14 +100,37 @@ signoff/gannet.toml; the others are the specification's locked limits.
 | strong injector's leakage, core running (1 nA, project) | 0.014 / 0.0034 / 0.058 nA | 0.014 / 0.0034 / 0.058 nA | injector |
 | comparator offset, sigma of 30 samples at tt (reported) | not run | 0.32 mV | offset |
 | drift -40 to 85 C at the held code (reported) | 28 / 77 / 45 % | 28 / 77 / 45 % | drift |
+| model_agreement: the model's calibrated outputs against the transistors' (3%) | - | 1.38 / 1.01 / 0.25 % (codes 17 / 6 / 23 against 16 / 6 / 24) | model (model and extracted transistors) |
+| trim_dnl: worst code step against the fitted law (0.5 LSB, project) | - | 0.07 / 0.14 / 0.13 LSB | model |
+| calibration yield, 1000 draws a corner over mismatch and -40..85 C (make yield, not in CI) | - | 100 % within 4 % and 3 % at each corner; worst 2.25 / 2.40 / 2.51 % | model |
+| logic_bench: failures of the logic's bench around the model (0) | - | 0 of 24 cases | logic (RTL through d_cosim, model) |
+| logic_reset: unknown outputs after reset (0) | - | 0 (RTL and netlist) | reset (Icarus) |
+| flow_setup, flow_hold: worst slack at slow and fast, 5% derate (0 ns) | - | 498.8 ns (slow), 0.188 ns (fast) | flow (routed, OpenRCX) |
+| flow_route: routing and DRC violations (0) | - | 0 (global density rules left out, below) | flow |
 | own rule script on the drawn cells: LU.b and wide-line spacing (0 each, project) | - | 0 violations in 18 counts | rules |
 | drawn cells: DRC, LVS, C-only extraction (signoff/core.toml, startup.toml, mirrors.toml) | - | SIGNOFF PASS each | - |
 
-The CI run ends SIGNOFF OPEN: the five failing rows are on `signoff/pending` with their reason
-(the model, the logic's bench around it and the flow, which are not built); every other row is met,
-and both planted faults are caught. The drift row is reported, not bound: the trim is made once, at the temperature
-of power-up, so the outputs move by that much if the temperature moves afterwards; a system that
-needs less recalibrates by cycling en.
+The CI run ends SIGNOFF PASS for gannet and for each drawn cell's configuration (core, startup,
+mirrors): every row is met, nothing is pending, and the four planted faults are caught:
+supmon_tap by supply_monitor (0.870 V at fast_hot), trim_short_segment by trim_dnl (2.33 LSB at
+slow_cold), sar_lsb_ignores_cmp by logic_bench (14 failures) and, in signoff/startup.toml,
+startup_no_tie by the kit's DRC (LU.b). The drift row is reported, not bound: the trim is made
+once, at the temperature of power-up, so the outputs move by that much if the temperature moves
+afterwards; a system that needs less recalibrates by cycling en.
+
+The model (model/gannet_bias.va, OpenVAF) gives the outputs against code, supply and
+temperature from the core's n U_T ln K over the trim law R0 (0.75 + 0.5 code/31), the
+resistors' temperature coefficients, the output bank's ratios, the line coefficient and the
+calibration copy into R_cal. The model bench (`benches/model.tcl`) fits it at each corner from
+block benches that it runs itself on transistors (the trim at all 32 codes and rcal alone; core,
+start-up, trim, output bank and rcal at codes 0 and 31 and at 1.08 and 1.32 V), calibrates the
+same blocks on transistors and the model with the search's rule, and prints agree_pct, the worst
+output of the model against the transistors at their calibrated codes. Its fitted cards, the
+output against code and the yield histogram are in the datasheet (doc/datasheet.md). The yield
+record (`make yield`, 36 min with three cores for the samples, other jobs sharing the machine)
+found every draw within 4 % and within 3 % at each corner: worst 2.25 / 2.40 / 2.51 %, codes
+5 to 25; it draws mismatch and temperature, not process (each corner's card is one process
+point).
 
 The logic's layout: `make flow` takes rtl/sar.sv through the kit's stock OpenROAD flow (ORFS
 under FLOW_HOME, platform ihp-sg13g2; flow/config.mk, flow/constraint.sdc): synthesis by ORFS's

@@ -14,8 +14,8 @@ slow_cold and 1.5 uA at fast_hot. The outputs follow VREF over the resistor, not
 a system that needs a current independent of the resistor's process and temperature must scale
 for it (see Drift).
 
-Status: a first draft. Every figure below names the run that made it. The electrical
-characteristics table is not filled yet (see Electrical characteristics).
+Every figure below names the run that made it and says whether it comes from the schematic,
+the extracted layout or the model.
 
 ## Block diagram
 
@@ -142,16 +142,50 @@ extracted cells and the schematic run, same results):
   an abandoned search is not resumed.
 - **done = 0** with en high means no calibration has completed.
 
+## Electrical characteristics
+
+From the sign-off run inside `.ci/run` on a clean clone of commit CICOMMIT (2026-12-26): the
+whole circuit and the block benches on transistors, core, start-up and mirror bank from their
+extracted layout (capacitance only), the other cells from their schematics; the values read
+from the run's spec/table.md and spec/values.csv. min and max are over the three corners (tt:
+tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, rhigh wcs; fast_hot: ff, 1.32 V, 85 C, rhigh
+bcs) unless the row says samples; typ is tt. Outputs held at 0.6 V.
+
+| parameter | condition | limit | min | typ | max | run, view |
+|---|---|---|---|---|---|---|
+| sink current after calibration | 0.1 us after done | VREF / (2 R_cal) (1 - LSB/2) | 0.697 uA | 1.009 uA | 1.519 uA | CI whole, extracted |
+| source current after calibration | 0.1 us after done | as above | 0.697 uA | 1.006 uA | 1.508 uA | CI whole, extracted |
+| held code | | | 6 | 16 | 24 | CI whole, extracted |
+| accuracy, worst output | at done and in sleep (VREF 0 V, clock stopped) | 4 % (stretch 3 %) | 0.58 % | 0.95 % | 1.16 % | CI whole, extracted |
+| accuracy, worst output, mismatch | 10 samples at tt, 5 at slow_cold | 4 % | 0.39 % | - | 2.15 % | CI whole samples, d_cosim, extracted |
+| calibration yield | 1000 draws a corner, mismatch and -40..85 C | 4 % (3 %) | - | 100 % (100 %) | - | make yield, model |
+| line | 1.08 to 1.32 V, held code | 2 % | 0.76 % | 0.76 % | 1.06 % | CI whole, extracted |
+| compliance, each sink | 0.35 to 0.8 V against 0.6 V | 2 % | 0.16 % | 0.21 % | 0.23 % | CI compliance, extracted |
+| matching, sigma, sink over sink | 30 samples at tt and at slow_cold | 1 % | - | 0.41 % | 0.57 % | CI match, extracted |
+| matching, sigma, source over source | 30 samples at tt and at slow_cold | 1 % | - | 0.42 % | 0.55 % | CI match, extracted |
+| start-up, t95 after the supply passes 1.08 V | 1 us ramp (1 ms ramp: 0 at each corner) | 20 us | 0.61 us | 0.79 us | 0.86 us | CI startup, extracted |
+| start-up from the zero-current state | full supply | 1000 us | 1.38 us | 1.83 us | 2.27 us | CI restart, extracted |
+| calibration time, done after the supply passes 1.08 V | 1 us ramp, 500 kHz | 100 us | 67.0 us | 67.0 us | 67.0 us | CI whole, extracted |
+| calibration time, done after ok | 500 kHz | - | 66 us | 66.5 us | 68 us | 34 clock edges (logic bench, model) |
+| quiescent current, outputs excluded | after calibration | 5 uA at tt | 3.00 uA | 4.35 uA | 7.35 uA | CI whole, extracted (bound at tt only) |
+| supply monitor threshold | slow supply ramp | 1.0 to 1.07 V | 1.044 V | 1.045 V | 1.046 V | CI supmon, schematic |
+| search settling, 16-LSB step to 0.1 LSB | slow_cold | 6 us | - | - | 4.87 us | CI codestep, extracted |
+| code-step kick | | 0.25 LSB | 0.113 LSB | 0.119 LSB | 0.132 LSB | CI codestep, extracted |
+| drift at the held code | -40 to 85 C, against the corner's temperature | reported | 28 % | 28 % | 77 % | CI drift, extracted |
+| comparator offset, sigma | untrimmed, 30 samples at tt | reported | - | 0.32 mV | - | CI offset, schematic |
+| model against transistors, calibrated outputs | | 3 % | 0.25 % | 1.38 % | 1.38 % | CI model, model and extracted |
+
 ## Curves
 
-Runs of 2026-12-26 on this machine, one bench at a time with two cores, on the sources of
-commit 8a9484e (the commit that adds this datasheet; the benches as committed there). Each was
-made by `make curves` (one target a curve, below) and drawn by `make datasheet-plots`, which
-runs `scripts/curves.tcl` on the run's files (it prints the figures quoted here) and the gnuplot
-scripts in `scripts/plots/`. Corners: tt (tt,
-1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, rhigh wcs), fast_hot (ff, 1.32 V, 85 C, rhigh bcs).
-Core, startup and mirrors are simulated from their extracted layout (capacitance only); the
-other cells from their schematics.
+The first five curves: runs of 2026-12-26 on this machine, one bench at a time with two cores,
+on the sources of commit 8a9484e (the benches as committed there). Each was made by `make
+curves` (one target a curve, below) and drawn by `make datasheet-plots`, which runs
+`scripts/curves.tcl` on the run's files (it prints the figures quoted here) and the gnuplot
+scripts in `scripts/plots/`. The output against code and the yield histogram come from `make
+yield` and `make yield-plots` (their sections name the run). Corners: tt (tt, 1.2 V, 27 C),
+slow_cold (ss, 1.08 V, -40 C, rhigh wcs), fast_hot (ff, 1.32 V, 85 C, rhigh bcs). Core, startup
+and mirrors are simulated from their extracted layout (capacitance only); the other cells from
+their schematics.
 
 ### Power-up
 
@@ -253,25 +287,6 @@ already in the band then: on the 1 ms ramp the core reaches half its final curre
 tables). At fast_hot the 1 ms curve ends below 1 because the supply is still
 ramping (1.15 V at the run's end) while the reference runs at 1.32 V. The specification's limit
 is 20 us.
-
-## Electrical characteristics
-
-**STUB: to be filled from the next sign-off run** (`signoff run signoff/gannet.toml`, the
-table it leaves in spec/table.md). The rows below are the specification's; no value is given
-here until that run names it.
-
-| parameter | condition | limit | tt | slow_cold | fast_hot | run |
-|---|---|---|---|---|---|---|
-| output current, sink and source | after calibration, outputs at 0.6 V | VREF / (2 R_cal) (1 - LSB/2) | - | - | - | - |
-| accuracy after calibration | every corner, mismatch samples | 4 % (stretch 3 %) | - | - | - | - |
-| line | 1.08-1.32 V, held code | 2 % | - | - | - | - |
-| compliance | 0.35-0.8 V | 2 % | - | - | - | - |
-| matching, sigma | output over output | 1 % | - | - | - | - |
-| start-up, t95 | 1 us and 1 ms ramps | 20 us | - | - | - | - |
-| calibration time | done after the supply passes 1.08 V | 100 us | - | - | - | - |
-| quiescent, outputs excluded | tt, 1.2 V, 27 C | 5 uA | - | - | - | - |
-| drift at the held code | -40 to 85 C | reported | - | - | - | - |
-| comparator offset, sigma | untrimmed | reported | - | - | - | - |
 
 ### Output against code
 

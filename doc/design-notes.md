@@ -331,3 +331,13 @@ fast_hot, run on 2026-12-25/26.
     800 x 800 um2 area), whose fill sets them; the kit's filler script added nothing in one
     attempt. The flow's violations figure counts the same deck with its densityRules switch off;
     `make flow-figures` prints the 13 density items on every run (README).
+49. **CI took 40.5 min and 208 CPU-minutes with the model, logic bench and flow added** (`.ci/run`
+    on a clean clone of f4948d8): the 1 ms ramp case (21.7 min through d_cosim) started 17 min
+    into the sign-off run, since signoff starts its runs in the order of the rows and the ramp's
+    row came late among the project rows; it ended 13 min after the whole runs. Fix: the whole
+    bench runs the ramp case at fast_hot beside its own decks (`--ramp-at fast_hot`; row
+    ramp_accuracy reads whole.ramp_err_pct), and its kit-transistor and d_cosim decks run side by
+    side in place of one after the other; the mode changes and the slow_cold samples come first
+    among the project rows. A run of the ramp case with a 100 ns tmax on its transient (20 ns
+    now) had used 17 min of CPU and not ended when it was stopped, against 21.6 min for the
+    whole run in CI: not pursued. KLU was already in use.
