@@ -123,8 +123,10 @@ their C-only extraction and the other cells from the schematic.
    * - RV-1
      - The whole bench's cost: 195 CPU-min in CI, 130 of them in ten accuracy samples
      - high
-     - the d_cosim deck for samples (about 2 min in place of 15)
-     - CI wall time and CPU-minutes in the README, from a clean clone
+     - the d_cosim deck for samples (about 2 min in place of 15); later the decks of one corner
+       side by side and the longest rows first (design notes 49)
+     - CI wall time and CPU-minutes in the README, from a clean clone (4c76ad8: 27 min 29 s,
+       198 CPU-min, over the 100 CPU-min aim)
    * - RV-2
      - Leaf cells that a reviewer cannot read: grids of devices joined by labels
      - medium
@@ -154,8 +156,9 @@ their C-only extraction and the other cells from the schematic.
      - The search could decide below the supply range (en tied to a slow ramp)
      - high
      - a supply monitor holds ok low until vdd x 5/13 passes VREF, about 1.04 V (design notes 23)
-     - row supply_monitor (1.0 to 1.07 V, every corner), CI; ramp bench through d_cosim at
-       fast_hot with a 1 ms ramp and en tied to the supply, row ramp_accuracy, CI; planted fault
+     - row supply_monitor (1.0 to 1.07 V, every corner), CI; the ramp case through d_cosim at
+       fast_hot with a 1 ms ramp and en tied to the supply (run by the whole bench beside its
+       decks), row ramp_accuracy, CI; planted fault
        supmon_tap (tap one unit high) caught by supply_monitor
    * - XR-1
      - The start-up oscillated at ss, -40 C, 1.32 V: the sense sat at its threshold

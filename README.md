@@ -47,7 +47,7 @@ and clears; en high again recalibrates.
 ## Results
 
 Runs on this machine on 2026-12-26:
-- **CI**: `signoff run signoff/gannet.toml` inside `.ci/run` on a clean clone of commit CICOMMIT
+- **CI**: `signoff run signoff/gannet.toml` inside `.ci/run` on a clean clone of commit 4c76ad8
   (empty HOME). Core, startup and mirrors are simulated from their C-only extraction (the layout
   keys in signoff/gannet.toml), the other cells from the schematic. signoff's own table labels
   these rows "met on the schematic"; the netlists in each run's folder (cells.spice) are the
@@ -55,7 +55,7 @@ Runs on this machine on 2026-12-26:
 - **sim --schematic**: `signoff sim signoff/gannet.toml startup restart whole compliance match
   stability supmon codestep injector modes ramp offset drift --schematic --samples 0 -j 8` on
   commit 5da32c9 (its schematics are those of the CI run; the start-up's layout has changed
-  since, not its schematic): every cell from its schematic, the same decks, no mismatch
+  since, not its schematic): every cell from its schematic, the decks of that commit, no mismatch
   samples. 18 min 50 s of wall time, 82 CPU-minutes.
 - **make yield**: the calibration yield on the Verilog-A model (sources of commit 55dbf86): the
   model bench at each corner, 30 mismatch samples of the match and offset benches, 1000 draws
@@ -208,14 +208,20 @@ and GNU time; gnuplot draws the datasheet's curves (not in CI). Only a signoff r
 line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the
 pending list.
 
-Time, from the clean-clone CI run on 8 processors (a9a5ec4): 35 min 0 s of wall time and
-181 CPU-minutes (10813 s user, 46 s system), `make test` 2098 s of it. That is over the aims of
-30 min and 100 CPU-minutes. In the same run, one whole run each way, side by side at each corner
-(benches/whole.tcl times each deck): with the logic on kit-cell transistors 1080 / 1099 / 1015 s
-wall at tt / slow_cold / fast_hot, through d_cosim 168 / 156 / 165 s; a mismatch sample runs the
-d_cosim deck alone (155-192 s). The kit-transistor runs are the long pole: the three of them
-alone are 53 CPU-minutes, the fifteen samples 44. (A CI run of d91a519, with the start-up's
-resistor drawn as 90 short segments, took 48 min 20 s and 260 CPU-minutes: design notes 39.)
+Time, from the clean-clone CI run on 8 processors (4c76ad8, `.ci/run` with an empty HOME):
+27 min 29 s of wall time and 198 CPU-minutes (11799 s user, 65 s system), `make test` 1646 s of
+it; the gannet sign-off 1618 s (spec 1537 s, faults 80 s), core, startup and mirrors 17, 29 and
+22 s beside it. That meets the aim of 30 min and is about twice the aim of 100 CPU-minutes. In
+the same run (benches/whole.tcl times each deck; the decks of one corner run side by side):
+with the logic on kit-cell transistors 1348 / 1411 / 1267 s wall at tt / slow_cold / fast_hot,
+through d_cosim 266 / 241 / 253 s, the 1 ms ramp case at fast_hot 1488 s, the mode changes
+707 s; a mismatch sample runs the d_cosim deck alone (196-257 s). The kit-transistor runs, the
+ramp case and the fifteen samples are the long poles; signoff starts its runs in the order of
+the rows, so the whole bench runs the ramp case beside its own decks (design notes 49). Earlier
+clean-clone runs: f80d515 (the ramp inside the whole bench, the mode changes after the slow_cold
+samples) 32 min 17 s, 209 CPU-minutes; f4948d8 (the ramp case as its own run, started 17 min
+in) 40 min 32 s, 209 CPU-minutes. On a machine of 2 processors the CPU time alone is about
+100 min, inside CI's 120 min stop but not by much.
 
 ## Files
 

@@ -99,8 +99,9 @@ Times are from the supply passing 1.08 V (t_ref = 0.9 us); figures printed by
 The sequence in words:
 
 1. The supply ramps. en may rise at any time during or after the ramp; it may be tied to the
-   supply (the ramp bench: 1 ms ramp at fast_hot, en tied to vdd, error 0.88 % at done in the CI
-   run of the extracted cells).
+   supply (the ramp case, benches/ramp.sp, which the whole bench runs at fast_hot in the
+   sign-off: 1 ms ramp, en tied to vdd, first strobe at 1.063 V, error 0.88 % 0.1 us after done
+   in the CI run of the extracted cells).
 2. With en high the core starts (t95 within 1 us after the supply passes 1.08 V on a 1 us ramp,
    see Start-up), and the supply monitor raises ok once vdd has passed about 1.045 V.
 3. The logic synchronises ok (2 cycles), waits 4 cycles at code 16, then decides bits 4 to 0,
@@ -144,7 +145,7 @@ extracted cells and the schematic run, same results):
 
 ## Electrical characteristics
 
-From the sign-off run inside `.ci/run` on a clean clone of commit CICOMMIT (2026-12-26): the
+From the sign-off run inside `.ci/run` on a clean clone of commit 4c76ad8 (2026-12-26): the
 whole circuit and the block benches on transistors, core, start-up and mirror bank from their
 extracted layout (capacitance only), the other cells from their schematics; the values read
 from the run's spec/table.md and spec/values.csv. min and max are over the three corners (tt:

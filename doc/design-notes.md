@@ -340,4 +340,6 @@ fast_hot, run on 2026-12-25/26.
     side in place of one after the other; the mode changes and the slow_cold samples come first
     among the project rows. A run of the ramp case with a 100 ns tmax on its transient (20 ns
     now) had used 17 min of CPU and not ended when it was stopped, against 21.6 min for the
-    whole run in CI: not pursued. KLU was already in use.
+    whole run in CI: not pursued. KLU was already in use. Clean-clone runs after the fix: 32 min
+    17 s (f80d515), then 27 min 29 s and 198 CPU-minutes with the mode changes' rows first
+    (4c76ad8).
