@@ -71,6 +71,15 @@ proc compile_vvp {root dir} {
     }
 }
 
+# the ngspice runs started and not yet finished; a failure stops them, so that none outlives the
+# bench (bench.tcl's fail, wrapped)
+set running {}
+rename fail bench_fail
+proc fail {msg} {
+    foreach ch $::running { catch {exec kill {*}[pid $ch]} }
+    bench_fail $msg
+}
+
 # Writes DIR/deck.sp and starts ngspice on it in DIR, in the background, its standard output and
 # error copied into DIR/ngspice.log; returns the job for finish_deck. Several may run at once.
 proc start_deck {root dir title logic body {extra {}}} {
@@ -96,6 +105,7 @@ proc start_deck {root dir title logic body {extra {}}} {
     set out [open [file join $dir ngspice.log] w]
     fconfigure $ch -translation binary
     fconfigure $out -translation binary
+    lappend ::running $ch
     set ::copied($dir) 0
     chan copy $ch $out -command [list copied $dir]
     return [dict create ch $ch out $out dir $dir title $title t0 [clock milliseconds]]
@@ -112,6 +122,7 @@ proc finish_deck {job} {
     dict with job {}
     while {$::copied($dir) eq "0"} { vwait ::copied($dir) }
     close $out
+    set ::running [lsearch -all -inline -exact -not $::running $ch]
     set rc [catch {close $ch} msg]
     set log [file join $dir ngspice.log]
     set fh [open $log r]
