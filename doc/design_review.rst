@@ -125,8 +125,8 @@ their C-only extraction and the other cells from the schematic.
      - high
      - the d_cosim deck for samples (about 2 min in place of 15); later the decks of one corner
        side by side and the longest rows first (design notes 49)
-     - CI wall time and CPU-minutes in the README, from a clean clone (4c76ad8: 27 min 29 s,
-       198 CPU-min, over the 100 CPU-min aim)
+     - CI wall time and CPU-minutes in the README, from a clean clone (c503cc1: 28 min 45 s,
+       204 CPU-min, over the 100 CPU-min aim)
    * - RV-2
      - Leaf cells that a reviewer cannot read: grids of devices joined by labels
      - medium

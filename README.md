@@ -47,7 +47,7 @@ and clears; en high again recalibrates.
 ## Results
 
 Runs on this machine on 2026-12-26:
-- **CI**: `signoff run signoff/gannet.toml` inside `.ci/run` on a clean clone of commit 4c76ad8
+- **CI**: `signoff run signoff/gannet.toml` inside `.ci/run` on a clean clone of commit c503cc1
   (empty HOME). Core, startup and mirrors are simulated from their C-only extraction (the layout
   keys in signoff/gannet.toml), the other cells from the schematic. signoff's own table labels
   these rows "met on the schematic"; the netlists in each run's folder (cells.spice) are the
@@ -208,20 +208,21 @@ and GNU time; gnuplot draws the datasheet's curves (not in CI). Only a signoff r
 line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the
 pending list.
 
-Time, from the clean-clone CI run on 8 processors (4c76ad8, `.ci/run` with an empty HOME):
-27 min 29 s of wall time and 198 CPU-minutes (11799 s user, 65 s system), `make test` 1646 s of
-it; the gannet sign-off 1618 s (spec 1537 s, faults 80 s), core, startup and mirrors 17, 29 and
-22 s beside it. That meets the aim of 30 min and is about twice the aim of 100 CPU-minutes. In
+Time, from the clean-clone CI run on 8 processors (c503cc1, `.ci/run` with an empty HOME):
+28 min 45 s of wall time and 204 CPU-minutes (12198 s user, 68 s system), `make test` 1723 s of
+it; the gannet sign-off 1689 s (spec 1602 s, faults 87 s), core, startup and mirrors 21, 39 and
+26 s beside it. That meets the aim of 30 min and is about twice the aim of 100 CPU-minutes. In
 the same run (benches/whole.tcl times each deck; the decks of one corner run side by side):
-with the logic on kit-cell transistors 1348 / 1411 / 1267 s wall at tt / slow_cold / fast_hot,
-through d_cosim 266 / 241 / 253 s, the 1 ms ramp case at fast_hot 1488 s, the mode changes
-707 s; a mismatch sample runs the d_cosim deck alone (196-257 s). The kit-transistor runs, the
+with the logic on kit-cell transistors 1387 / 1445 / 1319 s wall at tt / slow_cold / fast_hot,
+through d_cosim 294 / 263 / 277 s, the 1 ms ramp case at fast_hot 1505 s, the mode changes
+701 s; a mismatch sample runs the d_cosim deck alone (181-286 s). The kit-transistor runs, the
 ramp case and the fifteen samples are the long poles; signoff starts its runs in the order of
 the rows, so the whole bench runs the ramp case beside its own decks (design notes 49). Earlier
-clean-clone runs: f80d515 (the ramp inside the whole bench, the mode changes after the slow_cold
-samples) 32 min 17 s, 209 CPU-minutes; f4948d8 (the ramp case as its own run, started 17 min
-in) 40 min 32 s, 209 CPU-minutes. On a machine of 2 processors the CPU time alone is about
-100 min, inside CI's 120 min stop but not by much.
+clean-clone runs: 4c76ad8 (the same benches; c503cc1 only stops a whole bench's other runs when
+one fails) 27 min 29 s, 198 CPU-minutes; f80d515 (the mode changes after the slow_cold samples)
+32 min 17 s, 209 CPU-minutes; f4948d8 (the ramp case as its own run, started 17 min in)
+40 min 32 s, 209 CPU-minutes. On a machine of 2 processors the CPU time alone is about 100 min,
+inside CI's 120 min stop but not by much.
 
 ## Files
 

@@ -145,7 +145,7 @@ extracted cells and the schematic run, same results):
 
 ## Electrical characteristics
 
-From the sign-off run inside `.ci/run` on a clean clone of commit 4c76ad8 (2026-12-26): the
+From the sign-off run inside `.ci/run` on a clean clone of commit c503cc1 (2026-12-26): the
 whole circuit and the block benches on transistors, core, start-up and mirror bank from their
 extracted layout (capacitance only), the other cells from their schematics; the values read
 from the run's spec/table.md and spec/values.csv. min and max are over the three corners (tt:

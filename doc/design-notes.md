@@ -343,3 +343,9 @@ fast_hot, run on 2026-12-25/26.
     whole run in CI: not pursued. KLU was already in use. Clean-clone runs after the fix: 32 min
     17 s (f80d515), then 27 min 29 s and 198 CPU-minutes with the mode changes' rows first
     (4c76ad8).
+50. **A failed run of the whole bench left its other runs going** (found by reading the change):
+    with the decks of a corner side by side, a run that failed ended the bench while the others
+    (up to 25 min of the kit-transistor deck or the ramp case) went on as orphans. Fix: a
+    failure stops every ngspice run the bench started and has not finished. A d_cosim run
+    killed by hand 15 s in ended the kit and ramp runs at once; the clean-clone CI run of
+    c503cc1 passed with it (28 min 45 s).
