@@ -3,8 +3,8 @@
 // Architecture, Blocks table (sar row); design review DR-4 (settling) and DR-9 (reset, override).
 //
 // en is the system's enable and reset: every flop is reset while en = 0 (code 16, done 0,
-// cal_en 0, strobe 0). After the reset is released the logic waits for ok (core running,
-// asynchronous), synchronised by two flops. Then 4 cycles of settling at code 16, then bits 4..0,
+// cal_en 0, strobe 0). After the reset is released the logic waits for ok (core running and the
+// supply above the monitor's threshold, asynchronous), synchronised by two flops. Then 4 cycles of settling at code 16, then bits 4..0,
 // 4 cycles a bit; the trial of a bit is the bits decided so far, the bit itself 1, the lower bits 0
 // (the first trial is 16, so the wait lengthens the MSB's settling). One strobe a bit, in the high
 // phase of the bit's 4th cycle; cmp (held by the latch's SR stage) is sampled at the rising edge
@@ -16,6 +16,17 @@
 // a corner) the outputs were 22% off 0.1 us after cal_en fell and within 0.1% after 10 us at tt,
 // 10.5 us at slow_cold and 8.5 us at fast_hot; 16 us left at most 0.004% at each corner.
 //
+// The supply monitor watches the whole search (review RV-7): ok low at any time from the wait to
+// the 5th decision restarts the search from its wait, code 16, so that no decision taken with the
+// supply below its range is kept. ok clears the synchroniser's first flop at once (ok is its
+// asynchronous reset, as in a reset synchroniser), so a dip shorter than a clock period is kept
+// until the next edge; the search reads the second flop. The 5th decision is watched one cycle
+// longer: at the first edge after it the search still reads what ok was before that decision's
+// edge, and restarts if it was low. After that, cal_en = 0 turns the monitor off and ok is low by
+// design, so the settling steps ignore it. A monitor that sees the dip within the cycle between
+// the strobe and the decision's edge (2 us) is therefore enough. A restart costs the cycles run
+// so far: done comes 34 cycles after ok is back.
+//
 // Override: ovr_en = 1 gives code = trim_ovr and done = 1 through a multiplexer (no clock needed)
 // and forces cal_en = 0; it never alters the held code. ovr_en = 1 before done rises abandons the
 // search at the next clock edge: after the override, done = 0 and code 16 until en is cycled.
@@ -24,8 +35,9 @@
 // = 68 us after ok; cal_en falls at the 26th edge.
 //
 // The release of the reset is not synchronised: until ok_sync rises every flop but the
-// synchroniser's first holds its reset value (D = Q), so a release near a clock edge cannot move
-// the state; the first flop of the synchroniser is the only one that may go metastable.
+// synchroniser's first holds its reset value, so a release near a clock edge cannot move the
+// state; the first flop of the synchroniser (ok_seen, also when ok rises near an edge) is the only
+// one that may go metastable.
 // ovr_en is sampled by one flop only (quit), which feeds clock gates and output logic alone; it
 // has half a clock period to resolve before either clock gate's latch opens. An override that
 // starts and ends between two clock edges abandons nothing. ovr_en also blocks the strobe's gate
@@ -51,8 +63,8 @@ module gannet_sar (
   localparam logic [4:0] CODE_MID = 5'b10000;
 
   logic       gclk;      // state clock, stopped after the search
-  logic       ok_meta;   // synchroniser, first flop
-  logic       ok_sync;   // synchroniser, second flop; sticky: ok starts the search once
+  logic       ok_seen;   // synchroniser, first flop: cleared at once by ok low, set at an edge
+  logic       ok_sync;   // synchroniser, second flop: ok held high through the last cycle
   logic [1:0] cyc;       // cycle within a step, 0..3
   logic [2:0] step;      // 0: settling wait; 1..5: decide bit 5 - step; 6, 7: outputs settle
   logic [4:0] trial;     // trial code during the search, held code after it
@@ -60,9 +72,12 @@ module gannet_sar (
   logic       quit;      // search abandoned by the override
 
   // ---- clock gates (kit integrated clock-gating cells: latch on the low phase, AND) ----
-  logic run, strobe_gate, deciding, settling;
+  logic run, strobe_gate, deciding, settling, watching;
   assign deciding = (step != 3'd0) & ~settling;   // steps 1..5
   assign settling = step[2] & step[1];            // steps 6, 7
+  // ok is read from the wait to the first cycle after the 5th decision (its ok_sync is ok before
+  // that decision's edge); then the monitor is off
+  assign watching = ~settling | (~step[0] & (cyc == 2'd0));
   assign run = en & ~fin & ~quit;
 
   (* keep *)
@@ -79,9 +94,18 @@ module gannet_sar (
   logic [4:0] bit_mask;      // the bit decided in this step
   assign bit_mask = CODE_MID >> (step - 3'd1);
 
+  // ---- supply watch: ok (and en) clear the first flop at once; D = 1 sets it at the first edge
+  // after ok is back ----
+  logic ok_rst_n;
+  assign ok_rst_n = en & ok;
+
+  always_ff @(posedge gclk or negedge ok_rst_n) begin
+    if (!ok_rst_n) ok_seen <= 1'b0;
+    else           ok_seen <= 1'b1;
+  end
+
   always_ff @(posedge gclk or negedge en) begin
     if (!en) begin
-      ok_meta <= 1'b0;
       ok_sync <= 1'b0;
       cyc     <= 2'd0;
       step    <= 3'd0;
@@ -89,10 +113,14 @@ module gannet_sar (
       fin     <= 1'b0;
       quit    <= 1'b0;
     end else begin
-      ok_meta <= ok;
-      ok_sync <= ok_sync | ok_meta;
+      ok_sync <= ok_seen;
       quit    <= quit | ovr_en;
-      if (ok_sync) begin
+      if (watching & ~ok_sync) begin
+        // waiting for ok, or ok fell during the search: (back) to the wait, code 16
+        cyc   <= 2'd0;
+        step  <= 3'd0;
+        trial <= CODE_MID;
+      end else begin
         cyc <= cyc + 2'd1;
         if (cyc == 2'd3) begin
           if (step == 3'd7) fin <= 1'b1;

@@ -16,7 +16,10 @@
 // (the GCLK of u_cg_state) runs through the settling and stops at done; ovr_en in the middle of a
 // search, during the settling, during the wait for ok and from en rising; override pulses after a
 // completed search, clock running and stopped; en pulsed after done (a new search), with ok low
-// and with ok staying high.
+// and with ok staying high; ok low during a search (a supply dip, review RV-7): short dips between
+// two edges in the wait, in a bit and just before the 5th decision, longer dips over a strobe,
+// each restarting the search from its wait, and a dip just after the 5th decision, which is
+// ignored; ok falling with cal_en, as the monitor gives it.
 // Prints "failures = N"; exits non-zero when N > 0.
 
 `timescale 1ns / 1ps
@@ -61,6 +64,10 @@ module sar_tb;
     end
   end
   always @(cal_en) if (cal_en !== 1'b1) cmp = 1'bx;
+
+  // the monitor's ok falls 50 ns after cal_en does (it is powered by cal_en), when asked
+  bit ok_follows_cal_en = 1'b0;
+  always @(negedge cal_en) if (ok_follows_cal_en) #50 ok = 1'b0;
 
   // ---- records ----
   realtime    strobe_rise[$], strobe_fall[$], done_rise[$], gclk_rise[$];
@@ -132,8 +139,7 @@ module sar_tb;
   // One search from en rising. ok rises after ok_cycles falling edges, in the low phase or
   // (ok_high) in the high phase; keep_ok: ok is already 1 at en rising.
   task automatic search(input int tgt, input int ok_cycles, input bit ok_high, input bit keep_ok);
-    realtime t_ok, e1, t_done;
-    int gclk_after;
+    realtime t_ok;
     target = tgt;
     ovr_en = 1'b0;
     if (!keep_ok) ok = 1'b0;
@@ -150,9 +156,22 @@ module sar_tb;
       ok = 1'b1;
       t_ok = $realtime;
     end
+    follow(tgt, t_ok, 1);
+  endtask
+
+  // The checks of a search that ok (rising at t_ok) starts, from cycle k0 on: cycle k runs from
+  // the k-th clock edge after t_ok to the next. After a restart k0 = 2 (the first cycle still
+  // shows the state before it), and the records are cleared at the start of that cycle.
+  task automatic follow(input int tgt, input realtime t_ok, input int k0);
+    realtime e1, t_done;
+    int gclk_after;
     e1 = next_rise(t_ok);
+    if (k0 > 1) begin
+      #(e1 + (k0 - 1) * T + 1.0 - $realtime);
+      clear_records();
+    end
     // cycle by cycle: high phase at +T/4, low phase at +3T/4
-    for (int k = 1; k <= DONE_EDGE + 12; k++) begin
+    for (int k = k0; k <= DONE_EDGE + 12; k++) begin
       automatic realtime th = e1 + (k - 1) * T + T / 4;
       automatic bit strobe_cyc = (k >= 9) && (k <= 25) && ((k - 9) % 4 == 0);
       #(th - $realtime);
@@ -174,7 +193,11 @@ module sar_tb;
       check(approx(done_rise[0], t_done),
             $sformatf("done rose at %0.3f us, expected %0.3f us (%0.3f us after ok)",
                       done_rise[0] / 1000.0, t_done / 1000.0, (t_done - t_ok) / 1000.0));
-    check(strobe_rise.size() == 5, $sformatf("%0d strobes in the search, expected 5", strobe_rise.size()));
+    // the strobes, where the record holds the whole search (k0 before the first strobe)
+    if (k0 < 9)
+      check(strobe_rise.size() == 5, $sformatf("%0d strobes in the search, expected 5", strobe_rise.size()));
+    else
+      check(strobe_rise.size() == 0, $sformatf("%0d strobes after cycle %0d", strobe_rise.size(), k0));
     for (int i = 0; i < strobe_rise.size() && i < 5; i++) begin
       automatic realtime ts = e1 + (8 + 4 * i) * T;
       check(approx(strobe_rise[i], ts),
@@ -187,7 +210,35 @@ module sar_tb;
     gclk_after = 0;
     foreach (gclk_rise[i]) if (gclk_rise[i] > t_done + 1.0) gclk_after++;
     check(gclk_after == 0, $sformatf("state clock ran %0d edges after done", gclk_after));
-    check(gclk_rise.size() >= DONE_EDGE, $sformatf("state clock ran only %0d edges", gclk_rise.size()));
+    // from the record's start: edges 1..34, or k0 + 1..34 once cleared after edge k0
+    check(gclk_rise.size() >= DONE_EDGE - ((k0 > 1) ? k0 : 0),
+          $sformatf("state clock ran only %0d edges", gclk_rise.size()));
+  endtask
+
+  // A supply dip during a search (review RV-7): ok low for `width` from the low phase of cycle
+  // `cyc` (cycle 1 starts at the first edge after ok rose). Unless the dip falls after the 5th
+  // decision's edge (cycle 26 on), where cal_en = 0 has turned the monitor off and ok is ignored,
+  // the search restarts from its wait: it runs as if ok had risen when the dip ended, or at the
+  // edge after its start for a dip shorter than a clock period, and ends on the same code.
+  task automatic brownout(input int tgt, input int cyc, input realtime width);
+    realtime t_ok, t_dip, t_back;
+    target = tgt;
+    ovr_en = 1'b0;
+    ok = 1'b0;
+    reset_pulse(2);
+    clear_records();
+    @(negedge ph); #300 ok = 1'b1;
+    t_ok = $realtime;
+    t_dip = next_rise(t_ok) + (cyc - 1) * T + 0.6 * T;
+    #(t_dip - $realtime) ok = 1'b0;
+    #(width) ok = 1'b1;
+    t_back = $realtime;
+    if (cyc >= CAL_EDGE) begin
+      follow(tgt, t_ok, cyc + 1);
+    end else begin
+      // the restart's edge is the second after the dip's start, or after ok is back
+      follow(tgt, (next_rise(t_back) - next_rise(t_dip) < T / 2) ? t_dip : t_back, 2);
+    end
   endtask
 
   // abandoned search: after the override, done 0, code 16, nothing runs, until en cycles
@@ -310,6 +361,24 @@ module sar_tb;
 
     // ---- en pulsed after that: search again ----
     search(22, 1, 1, 1'b0);
+
+    // ---- supply dips (ok low) during a search: short ones between two edges in the wait, in
+    // a bit, between the 4th and the 5th strobe's decision edge, between the 5th strobe and its
+    // decision edge; a long one over a strobe; one just after the 5th decision (ignored) ----
+    brownout(6, 3, 400);
+    brownout(6, 13, 400);
+    brownout(6, 21, 400);
+    brownout(6, 25, 400);
+    brownout(25, 16, 3000);
+    brownout(17, 12, 9000);
+    brownout(6, 26, 400);
+
+    // ---- ok as the monitor gives it: low once cal_en has fallen (the monitor is off); the
+    // search ends as it would with ok held ----
+    ok_follows_cal_en = 1'b1;
+    search(14, 1, 0, 1'b0);
+    search(1, 2, 1, 1'b0);
+    ok_follows_cal_en = 1'b0;
 
     $display("failures = %0d", failures);
     if (failures > 0) $fatal(1, "gannet_sar bench: %0d failures", failures);
