@@ -149,13 +149,14 @@ check-generated:
 tcltest:
 	tclsh tests/all.tcl
 
-# the project's own measure of LU.b and the wide-line spacing (scripts/rules.py, klayout module):
-# its drawn cases, and its figures for the drawn cells, which the rules bench judges
+# the project's own measure of LU.b, the wide-line spacing and the stray labels (scripts/rules.py,
+# klayout module): its drawn cases, and its figures for the drawn cells, which the rules bench
+# judges
 rules-test:
 	$(PYTHON_EXE) tests/rules_test.py
 
-rule-figures: $(GDS)
-	@$(PYTHON_EXE) scripts/rules.py $(GDS)
+rule-figures: $(GDS) $(DRAWN:%=build/xschem/%.spice)
+	@$(PYTHON_EXE) scripts/rules.py --ports build/xschem $(GDS)
 
 # the logic's self-checking Icarus bench, on the RTL and on the synthesised netlist
 logic-bench: build/sar/sar_syn.v

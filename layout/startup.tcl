@@ -222,7 +222,7 @@ set nseg 30
 set lseg 84.0
 load startup_rw
 box 0um 0um 0um 0um
-magic::gencell sg13g2::rhigh xrw w 0.5 l $lseg nx $nseg snake 0 guard 0 vias 0
+magic::gencell sg13g2::rhigh xrw w 0.5 l $lseg nx $nseg snake 0 guard 0 vias 0 doports 0
 select cell xrw
 lassign [box values] ox oy bx2 by2
 select clear

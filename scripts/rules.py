@@ -1,9 +1,12 @@
 # The project's own measure of two of the kit's rules, LU.b and the wide-line spacing, as the
 # specification states them; where its words leave a choice, the kit's deck settles it
-# (libs.tech/klayout/tech/drc/rule_decks), as noted beside each rule. Prints one count a rule and
-# layout, named by the file's stem (core.gds: core_lub = 0, ...); a layout that it cannot
-# measure stops it with exit status 1 before any figure is printed.
-#   $PYTHON_EXE scripts/rules.py build/gds/core.gds [...]
+# (libs.tech/klayout/tech/drc/rule_decks), as noted beside each rule. Beside them, the stray
+# labels: text that an LVS taking labels for pins would read as a pin the schematic does not
+# have. Prints one count a rule and layout, named by the file's stem (core.gds: core_lub = 0,
+# ...), and each marker on stderr; a layout that it cannot measure, or whose schematic netlist
+# (PORTS/CELL.spice) is missing or holds no subckt line of its name, stops it with exit status 1
+# before any figure is printed.
+#   $PYTHON_EXE scripts/rules.py --ports build/xschem build/gds/core.gds [...]
 import math
 import os
 import re
@@ -20,6 +23,10 @@ PWELL_BLOCK = (46, 21)
 METAL1 = (8, 0)
 METALN = [(10, 0), (30, 0), (50, 0), (67, 0)]   # Metal2 .. Metal5
 TOPMETAL2 = (134, 0)
+# the metal layers' text and pin datatypes, Metal1 .. TopMetal2 (sg13g2.lyp: 8/25, 8/2, ...)
+METAL_LAYERS = [8, 10, 30, 50, 67, 126, 134]
+TEXT_DATATYPE, PIN_DATATYPE = 25, 2
+PORT_LABEL_LAYERS = {(m, d) for m in METAL_LAYERS for d in (TEXT_DATATYPE, PIN_DATATYPE)}
 
 LU_B_UM = 20.0
 CIRCLE_POINTS = 512
@@ -32,7 +39,7 @@ WIDE = [
     ("mx_wide10_space", METALN, 10.0, 10.0, 0.60),       # Mn.f
     ("tm2_wide_space", [TOPMETAL2], 5.0, 50.0, 5.0),     # TM2.bR
 ]
-FIGURES = ["lub"] + [w[0] for w in WIDE]
+FIGURES = ["lub"] + [w[0] for w in WIDE] + ["stray_labels"]
 
 
 class Unmeasurable(Exception):
@@ -104,7 +111,76 @@ def wide_space(layout, top, layers, wider, run, space):
     return markers
 
 
-def measure(path):
+# The ports of CELL: the names on its subckt line in the schematic netlist, as xschem writes it
+# commented out (**.subckt CELL port ...) or as a plain .subckt line, with its + continuation
+# lines; a parameter (name=value, or what follows params:) ends them. Two subckt lines of the name
+# must list the same ports.
+def ports(folder, cell):
+    path = os.path.join(folder, cell + ".spice")
+    try:
+        with open(path) as f:
+            lines = f.read().splitlines()
+    except OSError as e:
+        raise Unmeasurable(f"no schematic netlist {path}: {e.strerror}")
+    except UnicodeDecodeError:
+        raise Unmeasurable(f"schematic netlist {path} is not text")
+    found = []
+    for i, line in enumerate(lines):
+        m = re.match(r"(\*\*)?\.subckt\s+(\S+)(.*)$", line, re.IGNORECASE)
+        if not m or m.group(2) != cell:
+            continue
+        lead = m.group(1) or ""
+        words = m.group(3).split()
+        for more in lines[i + 1:]:
+            if not more.startswith(lead + "+"):
+                break
+            words += more[len(lead) + 1:].split()
+        names = []
+        for w in words:
+            if "=" in w or w.lower() == "params:":
+                break
+            names.append(w)
+        found.append(names)
+    if not found:
+        raise Unmeasurable(f"schematic netlist {path} holds no subckt line of {cell}")
+    if any(f != found[0] for f in found):
+        raise Unmeasurable(f"schematic netlist {path} holds subckt lines of {cell} "
+                           "with different ports")
+    return set(found[0])
+
+
+# Stray labels: every text in a cell below the top cell (counted once a cell, however often it is
+# placed), and every text in the top cell that is not on a metal layer's text or pin datatype or
+# that names no port of the cell. Names compare exactly as the GDS and the netlist spell them.
+def stray_labels(layout, top, cell_ports):
+    strays = []
+    for li in layout.layer_indexes():
+        info = layout.get_info(li)
+        layer = (info.layer, info.datatype)
+        for cell in layout.each_cell():
+            for shape in cell.shapes(li).each(db.Shapes.STexts):
+                name = shape.text_string
+                if cell.cell_index() != top.cell_index():
+                    why = "below the top cell"
+                elif layer not in PORT_LABEL_LAYERS:
+                    why = "not on a metal text or pin layer"
+                elif name not in cell_ports:
+                    why = "no port of the cell"
+                else:
+                    continue
+                t = shape.text_pos
+                strays.append(f"{name} on {layer[0]}/{layer[1]} in cell {cell.name} at "
+                              f"({t.x * layout.dbu:.3f}, {t.y * layout.dbu:.3f}) um: {why}")
+    return sorted(strays)
+
+
+def where(dbu, polygon):
+    b = polygon.bbox()
+    return (f"at ({b.left * dbu:.3f}, {b.bottom * dbu:.3f}; "
+            f"{b.right * dbu:.3f}, {b.top * dbu:.3f}) um")
+
+
+def measure(path, cell, ports_folder):
     if not os.path.isfile(path):
         raise Unmeasurable("no such file")
     with open(path, "rb") as f:
@@ -125,15 +201,44 @@ def measure(path):
     top = tops[0]
     if top.bbox().empty():
         raise Unmeasurable(f"top cell {top.name} holds no shape")
-    markers = {"lub": lub(layout, top)}
+    cell_ports = ports(ports_folder, cell)
+    dbu = layout.dbu
+    markers = {"lub": [where(dbu, p) for p in lub(layout, top)]}
     for name, layers, wider, run, space in WIDE:
-        markers[name] = wide_space(layout, top, layers, wider, run, space)
-    return layout.dbu, markers
+        markers[name] = [where(dbu, p) for p in wide_space(layout, top, layers, wider, run, space)]
+    markers["stray_labels"] = stray_labels(layout, top, cell_ports)
+    return markers
 
 
-def main(paths):
+USAGE = "usage: rules.py --ports NETLIST_FOLDER LAYOUT.gds [LAYOUT.gds ...]"
+
+
+def main(args):
+    ports_folder, paths = None, []
+    i = 0
+    while i < len(args):
+        a = args[i]
+        if a == "--ports":
+            if i + 1 == len(args):
+                print(f"rules: --ports names no folder\n{USAGE}", file=sys.stderr)
+                return 1
+            ports_folder = args[i + 1]
+            i += 2
+            continue
+        if a.startswith("--ports="):
+            ports_folder = a[len("--ports="):]
+        elif a.startswith("-"):
+            print(f"rules: unknown option {a}\n{USAGE}", file=sys.stderr)
+            return 1
+        else:
+            paths.append(a)
+        i += 1
     if not paths:
-        print("usage: rules.py LAYOUT.gds [LAYOUT.gds ...]", file=sys.stderr)
+        print(USAGE, file=sys.stderr)
+        return 1
+    if not ports_folder:
+        print(f"rules: the stray labels need the schematic netlists' folder (--ports)\n{USAGE}",
+              file=sys.stderr)
         return 1
     names = [os.path.basename(p)[:-4] if p.endswith(".gds") else os.path.basename(p)
              for p in paths]
@@ -147,17 +252,15 @@ def main(paths):
     results = []
     for p, n in zip(paths, names):
         try:
-            results.append((n, measure(p)))
+            results.append((n, measure(p, n, ports_folder)))
         except Unmeasurable as e:
             print(f"rules: {p}: {e}", file=sys.stderr)
             return 1
-    for n, (dbu, markers) in results:
+    for n, markers in results:
         for fig in FIGURES:
             for m in markers[fig]:
-                b = m.bbox()
-                print(f"rules: {n}_{fig} at ({b.left * dbu:.3f}, {b.bottom * dbu:.3f}; "
-                      f"{b.right * dbu:.3f}, {b.top * dbu:.3f}) um", file=sys.stderr)
-    for n, (dbu, markers) in results:
+                print(f"rules: {n}_{fig} {m}", file=sys.stderr)
+    for n, markers in results:
         for fig in FIGURES:
             print(f"{n}_{fig} = {len(markers[fig])}")
     return 0

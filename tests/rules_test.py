@@ -1,6 +1,6 @@
 # Cases for scripts/rules.py: small layouts drawn on the kit's 5 nm grid just inside and just
-# outside each rule's numbers, each with its exact count and the reason for it; and inputs that
-# must stop the script with no figure.
+# outside each rule's numbers, and labels of each kind the stray-label count tells apart, each
+# with its exact count and the reason for it; and inputs that must stop the script with no figure.
 #
 #   $PYTHON_EXE tests/rules_test.py
 import os
@@ -13,10 +13,15 @@ import klayout.db as db
 
 SCRIPT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts", "rules.py")
 FIGURES = ["lub", "m1_wide_space", "m1_wide10_space", "mx_wide_space", "mx_wide10_space",
-           "tm2_wide_space"]
+           "tm2_wide_space", "stray_labels"]
 
 ACTIV, PSD, NSD_BLOCK, NWELL, PWELL_BLOCK = (1, 0), (14, 0), (7, 21), (31, 0), (46, 21)
 M1, M2, M3, M4, M5, TM1, TM2 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)
+METALS = [M1, M2, M3, M4, M5, TM1, TM2]
+M1_TEXT, M3_TEXT, ACTIV_TEXT = (8, 25), (30, 25), (1, 25)
+
+# the ports of every drawn case's schematic netlist
+PORTS = ["vdd", "vss", "en", "pb"]
 
 
 def nm(um):
@@ -29,15 +34,24 @@ def box(layer, x1, y1, x2, y2):
     return (layer, (x1, y1, x2, y2))
 
 
+def label(layer, x, y, text):
+    return (layer, (text, x, y))
+
+
 def write(path, shapes, child=None, dbu=0.001):
-    """shapes go into the top cell; child = (shapes, [(dx, dy, quarter turns), ...]) places a
-    cell in it."""
+    """shapes (boxes and labels) go into the top cell; child = (shapes, [(dx, dy, quarter
+    turns), ...]) places a cell in it."""
     ly = db.Layout()
     ly.dbu = dbu
     top = ly.create_cell("top")
 
     def draw(cell, shapes):
-        for layer, (x1, y1, x2, y2) in shapes:
+        for layer, geometry in shapes:
+            if isinstance(geometry[0], str):
+                text, x, y = geometry
+                cell.shapes(ly.layer(*layer)).insert(db.DText(text, nm(x) / 1000, nm(y) / 1000))
+                continue
+            x1, y1, x2, y2 = geometry
             cell.shapes(ly.layer(*layer)).insert(
                 db.DBox(nm(x1) / 1000, nm(y1) / 1000, nm(x2) / 1000, nm(y2) / 1000))
     draw(top, shapes)
@@ -48,6 +62,15 @@ def write(path, shapes, child=None, dbu=0.001):
             top.insert(db.DCellInstArray(kid.cell_index(),
                                          db.DTrans(rot, False, nm(dx) / 1000, nm(dy) / 1000)))
     ly.write(path)
+
+
+def netlist(folder, cell, line=None):
+    """The schematic netlist of cell as xschem writes it, its subckt line commented out."""
+    if line is None:
+        line = f"**.subckt {cell} " + " ".join(PORTS)
+    with open(os.path.join(folder, cell + ".spice"), "w") as f:
+        f.write(f"** sch_path: {cell}.sch\n{line}\n*.iopin vdd\n"
+                "XM1 pb en vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1\n**.ends\n.end\n")
 
 
 # the tie: Activ under pSD, (0, 0)-(1, 1); N+ is Activ alone
@@ -195,11 +218,45 @@ CASES = {
     "tm2_width_exact": (pair(TM2, 5.0, 4.9, run=51, length=60, x0=4, nw=2), {}, "a 5.0 um line"),
     "tm2_space_exact": (pair(TM2, 5.1, 5.0, run=51, length=60, x0=4, nw=2), {}, "exactly 5 um"),
     "tm1_not_tm2": (pair(TM1, 5.1, 4.9, run=51, length=60, x0=4, nw=2), {}, "drawn on TopMetal1"),
+
+    # stray labels: text in a cell below the top, off a metal text or pin layer, or naming no port
+    "labels_ports": ([box(M1, 0, 0, 2, 1), box(M3, 0, 3, 2, 4), label(M1_TEXT, 1, 0.5, "vdd"),
+                      label(M3_TEXT, 1, 3.5, "vss"), label(M3_TEXT, 1.5, 3.5, "vss")], {},
+                     "ports on Metal1 and Metal3 text in the top cell, one of them twice"),
+    "labels_every_metal": ([box(m, 0, 0, 2, 1) for m in METALS] +
+                           [label((m[0], d), 1, 0.5, PORTS[k % len(PORTS)])
+                            for k, m in enumerate(METALS) for d in (25, 2)], {},
+                           "ports on the text and pin datatypes of Metal1 to TopMetal2"),
+    "labels_in_child": ([box(M1, 0, 0, 2, 1), label(M1_TEXT, 1, 0.5, "vdd")],
+                        ([box(M1, 0, 0, 1, 1), label(M1_TEXT, 0.5, 0.5, "vss")],
+                         [(5, 0, 0), (10, 0, 0)]),
+                        {"stray_labels": 1},
+                        "a port's name in a cell placed twice below the top: one label"),
+    "labels_activ": ([box(M1, 0, 0, 2, 1), label(M1_TEXT, 1, 0.5, "vdd"),
+                      label(ACTIV_TEXT, 1, 0.5, "vss")], {"stray_labels": 1},
+                     "a port's name on Activ text"),
+    "labels_m1_label": ([box(M1, 0, 0, 2, 1), label((8, 1), 1, 0.5, "vdd")], {"stray_labels": 1},
+                        "a port's name on Metal1 drawing's label datatype 8/1, not text or pin"),
+    "labels_no_port": ([box(M1, 0, 0, 2, 1), label(M1_TEXT, 1, 0.5, "vdd"),
+                        label(M1_TEXT, 1.5, 0.5, "net7")], {"stray_labels": 1},
+                       "Metal1 text naming a net that is no port"),
+    "labels_case": ([box(M1, 0, 0, 2, 1), label(M1_TEXT, 1, 0.5, "VDD")], {"stray_labels": 1},
+                    "VDD is not the port vdd: names compare exactly"),
+    "labels_two_kinds": ([box(M1, 0, 0, 2, 1), label(M1_TEXT, 1, 0.5, "vdd"),
+                          label(ACTIV_TEXT, 1, 0.5, "vss")],
+                         ([box(M1, 0, 0, 1, 1), label(M1_TEXT, 0.5, 0.5, "R1_0")], [(5, 0, 0)]),
+                         {"stray_labels": 2}, "one label below the top, one on Activ text"),
+    "labels_three_kinds": ([box(M1, 0, 0, 2, 1), label(M3_TEXT, 1, 0.5, "vdd"),
+                            label(ACTIV_TEXT, 1, 0.5, "vss"), label(M1_TEXT, 1, 0.5, "net7")],
+                           ([box(M1, 0, 0, 1, 1), label(M1_TEXT, 0.5, 0.5, "R1_0"),
+                             label(M1_TEXT, 0.5, 0.5, "R2_0")], [(5, 0, 0)]),
+                           {"stray_labels": 4},
+                           "two labels below the top, one on Activ text, one naming no port"),
 }
 
 
-def run(*paths):
-    p = subprocess.run([sys.executable, SCRIPT, *paths], capture_output=True, text=True)
+def run(*args):
+    p = subprocess.run([sys.executable, SCRIPT, *args], capture_output=True, text=True)
     return p.returncode, p.stdout, p.stderr
 
 
@@ -212,8 +269,9 @@ class Counts(unittest.TestCase):
             path = os.path.join(cls.tmp.name, name + ".gds")
             shapes, child = case[0], case[1] if len(case) == 4 else None
             write(path, shapes, child)
+            netlist(cls.tmp.name, name)
             paths.append(path)
-        cls.rc, out, cls.err = run(*paths)
+        cls.rc, out, cls.err = run("--ports", cls.tmp.name, *paths)
         cls.lines = out.splitlines()
 
     @classmethod
@@ -235,12 +293,24 @@ class Counts(unittest.TestCase):
                 with self.subTest(case=name, figure=f):
                     self.assertEqual(got.get(f"{name}_{f}"), str(want.get(f, 0)), why)
 
+    def test_stray_markers(self):
+        # each stray label on stderr with its name, layer and cell
+        for marker in ["labels_in_child_stray_labels vss on 8/25 in cell kid ",
+                       "labels_activ_stray_labels vss on 1/25 in cell top ",
+                       "labels_m1_label_stray_labels vdd on 8/1 in cell top ",
+                       "labels_no_port_stray_labels net7 on 8/25 in cell top ",
+                       "labels_three_kinds_stray_labels R2_0 on 8/25 in cell kid "]:
+            self.assertIn("rules: " + marker, self.err)
+        self.assertNotIn("labels_ports_stray_labels", self.err)
+        self.assertNotIn("labels_every_metal_stray_labels", self.err)
+
 
 class Refusals(unittest.TestCase):
     def setUp(self):
         self.tmp = tempfile.TemporaryDirectory()
         self.good = self.path("good")
-        write(self.good, pair(M1, 0.31, 0.21))
+        write(self.good, pair(M1, 0.31, 0.21) + [label(M1_TEXT, 1, 0.1, "net7")])
+        netlist(self.tmp.name, "good")
 
     def tearDown(self):
         self.tmp.cleanup()
@@ -249,20 +319,81 @@ class Refusals(unittest.TestCase):
         return os.path.join(self.tmp.name, name + ".gds")
 
     def refused(self, why, *paths):
-        rc, out, err = run(*paths)
-        self.assertNotEqual(rc, 0)
+        self.refused_args(why, "--ports", self.tmp.name, *paths)
+
+    def refused_args(self, why, *args):
+        rc, out, err = run(*args)
+        self.assertEqual(rc, 1)
         self.assertEqual(out, "")
         self.assertIn(why, err)
 
     def test_good_passes(self):
-        rc, out, err = run(self.good)
+        rc, out, err = run("--ports", self.tmp.name, self.good)
         self.assertEqual(rc, 0, err)
         self.assertIn("good_m1_wide_space = 1\n", out)
+        self.assertIn("good_stray_labels = 1\n", out)
+
+    def test_ports_joined(self):
+        rc, out, err = run(f"--ports={self.tmp.name}", self.good)
+        self.assertEqual(rc, 0, err)
+        self.assertIn("good_stray_labels = 1\n", out)
 
     def test_no_argument(self):
-        rc, out, _ = run()
-        self.assertNotEqual(rc, 0)
-        self.assertEqual(out, "")
+        self.refused_args("usage")
+
+    def test_no_ports_option(self):
+        self.refused_args("--ports", self.good)
+
+    def test_ports_without_folder(self):
+        self.refused_args("--ports names no folder", self.good, "--ports")
+
+    def test_unknown_option(self):
+        self.refused_args("unknown option --port", "--port", self.tmp.name, self.good)
+
+    def test_missing_netlist(self):
+        p = self.path("nolist")
+        write(p, pair(M1, 0.31, 0.21))
+        self.refused("no schematic netlist", self.good, p)
+
+    def test_missing_ports_folder(self):
+        self.refused_args("no schematic netlist", "--ports",
+                          os.path.join(self.tmp.name, "nofolder"), self.good)
+
+    def test_netlist_without_subckt(self):
+        p = self.path("nosubckt")
+        write(p, pair(M1, 0.31, 0.21))
+        netlist(self.tmp.name, "nosubckt", line="* no subckt line here")
+        self.refused("holds no subckt line of nosubckt", self.good, p)
+
+    def test_netlist_of_another_cell(self):
+        p = self.path("othercell")
+        write(p, pair(M1, 0.31, 0.21))
+        netlist(self.tmp.name, "othercell", line="**.subckt othercell_rw vdd vss")
+        self.refused("holds no subckt line of othercell", p)
+
+    def test_netlist_single_comment(self):
+        p = self.path("onestar")
+        write(p, pair(M1, 0.31, 0.21))
+        netlist(self.tmp.name, "onestar", line="*.subckt onestar vdd vss")
+        self.refused("holds no subckt line of onestar", p)
+
+    def test_subckt_lines_differ(self):
+        p = self.path("twolines")
+        write(p, pair(M1, 0.31, 0.21))
+        netlist(self.tmp.name, "twolines",
+                line="**.subckt twolines vdd vss\n.subckt twolines vdd vss en")
+        self.refused("with different ports", p)
+
+    def test_plain_subckt_with_continuation(self):
+        # a plain .subckt line, continued on a + line, parameters after the ports
+        p = self.path("plain")
+        write(p, [box(M1, 0, 0, 2, 1), label(M1_TEXT, 1, 0.5, "vdd"), label(M1_TEXT, 1, 0.5, "pb"),
+                  label(M1_TEXT, 1, 0.5, "w=1u")])
+        netlist(self.tmp.name, "plain", line=".SUBCKT plain vdd vss\n+ en pb w=1u")
+        rc, out, err = run("--ports", self.tmp.name, p)
+        self.assertEqual(rc, 0, err)
+        self.assertIn("plain_stray_labels = 1\n", out)
+        self.assertIn("rules: plain_stray_labels w=1u on 8/25 in cell top ", err)
 
     def test_missing(self):
         self.refused("no such file", self.path("missing"))
@@ -290,6 +421,7 @@ class Refusals(unittest.TestCase):
         for name in ("top", "other"):
             ly.create_cell(name).shapes(ly.layer(*M1)).insert(db.Box(0, 0, 1000, 1000))
         ly.write(p)
+        netlist(self.tmp.name, "twotops")
         self.refused("2 top cells", p)
 
     def test_no_cell(self):
@@ -323,6 +455,7 @@ class Refusals(unittest.TestCase):
     def test_coarse_dbu(self):
         p = self.path("coarse")
         write(p, pair(M1, 0.30, 0.21), dbu=0.003)
+        netlist(self.tmp.name, "coarse")
         self.refused("not a whole number of database units", p)
 
     def test_stem_not_a_name(self):
@@ -335,6 +468,12 @@ class Refusals(unittest.TestCase):
         other = os.path.join(self.tmp.name, "b", "good.gds")
         write(other, pair(M1, 0.31, 0.21))
         self.refused("share a name", self.good, other)
+
+    def test_label_marker(self):
+        rc, _, err = run("--ports", self.tmp.name, self.good)
+        self.assertEqual(rc, 0, err)
+        self.assertIn("rules: good_stray_labels net7 on 8/25 in cell top at (1.000, 0.100) um: "
+                      "no port of the cell\n", err)
 
 
 if __name__ == "__main__":
