@@ -1,26 +1,26 @@
 * supmon: the supply monitor on a slow ramp. Core, start-up and trim (code 16) make pb as in the
-* top level; en and cal_en follow the supply through 1 kOhm, VREF 0.4 V through 10 kOhm from the
-* start. The supply ramps to {vdd} in 200 us; ok must rise once the supply passes 1.04 V (vref x
-* 13/5), or not before the ramp's end where that is lower. Then cal_en falls and the monitor
+* top level; en and cal_en follow the supply through 1 kOhm, VREF ({vref}) through 10 kOhm from
+* the start. The supply ramps to {vdd} in 200 us; ok must rise once the supply passes vref x 33/13
+* (1.015 V at VREF 0.4 V), or not before the ramp's end where that is lower. Then cal_en falls and the monitor
 * must draw nothing. supmon has its own supply source (same ramp) so its current is read apart.
 *   vth_v    supply at ok rising (the monitor's threshold; core running long before)
 *   ion_ua   monitor current with cal_en high at full supply
 *   ioff_na  monitor current after cal_en fell
-.param tramp=200u
+.param tfast=50u tramp=450u vslow=0.9
 .param tcal='tramp+20u' tstop='tramp+40u'
 .csparam tramp='tramp'
 .csparam tonm='tramp+15u'
 .csparam toffm='tstop-1u'
 .csparam tstop='tstop'
 .csparam vh='vdd/2'
-vsup vs 0 pwl(0 0 {tramp} {vdd})
+vsup vs 0 pwl(0 0 {tfast} {vslow} {tramp} {vdd})
 rsup vs vdd 1
 cdec vdd 0 10p
-vsm vdm 0 pwl(0 0 {tramp} {vdd})
+vsm vdm 0 pwl(0 0 {tfast} {vslow} {tramp} {vdd})
 ren vs en 1k
-vce ces 0 pwl(0 0 {tramp} {vdd} {tcal} {vdd} {tcal+10n} 0)
+vce ces 0 pwl(0 0 {tfast} {vslow} {tramp} {vdd} {tcal} {vdd} {tcal+10n} 0)
 rce ces ce 1k
-vrf vrs 0 0.4
+vrf vrs 0 {vref}
 rrf vrs vref 10k
 xcore vdd 0 en pb nb nc rs inj core
 xsu vdd 0 en pb nb inj okc startup

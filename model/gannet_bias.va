@@ -64,8 +64,9 @@ module gannet_bias(vdd, vss, en, cal_en, t0, t1, t2, t3, t4, vref, vc, cmp, ok,
     (*type="instance"*) parameter real dm_src1 = 0.0;
     // a sink holds its current above about vsat (cascoded), a source below vdd - vsat
     parameter real vsat    = 0.08     from (0:inf);     // V
-    // ok: the supply monitor's threshold (the core runs whenever en = 1 and vdd is up)
-    parameter real vok     = 1.045    from (0:inf);     // V
+    // ok: the supply monitor's divider ratio, tap over vdd (ok once vdd kok > vref; the core runs
+    // whenever en = 1 and vdd is up)
+    parameter real kok     = 0.39267  from (0:1);       // 900 / 2292
     // widths of the smooth steps
     parameter real vw_logic = 0.02    from (0:inf);     // V, code bits and enables
     parameter real vw_cmp   = 0.1e-3  from (0:inf);     // V, comparator (0.1 mV)
@@ -110,7 +111,7 @@ module gannet_bias(vdd, vss, en, cal_en, t0, t1, t2, t3, t4, vref, vc, cmp, ok,
         I(vc, vss) <+ V(vc, vss) / rcalT - ical_on * m_cal * (1.0 + dm_cal) * icopy;
         V(cmp, vss) <+ V(vdd, vss) * ical_on * step(V(vc, vss) - V(vref, vss) - vos, vw_cmp);
 
-        // ok: en high and the supply above the monitor's threshold
-        V(ok, vss) <+ V(vdd, vss) * ion * step(V(vdd, vss) - vok, 2e-3);
+        // ok: en high and the supply above the monitor's threshold, vref / kok
+        V(ok, vss) <+ V(vdd, vss) * ion * step(kok * V(vdd, vss) - V(vref, vss), 1e-3);
     end
 endmodule

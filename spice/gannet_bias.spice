@@ -16,7 +16,8 @@
 * self-biased core and its two-stage start-up
 xcore vdd vss en pb nb nc rs inj core
 xsu vdd vss en pb nb inj okc startup
-* ok for the logic: core running and the supply in range (vdd x 5/13 above vref)
+* ok for the logic: core running and the supply in range (vdd x 900/2292 above vref: 1.016 V at
+* VREF 0.4 V; VREF +-5 % keeps it inside 0.955-1.08 V); it watches the whole search
 xsm vdd vss cal_en pb vref okc ok supmon
 * core resistor, trimmed by the held code
 xtrim vdd vss rs code0 code1 code2 code3 code4 trim

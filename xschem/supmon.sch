@@ -6,8 +6,8 @@ S {}
 E {}
 T {supmon: holds ok low until the supply is in range, so that no trim decision is taken
 below it (a search that starts on a slow ramp with en tied to the supply).
-pg = 1 once vdd x 5/13 > vref: vdd above 1.04 V, from VREF and a ratio of rhigh units,
-not from a threshold voltage. ok = okc (core running) and pg.
+pg = 1 once vdd x 900/2292 > vref: vdd above 1.016 V at VREF 0.4 V, from VREF and a ratio
+of rhigh lengths, not from a threshold voltage. ok = okc (core running) and pg.
 Powered only while cal_en = 1; off it draws nothing and holds pg = 0.} -120 -820 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -640 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -610 0 0 {name=p2 lab=vss}
@@ -16,31 +16,28 @@ C {ipin.sym} 340 -500 0 0 {name=p4 lab=pb}
 C {ipin.sym} 400 -300 0 0 {name=p5 lab=vref}
 C {ipin.sym} 640 -80 0 0 {name=p6 lab=okc}
 C {opin.sym} 1000 -140 0 0 {name=p7 lab=ok}
-T {RT1-RT8 over RB1-RB5: 13 equal rhigh units
-(0.5/50, 148 kOhm), tap at 5/13 of vdd; units
-of one size, so the ratio holds over process
-and temperature; 1.9 MOhm: 0.63 uA from vdd,
-only during calibration} -360 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 -560 0 0 {name=RT1 w=0.5u l=50u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rhigh.sym} 0 -500 0 0 {name=RT2 w=0.5u l=50u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rhigh.sym} 0 -440 0 0 {name=RT3 w=0.5u l=50u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rhigh.sym} 0 -380 0 0 {name=RT4 w=0.5u l=50u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rhigh.sym} 0 -320 0 0 {name=RT5 w=0.5u l=50u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rhigh.sym} 0 -260 0 0 {name=RT6 w=0.5u l=50u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rhigh.sym} 0 -200 0 0 {name=RT7 w=0.5u l=50u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rhigh.sym} 0 -140 0 0 {name=RT8 w=0.5u l=50u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rhigh.sym} 0 -80 0 0 {name=RB1 w=0.5u l=50u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rhigh.sym} 0 -20 0 0 {name=RB2 w=0.5u l=50u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rhigh.sym} 0 40 0 0 {name=RB3 w=0.5u l=50u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rhigh.sym} 0 100 0 0 {name=RB4 w=0.5u l=50u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rhigh.sym} 0 160 0 0 {name=RB5 w=0.5u l=50u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {RT over RB: one rhigh width, lengths 1392 and 900 um
+(1.89 and 1.22 MOhm), tap at 900/2292 of vdd: the
+ratio holds over process and temperature. 2292/900
+= 2.547 places the threshold inside the window that
+VREF +-5 % leaves: at VREF 0.42 V below the 1.08 V
+floor, at 0.38 V above 0.955 V, where the trim search
+still finds its 1.08 V code (fast_hot, the binding
+corner); each about 9 mV clear of its bound, 3 sigma
+of mismatch. 1 um wide, 2290 um2 in all: 1.3 mV of
+the threshold's sigma. 0.35 uA from vdd, only during
+calibration} -360 -560 0 0 0.2 0.2 {}
+N 0 -590 0 -170 {lab=vdd}
+C {sg13g2_pr/rhigh.sym} 0 -140 0 0 {name=RT w=1u l=1392u model=rhigh body=vss spiceprefix=X b=0 m=1}
+N 0 -50 0 190 {}
+C {sg13g2_pr/rhigh.sym} 0 -80 0 0 {name=RB w=1u l=900u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -590 0 1 {name=l1 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 220 0 0 {name=MD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -40 220 0 0 {name=l2 lab=cal_en}
 C {lab_pin.sym} 0 220 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 0 250 0 1 {name=l4 lab=vss}
 T {MD: opens the divider after calibration;
-1/0.13, R_on a few kOhm against 0.7 MOhm} 40 200 0 0 0.2 0.2 {}
+1/0.13, R_on a few kOhm against 1.2 MOhm} 40 200 0 0 0.2 0.2 {}
 N 0 -110 200 -110 {lab=tap}
 N 200 -110 200 -300 {lab=tap}
 N 200 -300 320 -300 {lab=tap}
@@ -60,29 +57,31 @@ so that pb sees no switched gate} 460 -440 0 0 0.2 0.2 {}
 N 420 -370 420 -330 {lab=cs}
 N 360 -330 420 -330 {lab=cs}
 N 420 -330 480 -330 {lab=cs}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 -300 0 0 {name=M1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 -300 0 0 {name=M1 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 -300 0 1 {name=l8 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 -300 0 0 {name=M2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 -300 0 0 {name=M2 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 400 -300 440 -300 {lab=vref}
 C {lab_pin.sym} 480 -300 0 1 {name=l9 lab=vdd}
-T {M1, M2: PMOS pair 4/2 (inputs near 0.4 V);
-sigma(dVT) 1.1 mV: 3 sigma 9 mV of vdd} 520 -320 0 0 0.2 0.2 {}
+T {M1, M2: PMOS pair 8/4 (inputs near 0.4 V),
+weak inversion; sigma(dVT) 0.55 mV, 1.4 mV of vdd} 520 -320 0 0 0.2 0.2 {}
 N 360 -270 360 -240 {lab=d1}
 N 360 -240 360 -210 {lab=d1}
 N 480 -270 480 -210 {lab=d2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 -180 0 0 {name=M3 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 -180 0 0 {name=M3 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 -180 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 360 -150 0 1 {name=l11 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 -180 0 0 {name=M4 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 -180 0 0 {name=M4 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 -180 0 1 {name=l12 lab=vss}
 C {lab_pin.sym} 480 -150 0 1 {name=l13 lab=vss}
 N 320 -180 320 -240 {lab=d1}
 N 320 -240 360 -240 {lab=d1}
 N 360 -240 440 -240 {lab=d1}
 N 440 -240 440 -180 {lab=d1}
-T {M3 diode, M4 mirror: 1/4, the load
+T {M3 diode, M4 mirror: 1/20, the load
 of the pair; d2 rises when the tap
-passes vref} 220 -120 0 0 0.2 0.2 {}
+passes vref. Long and narrow, so their
+gm/I is half the pair's and their 1.2 mV
+sigma(dVT) counts half at the input} 320 20 0 0 0.2 0.2 {}
 N 480 -210 580 -210 {lab=d2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -180 0 0 {name=MP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -180 0 0 {name=l14 lab=cenb}
