@@ -70,7 +70,8 @@ xb3 nb3 code3 vddl 0 sg13g2_buf_1
 xb4 nb4 code4 vddl 0 sg13g2_buf_1
 xbd nbd done vddl 0 sg13g2_buf_1
 .save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(vdd) v(en) v(ovr_en) v(xdut.cal_en)
-.options method=gear reltol=1e-4 chgtol=1e-16 trtol=1 klu
+* the default chgtol: through d_cosim the only kit cells are the crossings' buffers (design notes 52)
+.options method=gear reltol=1e-4 trtol=1 klu
 .control
 tran 20n $&tstop
 * each reading: the five code bits and done, in volts

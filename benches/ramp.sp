@@ -57,7 +57,8 @@ xrh rh 0 0 rhigh w=4u l=3.525u m=1 b=0 mm_ok=0
 vrh rh 0 5m
 .save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(vdd) v(en) v(xdut.strobe) v(xdut.ok)
 + i(vk0) i(vk1) i(vk2) i(vk3) i(vs0) i(vs1) i(vru) i(vrh)
-.options method=gear reltol=1e-4 chgtol=1e-16 trtol=1 klu
+* the default chgtol: through d_cosim the only kit cells are the crossings' buffers (design notes 52)
+.options method=gear reltol=1e-4 trtol=1 klu
 .control
 tran 20n $&tstop
 * done and the first strobe: rising through half the supply (plus 50 mV, so a dead supply never counts)

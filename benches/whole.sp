@@ -1,14 +1,26 @@
 * whole: the whole circuit on transistors. Power-up from a 1 us ramp, en at 1.08 V, calibration,
 * sleep (VREF to 0 V, clock stopped), supply stepped to 1.08 V and 1.32 V at the held code.
 * benches/whole.tcl includes it after the top level and one of the two gannet_sar subcircuits
-* (kit cells, or d_cosim). Echoes t_done_us, code, rcal_ohm, iq_ua; writes done.dat, sleep.dat,
-* line.dat and state.dat, from which scripts/whole_post.tcl and scripts/bridge_post.tcl work, and
-* wave.dat and wave_ref.dat, the power-up waveforms on the run's 20 ns grid and the times of the
-* stimulus, from which scripts/curves.tcl draws the datasheet's timing diagram.
-* The at-done figures are read 0.1 us after done rises.
+* (kit cells, or d_cosim), and sets vdip and tdip (a supply dip, below), tlate (sleep entry so
+* much later) and upto, how far the run goes:
+*   upto = 0  to 0.2 us after done (the run with the logic on kit-cell transistors, the
+*             power-up and brown-out cases): echoes t_done_us, strobes (up to done),
+*             t_strobe4_us, code, rcal_ohm; writes done.dat and state.dat
+*   upto = 1  to just after the sleep reading (a mismatch sample, logic through d_cosim): also
+*             echoes iq_ua and writes sleep.dat
+*   upto = 2  the whole run (logic through d_cosim at a corner): also writes line.dat, and wave.dat
+*             and wave_ref.dat, the power-up waveforms on the run's 20 ns grid and the times of the
+*             stimulus, from which scripts/curves.tcl draws the datasheet's timing diagram
+* Every run also writes isup_done.dat, the supply current 0.1 us after done, for the logic's
+* share of the quiescent current (scripts/whole_post.tcl). scripts/whole_post.tcl and
+* scripts/bridge_post.tcl work from these files. The at-done figures are read 0.1 us after done
+* rises; the kit-transistor run stops there, so the sleep and supply-step figures come from the
+* d_cosim run, whose analog cells are the same transistors (design notes 51).
 .param tramp=1u
 .param tref='tramp*1.08/vdd'
-.param tsleep='tref+80u' tslp_m='tref+93u' tlo_m='tref+106u' thi_m='tref+119u' tstop='tref+120u'
+* sleep entry and the readings after it, tlate later where a restart makes done late (whole.tcl)
+.param tq='tref+tlate'
+.param tsleep='tq+80u' tslp_m='tq+93u' tlo_m='tq+106u' thi_m='tq+119u' tstop='tq+120u'
 .param tclk='1/fclk'
 .csparam tref='tref'
 .csparam tsleep='tsleep'
@@ -19,11 +31,14 @@
 .csparam vsupply='vdd'
 .csparam vrefv='vref'
 .param nclk='floor((tsleep-tref-1u)*fclk)'
-* supply: ramp, then held; after sleep stepped to 1.08 V and 1.32 V
+* supply: ramp, then held, with a dip to vdip for 3 us from tdip (whole.tcl sets both; vdip = vdd
+* leaves the supply flat, the brown-out case dips it); after sleep stepped to 1.08 V and 1.32 V
 * (a stiff supply: a series resistor on vdd stops the run at clock edges, 'trouble with node vdd')
-vsup vdd 0 pwl(0 0 {tramp} {vdd} {tref+94u} {vdd} {tref+96u} 1.08 {tref+107u} 1.08 {tref+109u} 1.32 {tstop} 1.32)
-* en rises as the supply passes 1.08 V; logic inputs through 1 kOhm, 10 ns edges
-ven ens 0 pwl(0 0 {tref} 0 {tref+10n} {vdd} {tref+94u} {vdd} {tref+96u} 1.08 {tref+107u} 1.08 {tref+109u} 1.32 {tstop} 1.32)
+vsup vdd 0 pwl(0 0 {tramp} {vdd} {tdip} {vdd} {tdip+0.2u} {vdip} {tdip+3.2u} {vdip} {tdip+3.4u} {vdd}
++ {tq+94u} {vdd} {tq+96u} 1.08 {tq+107u} 1.08 {tq+109u} 1.32 {tstop} 1.32)
+* en rises as the supply passes 1.08 V and follows it; logic inputs through 1 kOhm, 10 ns edges
+ven ens 0 pwl(0 0 {tref} 0 {tref+10n} {vdd} {tdip} {vdd} {tdip+0.2u} {vdip} {tdip+3.2u} {vdip} {tdip+3.4u} {vdd}
++ {tq+94u} {vdd} {tq+96u} 1.08 {tq+107u} 1.08 {tq+109u} 1.32 {tstop} 1.32)
 ren ens en 1k
 cen en 0 20f
 vclk clks 0 pulse(0 {vdd} {tref+1u} 10n 10n {tclk/2-10n} {tclk} {nclk})
@@ -54,7 +69,8 @@ vk3 k3 0 0.6
 vs0 s0 0 0.6
 vs1 s1 0 0.6
 * code and done each load a kit buffer input (bench supply, not counted in iq)
-vddl vddl 0 pwl(0 0 {tramp} {vdd} {tref+94u} {vdd} {tref+96u} 1.08 {tref+107u} 1.08 {tref+109u} 1.32 {tstop} 1.32)
+vddl vddl 0 pwl(0 0 {tramp} {vdd} {tdip} {vdd} {tdip+0.2u} {vdip} {tdip+3.2u} {vdip} {tdip+3.4u} {vdd}
++ {tq+94u} {vdd} {tq+96u} 1.08 {tq+107u} 1.08 {tq+109u} 1.32 {tstop} 1.32)
 xb0 nb0 code0 vddl 0 sg13g2_buf_1
 xb1 nb1 code1 vddl 0 sg13g2_buf_1
 xb2 nb2 code2 vddl 0 sg13g2_buf_1
@@ -70,24 +86,50 @@ vrh rh 0 5m
 + i(vk0) i(vk1) i(vk2) i(vk3) i(vs0) i(vs1) i(vsup) i(vru) i(vrh)
 * for the timing diagram only
 .save v(clk) v(vref) v(xdut.strobe) v(xdut.cal_en)
-* Kit stdcells need chgtol=1e-16 (a cell node's charge swing is about 1 fC: at the default
-* 1e-14 C, steps where a latch flips are accepted wrongly); reltol 1e-3 also gives wrong logic.
-* trtol=1 (default 7): at slow_cold the run stopped 3-4 ns into a falling clock edge ('timestep
+* The logic on kit stdcells needs chgtol=1e-16 (a cell node's charge swing is about 1 fC: at the
+* default 1e-14 C, steps where a latch flips are accepted wrongly): whole.tcl adds it to the run
+* with the logic on kit-cell transistors. The d_cosim runs keep the default: their only kit cells
+* are the crossings' buffers, and the same deck gave the same figures to 7 digits with either, in
+* half the time (design notes 52); reltol 1e-3 gives wrong logic. trtol=1 (default 7): at slow_cold the run stopped 3-4 ns into a falling clock edge ('timestep
 * too small', node en); the tighter truncation-error control steps into the edge in smaller
 * steps, and the run time does not grow (design notes, Simulation and measurement).
 * klu: the KLU solver gives the same figures to the printed digits and halves the slow_cold run
 * (13 min in place of 24 with three corners at once).
-.options method=gear reltol=1e-4 chgtol=1e-16 trtol=1 klu
+.options method=gear reltol=1e-4 trtol=1 klu
 .control
-tran 20n $&tstop
 let vh = vsupply/2
+* how far the run goes (upto, above); the kit-transistor run pauses when done rises
+let tend = tstop
+if upto = 1
+  let tend = tslp_m + 0.2u
+end
+if upto = 0
+  let tend = tsleep
+  stop when v(done) > $&vh
+end
+tran 20n $&tend
 meas tran tdone when v(done)=$&vh rise=1
 let t_done_us = (tdone - tref)*1e6
 echo "t_done_us = $&t_done_us"
+* the strobes up to done (5 in a search; a restart adds the ones before it) and the 4th one's time
+let stb = v(xdut.strobe) gt vh
+let nst = length(stb)
+let strobes = mean(stb[1,nst-1] gt stb[0,nst-2])*(nst-1)
+echo "strobes = $&strobes"
+meas tran tstb4 when v(xdut.strobe)=$&vh rise=4
+let t_strobe4_us = (tstb4 - tref)*1e6
+echo "t_strobe4_us = $&t_strobe4_us"
 let tdone_m = tdone + 0.1u
 if tdone_m > tsleep - 1u
   echo "whole: done rose less than 1.1 us before sleep entry; no figures written"
   quit 1
+end
+if upto = 0
+* on to 0.2 us after done, then stop
+  delete all
+  let tdone_end = tdone + 0.2u
+  stop when time > $&tdone_end
+  resume
 end
 meas tran c0 find v(code0) at=$&tdone_m
 meas tran c1 find v(code1) at=$&tdone_m
@@ -108,28 +150,35 @@ meas tran d_k2 find i(vk2) at=$&tdone_m
 meas tran d_k3 find i(vk3) at=$&tdone_m
 meas tran d_s0 find i(vs0) at=$&tdone_m
 meas tran d_s1 find i(vs1) at=$&tdone_m
-meas tran z_k0 find i(vk0) at=$&tslp_m
-meas tran z_k1 find i(vk1) at=$&tslp_m
-meas tran z_k2 find i(vk2) at=$&tslp_m
-meas tran z_k3 find i(vk3) at=$&tslp_m
-meas tran z_s0 find i(vs0) at=$&tslp_m
-meas tran z_s1 find i(vs1) at=$&tslp_m
-meas tran l_k0 find i(vk0) at=$&tlo_m
-meas tran l_k1 find i(vk1) at=$&tlo_m
-meas tran l_k2 find i(vk2) at=$&tlo_m
-meas tran l_k3 find i(vk3) at=$&tlo_m
-meas tran l_s0 find i(vs0) at=$&tlo_m
-meas tran l_s1 find i(vs1) at=$&tlo_m
-meas tran h_k0 find i(vk0) at=$&thi_m
-meas tran h_k1 find i(vk1) at=$&thi_m
-meas tran h_k2 find i(vk2) at=$&thi_m
-meas tran h_k3 find i(vk3) at=$&thi_m
-meas tran h_s0 find i(vs0) at=$&thi_m
-meas tran h_s1 find i(vs1) at=$&thi_m
-meas tran isup find i(vsup) at=$&tslp_m
+* supply current 0.1 us after done (clock high, logic settled): the two runs differ there by the
+* logic's own current (kit cells) against the d_cosim run's crossing buffers
+meas tran isup_d find i(vsup) at=$&tdone_m
+if upto > 0
+  meas tran z_k0 find i(vk0) at=$&tslp_m
+  meas tran z_k1 find i(vk1) at=$&tslp_m
+  meas tran z_k2 find i(vk2) at=$&tslp_m
+  meas tran z_k3 find i(vk3) at=$&tslp_m
+  meas tran z_s0 find i(vs0) at=$&tslp_m
+  meas tran z_s1 find i(vs1) at=$&tslp_m
+  meas tran isup find i(vsup) at=$&tslp_m
 * quiescent after calibration, excluding outputs: supply less the two PMOS sources
-let iq_ua = (-isup - z_s0 - z_s1)*1e6
-echo "iq_ua = $&iq_ua"
+  let iq_ua = (-isup - z_s0 - z_s1)*1e6
+  echo "iq_ua = $&iq_ua"
+end
+if upto > 1
+  meas tran l_k0 find i(vk0) at=$&tlo_m
+  meas tran l_k1 find i(vk1) at=$&tlo_m
+  meas tran l_k2 find i(vk2) at=$&tlo_m
+  meas tran l_k3 find i(vk3) at=$&tlo_m
+  meas tran l_s0 find i(vs0) at=$&tlo_m
+  meas tran l_s1 find i(vs1) at=$&tlo_m
+  meas tran h_k0 find i(vk0) at=$&thi_m
+  meas tran h_k1 find i(vk1) at=$&thi_m
+  meas tran h_k2 find i(vk2) at=$&thi_m
+  meas tran h_k3 find i(vk3) at=$&thi_m
+  meas tran h_s0 find i(vs0) at=$&thi_m
+  meas tran h_s1 find i(vs1) at=$&thi_m
+end
 * one-row files for the post-processing: sinks sign-flipped so every output is positive;
 * idx is the new plot's scale, which wrdata writes first by itself (so it is not listed)
 setplot new
@@ -144,38 +193,44 @@ let itarget = tran1.itarget
 set wr_singlescale
 set wr_vecnames
 wrdata done.dat isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 itarget
-let isnk0 = -tran1.z_k0
-let isnk1 = -tran1.z_k1
-let isnk2 = -tran1.z_k2
-let isnk3 = -tran1.z_k3
-let isrc0 = tran1.z_s0
-let isrc1 = tran1.z_s1
-wrdata sleep.dat isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 itarget
-let lo_isnk0 = -tran1.l_k0
-let lo_isnk1 = -tran1.l_k1
-let lo_isnk2 = -tran1.l_k2
-let lo_isnk3 = -tran1.l_k3
-let lo_isrc0 = tran1.l_s0
-let lo_isrc1 = tran1.l_s1
-let hi_isnk0 = -tran1.h_k0
-let hi_isnk1 = -tran1.h_k1
-let hi_isnk2 = -tran1.h_k2
-let hi_isnk3 = -tran1.h_k3
-let hi_isrc0 = tran1.h_s0
-let hi_isrc1 = tran1.h_s1
 let t_done_us = tran1.t_done_us
 let code = tran1.code
 wrdata state.dat t_done_us code
-wrdata line.dat lo_isnk0 lo_isnk1 lo_isnk2 lo_isnk3 lo_isrc0 lo_isrc1 hi_isnk0 hi_isnk1 hi_isnk2 hi_isnk3 hi_isrc0 hi_isrc1
+let isup_ua = -tran1.isup_d*1e6
+wrdata isup_done.dat isup_ua
+if const.upto > 0
+  let isnk0 = -tran1.z_k0
+  let isnk1 = -tran1.z_k1
+  let isnk2 = -tran1.z_k2
+  let isnk3 = -tran1.z_k3
+  let isrc0 = tran1.z_s0
+  let isrc1 = tran1.z_s1
+  wrdata sleep.dat isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 itarget
+end
+if const.upto > 1
+  let lo_isnk0 = -tran1.l_k0
+  let lo_isnk1 = -tran1.l_k1
+  let lo_isnk2 = -tran1.l_k2
+  let lo_isnk3 = -tran1.l_k3
+  let lo_isrc0 = tran1.l_s0
+  let lo_isrc1 = tran1.l_s1
+  let hi_isnk0 = -tran1.h_k0
+  let hi_isnk1 = -tran1.h_k1
+  let hi_isnk2 = -tran1.h_k2
+  let hi_isnk3 = -tran1.h_k3
+  let hi_isrc0 = tran1.h_s0
+  let hi_isrc1 = tran1.h_s1
+  wrdata line.dat lo_isnk0 lo_isnk1 lo_isnk2 lo_isnk3 lo_isrc0 lo_isrc1 hi_isnk0 hi_isnk1 hi_isnk2 hi_isnk3 hi_isrc0 hi_isrc1
 * the timing diagram's waveforms, linearized to the 20 ns step of the tran (about 1.4 MB, in the
 * run's folder only), and the stimulus: the time the supply passes 1.08 V, the time VREF starts to
 * fall (sleep entry; the clock has stopped before it) and the corner's supply
-let tref = tref
-let tsleep = tsleep
-let vsupply = vsupply
-wrdata wave_ref.dat tref tsleep vsupply
-setplot tran1
-linearize v(vdd) v(en) v(vref) v(xdut.ok) v(clk) v(xdut.strobe) v(code0) v(code1) v(code2) v(code3) v(code4) v(done) v(xdut.cal_en)
-wrdata wave.dat v(vdd) v(en) v(vref) v(xdut.ok) v(clk) v(xdut.strobe) v(code0) v(code1) v(code2) v(code3) v(code4) v(done) v(xdut.cal_en)
+  let tref = const.tref
+  let tsleep = const.tsleep
+  let vsupply = const.vsupply
+  wrdata wave_ref.dat tref tsleep vsupply
+  setplot tran1
+  linearize v(vdd) v(en) v(vref) v(xdut.ok) v(clk) v(xdut.strobe) v(code0) v(code1) v(code2) v(code3) v(code4) v(done) v(xdut.cal_en)
+  wrdata wave.dat v(vdd) v(en) v(vref) v(xdut.ok) v(clk) v(xdut.strobe) v(code0) v(code1) v(code2) v(code3) v(code4) v(done) v(xdut.cal_en)
+end
 .endc
 .end

@@ -3,19 +3,32 @@
 # figures; it exits 1 when a simulation or a measurement fails.
 #
 #   tclsh benches/whole.tcl whole         at a corner: benches/whole.sp with the logic on kit-cell
-#                                         transistors (build/sar/sar.spice), every figure from it;
-#                                         beside it the same deck with the logic through d_cosim
-#                                         (benches/sar_cosim.spice), and the largest differences.
-#                                         In a mismatch sample: the d_cosim deck alone.
+#                                         transistors (build/sar/sar.spice) to 0.2 us after done,
+#                                         the figures at done from it; beside it the same deck
+#                                         with the logic through d_cosim (benches/sar_cosim.spice)
+#                                         to its end, the figures in sleep and at the supply steps
+#                                         from it, and the two runs' largest differences at done.
+#                                         In a mismatch sample: the d_cosim deck alone, to just
+#                                         after its sleep reading.
 #   ... whole --ramp-at CORNER            the same; at CORNER the 1 ms ramp case (benches/ramp.sp
 #                                         through d_cosim) runs beside them too, its figures
 #                                         printed with the prefix ramp_
 #   tclsh benches/whole.tcl whole_cosim   benches/whole.sp through d_cosim alone
+#   tclsh benches/whole.tcl powerup       benches/whole.sp through d_cosim to 0.2 us after done: the
+#                                         calibration alone (the VREF tolerance rows set vref)
+#   tclsh benches/whole.tcl brownout      the same, twice side by side: as it is, and with the
+#                                         supply dipped to 0.9 V for 3 us over the 4th strobe;
+#                                         the code difference, the done time, error and strobes
+#                                         of the dipped run, printed with the prefix brownout_
 #   tclsh benches/whole.tcl modes         benches/modes.sp through d_cosim
 #   tclsh benches/whole.tcl ramp          benches/ramp.sp through d_cosim
 #
 # Mismatch acts on the analog devices, not on the logic's function, so a sample needs no
-# transistor-logic run (architecture, Blocks; design review DR-11).
+# transistor-logic run (architecture, Blocks; design review DR-11). After done the logic only
+# holds its state with its clock gated, so the kit-transistor run stops there; the d_cosim run,
+# whose analog cells are the same transistors, gives sleep, the supply steps and the quiescent
+# current, to which the logic's own current is added: the two runs' supply currents 0.1 us after
+# done differ by the kit cells' current less the d_cosim run's crossing buffers (design notes 51).
 
 set root [pwd]
 set bench_name whole.tcl
@@ -82,14 +95,15 @@ proc fail {msg} {
 
 # Writes DIR/deck.sp and starts ngspice on it in DIR, in the background, its standard output and
 # error copied into DIR/ngspice.log; returns the job for finish_deck. Several may run at once.
-proc start_deck {root dir title logic body {extra {}}} {
+# SETTINGS: lines written before the body (whole_settings, below, for benches/whole.sp).
+proc start_deck {root dir title logic body settings {extra {}}} {
     file mkdir $dir
     set lines [list "* $title (written by benches/whole.tcl)" \
         ".include \"[env_of SIGNOFF_HEADER]\"" \
         ".include \"[env_of SIGNOFF_NETLIST]\"" \
         ".include \"[file join $root spice gannet_bias.spice]\"" \
-        ".include \"$logic\"" \
-        ".include \"$body\""]
+        ".include \"$logic\""]
+    lappend lines {*}$settings ".include \"$body\""
     foreach e $extra { lappend lines ".include \"$e\"" }
     lappend lines .end
     set fh [open [file join $dir deck.sp] w]
@@ -166,18 +180,31 @@ proc print_figures {pairs} {
     foreach {n v} $pairs { puts [format "%s = %.6g" $n $v] }
 }
 
-# the whole deck's figures: what it echoes, then whole_post's
-proc whole_figures {dir} {
-    set f [echoed $dir {t_done_us code rcal_ohm iq_ua}]
+# the whole deck's figures, as far as the run went (upto): what it echoes, then whole_post's
+proc whole_figures {dir upto} {
+    set f [echoed $dir [expr {$upto > 0 ? {t_done_us code rcal_ohm iq_ua} : {t_done_us code rcal_ohm}}]]
     if {[catch {
         lappend f err_pct [whole::worst_err [file join $dir done.dat]]
-        lappend f sleep_err_pct [whole::worst_err [file join $dir sleep.dat]]
-        lappend f line_pct [whole::worst_line [file join $dir line.dat]]
+        if {$upto > 0} { lappend f sleep_err_pct [whole::worst_err [file join $dir sleep.dat]] }
+        if {$upto > 1} { lappend f line_pct [whole::worst_line [file join $dir line.dat]] }
     } msg]} { fail $msg }
     return $f
 }
 
-set usage "usage: tclsh benches/whole.tcl whole|whole_cosim|modes|ramp \[--ramp-at CORNER\]"
+# a corner's figures: at done from the kit-transistor run, the rest from the d_cosim run, the
+# quiescent current with the logic's share added (iq_logic_ua, kit less d_cosim at done)
+proc corner_figures {kit cosim} {
+    set fk [whole_figures $kit 0]
+    set fc [whole_figures $cosim 2]
+    if {[catch {whole::logic_iq $kit $cosim} dl]} { fail $dl }
+    set f $fk
+    foreach n {sleep_err_pct line_pct} { lappend f $n [dict get $fc $n] }
+    lappend f iq_cosim_ua [dict get $fc iq_ua] iq_logic_ua $dl iq_ua [expr {[dict get $fc iq_ua] + $dl}]
+    return $f
+}
+
+set usage "usage: tclsh benches/whole.tcl whole|whole_cosim|powerup|brownout|modes|ramp\
+    \[--ramp-at CORNER\]"
 set ramp_at {}
 if {$argc == 3 && [lindex $argv 1] eq "--ramp-at" && [lindex $argv 0] eq "whole"} {
     set ramp_at [lindex $argv 2]
@@ -185,8 +212,9 @@ if {$argc == 3 && [lindex $argv 1] eq "--ramp-at" && [lindex $argv 0] eq "whole"
     fail $usage
 }
 set bench [lindex $argv 0]
-if {$bench ni {whole whole_cosim modes ramp}} { fail $usage }
-foreach p [dict get {whole {whole_post bridge_post ramp_post} whole_cosim {whole_post} modes {modes_post}
+if {$bench ni {whole whole_cosim powerup brownout modes ramp}} { fail $usage }
+foreach p [dict get {whole {whole_post bridge_post ramp_post} whole_cosim {whole_post}
+                     powerup {whole_post} brownout {whole_post} modes {modes_post}
                      ramp {ramp_post}} $bench] {
     source [need_file [file join $root scripts $p.tcl]]
 }
@@ -200,7 +228,7 @@ set netlist [need_file [env_of SIGNOFF_NETLIST]]
 set kit_logic [need_file [file join $root build sar sar.spice]]
 set cosim_logic [need_file [file join $root benches sar_cosim.spice]]
 set cosim_check [need_file [file join $root benches sar_cosim_check.sp]]
-set body [need_file [file join $root benches [expr {$bench eq "whole_cosim" ? "whole" : $bench}].sp]]
+set body [need_file [file join $root benches [expr {$bench in {whole_cosim powerup brownout} ? "whole" : $bench}].sp]]
 
 set kit_run [expr {$bench eq "whole" && $seed eq ""}]
 set ramp_run [expr {$kit_run && $corner eq $ramp_at}]
@@ -208,36 +236,86 @@ set ramp_body [need_file [file join $root benches ramp.sp]]
 check_cells $netlist [concat [expr {$kit_run ? [list $kit_logic] : {}}] [list $cosim_logic $body] \
     [expr {$ramp_run ? [list $ramp_body] : {}}]]
 
+# benches/whole.sp's settings: how far it runs, and the supply dip (none: vdip = vdd). The
+# brown-out case dips the supply to 0.9 V for 3 us from 39.6 us after it passes 1.08 V, over the
+# 4th strobe, whose decision (the search's 4th) is then taken below the supply range; its sleep
+# entry comes 40 us later, after the restarted search's done
+proc whole_settings {upto {vdip vdd} {tdip tref+20u} {tlate 0}} {
+    return [list ".csparam upto=$upto" ".param vdip='$vdip' tdip='$tdip' tlate='$tlate'"]
+}
+set brownout_vdip 0.9
+set brownout_t0_us 39.6
+set brownout_tlate 40u
+
 # At a corner the d_cosim deck (and, at the corner --ramp-at names, the 1 ms ramp case through
 # d_cosim) run beside the kit-transistor deck, so that the longest runs of the sign-off start
-# together; each is its own ngspice process, one thread each.
+# together; each is its own ngspice process, one thread each. The brown-out bench runs its dipped
+# deck beside the same deck without the dip, both through d_cosim to done.
 cd $dir
-file delete -force kit cosim ramp
+file delete -force kit cosim ramp brownout
 set c0 [child_cpu]
 set t0 [clock milliseconds]
 file mkdir cosim
 compile_vvp $root [file join $dir cosim]
-set jobs [list [start_deck $root [file join $dir cosim] "$bench, logic through d_cosim" $cosim_logic $body [list $cosim_check]]]
+# the whole deck through d_cosim: to its end at a corner, to its sleep reading in a sample, to
+# done for powerup and brownout
+switch -- $bench {
+    whole { set cosim_upto [expr {$seed ne "" ? 1 : 2}] }
+    whole_cosim { set cosim_upto 2 }
+    powerup - brownout { set cosim_upto 0 }
+    default { set cosim_upto 2 }
+}
+set settings [expr {$bench in {whole whole_cosim powerup brownout} ? [whole_settings $cosim_upto] : {}}]
+set jobs [list [start_deck $root [file join $dir cosim] "$bench, logic through d_cosim" $cosim_logic \
+    $body $settings [list $cosim_check]]]
 if {$ramp_run} {
     file mkdir ramp
     compile_vvp $root [file join $dir ramp]
-    lappend jobs [start_deck $root [file join $dir ramp] "ramp, logic through d_cosim" $cosim_logic $ramp_body [list $cosim_check]]
+    lappend jobs [start_deck $root [file join $dir ramp] "ramp, logic through d_cosim" $cosim_logic \
+        $ramp_body {} [list $cosim_check]]
+}
+if {$bench eq "brownout"} {
+    file mkdir brownout
+    compile_vvp $root [file join $dir brownout]
+    lappend jobs [start_deck $root [file join $dir brownout] "brown-out, logic through d_cosim" \
+        $cosim_logic $body [whole_settings 0 $brownout_vdip "tref+${brownout_t0_us}u" $brownout_tlate] [list $cosim_check]]
 }
 if {$kit_run} {
-    lappend jobs [start_deck $root [file join $dir kit] "$bench, logic on kit-cell transistors" $kit_logic $body]
+    # the logic's kit cells need the tight charge tolerance (benches/whole.sp, .options)
+    lappend jobs [start_deck $root [file join $dir kit] "$bench, logic on kit-cell transistors" \
+        $kit_logic $body [concat [whole_settings 0] [list ".options chgtol=1e-16"]]]
 }
 foreach j $jobs { finish_deck $j }
 puts stderr [format "whole.tcl: %d run(s): %.1f s wall, %.1f s CPU" [llength $jobs] \
     [expr {([clock milliseconds] - $t0) / 1000.0}] [expr {[child_cpu] - $c0}]]
 
+# The brown-out case's figures against the same deck without the dip: the code difference, the
+# done time and the error at done, the strobes up to done (5 without a restart). The run fails
+# where the dip did not cover the 4th strobe (then it tests nothing).
+proc brownout_figures {nominal bo} {
+    lassign [echoed $nominal {code}] - ck
+    set f [echoed $bo {t_done_us code strobes t_strobe4_us}]
+    set t4 [dict get $f t_strobe4_us]
+    set tdip $::brownout_t0_us
+    if {$t4 < $tdip + 0.2 || $t4 > $tdip + 3.2} {
+        fail "brown-out case: the 4th strobe at $t4 us fell outside the dip ($tdip to [expr {$tdip + 3.4}] us)"
+    }
+    if {[catch {whole::worst_err [file join $bo done.dat]} e]} { fail $e }
+    return [list brownout_code_diff [expr {abs([dict get $f code] - $ck)}] \
+                brownout_t_done_us [dict get $f t_done_us] brownout_err_pct $e \
+                brownout_strobes [expr {round([dict get $f strobes])}]]
+}
+
 switch -- $bench {
-    whole - whole_cosim {
+    brownout {
+        print_figures [brownout_figures cosim brownout]
+    }
+    whole - whole_cosim - powerup {
         if {$kit_run} {
-            print_figures [whole_figures kit]
-            whole_figures cosim
+            print_figures [corner_figures kit cosim]
             if {[catch {print_figures [bridge::figures kit cosim]} msg]} { fail $msg }
         } else {
-            print_figures [whole_figures cosim]
+            print_figures [whole_figures cosim $cosim_upto]
         }
         if {$ramp_run} {
             if {[catch {ramp::figures ramp} f]} { fail $f }

@@ -1,11 +1,12 @@
-# bridge_post.tcl - how far the whole bench's d_cosim run lies from its kit-cell run.
+# bridge_post.tcl - how far the whole bench's d_cosim run lies from its kit-cell run, at done.
 #
 #   tclsh scripts/bridge_post.tcl KIT_DIR COSIM_DIR
 #
-# Each folder holds the whole deck's one-row files: done.dat and sleep.dat (isnk0..3, isrc0..1,
-# itarget), line.dat (lo_* and hi_* of the six outputs) and state.dat (t_done_us, code). Prints
-#   bridge_dev_pct     = max over the 24 output values (six outputs at done, in sleep, at 1.08 V
-#                        and at 1.32 V) of |100 (cosim / kit - 1)|
+# Each folder holds the whole deck's one-row files done.dat (isnk0..3, isrc0..1, itarget, 0.1 us
+# after done) and state.dat (t_done_us, code). The kit-cell run stops just after done, so the two
+# runs are held together there; the sleep and supply-step figures come from the d_cosim run.
+# Prints
+#   bridge_dev_pct     = max over the six outputs at done of |100 (cosim / kit - 1)|
 #   bridge_code_diff   = |code(cosim) - code(kit)|
 #   bridge_dt_done_us  = |t_done_us(cosim) - t_done_us(kit)|
 # and exits 0; on any failure (a missing file or column, a garbled value, more than one row, a
@@ -15,7 +16,7 @@
 source [file join [file dirname [file normalize [info script]]] whole_post.tcl]
 
 namespace eval bridge {
-    variable files {done.dat {} sleep.dat {} line.dat {lo_ hi_}}
+    variable files {done.dat {}}
 }
 
 # |100 (b / a - 1)| of each output value named in the files, worst of all

@@ -8,7 +8,7 @@
 #   err_pct       = max over outputs of |100 (i/itarget - 1)| at done
 #   sleep_err_pct = the same in sleep (VREF off, clock stopped)
 #   line_pct      = max over outputs of |100 (hi/lo - 1)|
-# and exits 0; on any failure (missing file or column, garbled value, more than one row,
+# and exits 0; whole::logic_iq (below) gives the logic's share of the quiescent current; on any failure (missing file or column, garbled value, more than one row,
 # a missing output) prints a message on stderr, nothing on stdout, and exits 1.
 
 source [file join [file dirname [file normalize [info script]]] settle.tcl]
@@ -55,6 +55,16 @@ proc whole::worst_line {file} {
         lappend errs [settle::err_pct [value $data $file hi_$o] [value $data $file lo_$o]]
     }
     return [expr {abs([settle::worst $errs])}]
+}
+
+# The logic's share of the supply current that the d_cosim run leaves out: the supply current
+# 0.1 us after done (DIR/isup_done.dat, isup_ua) of the run with the logic on kit-cell
+# transistors less that of the d_cosim run, whose logic draws nothing but its crossing buffers.
+# In uA, kit minus d_cosim; negative where the buffers draw more than the kit cells.
+proc whole::logic_iq {kit cosim} {
+    set fk [file join $kit isup_done.dat]
+    set fc [file join $cosim isup_done.dat]
+    return [expr {[value [read1 $fk] $fk isup_ua] - [value [read1 $fc] $fc isup_ua]}]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,6 +1,6 @@
 # tcltest cases for scripts/bridge_post.tcl (the whole bench's d_cosim run against its kit-cell run).
 # Inputs: hand-written one-row files in tests/cases/bridge_*, in ngspice's wrdata layout; the
-# kit folder has every output at 1 uA (1.01 uA at 1.32 V), code 16, done at 67.0066 us.
+# kit folder has every output at 1 uA at done, code 16, done at 67.0066 us.
 package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
@@ -15,13 +15,13 @@ proc run_post {a b} {
     return [list $rc $out]
 }
 
-# worst last and negative: +0.05 % at done, then -4 % at 1.32 V in the last column. The worst is
+# worst last and negative: +0.05 % on isnk2, then -4 % on isrc1, the last column. The worst is
 # 4 (a plain max gives 0.05; kit over cosim gives 4.1667; a factor 2 gives 8).
 test dev-last {the worst deviation is the last value, negative} -body {
     format %.4f [bridge::worst_dev $kit [file join $here cases bridge_last]]
 } -result 4.0000
 
-# worst first and positive: +3 % at done in the first column, then -1 % at 1.08 V.
+# worst first and positive: +3 % on isnk0, the first column, then -1 % on isnk1.
 # Kit over cosim gives 2.9126.
 test dev-first {the worst deviation is the first value, positive} -body {
     format %.4f [bridge::worst_dev $kit [file join $here cases bridge_first]]
@@ -43,9 +43,9 @@ test same-run {a run against itself gives zeros} -body {
     list $rc $out
 } -result [list 0 "bridge_dev_pct = 0\nbridge_code_diff = 0\nbridge_dt_done_us = 0"]
 
-test missing-file {a folder without line.dat fails} -body {
-    lassign [run_post $kit [file join $here cases bridge_noline]] rc out
-    list $rc [string match *line.dat* $out]
+test missing-file {a folder without done.dat fails} -body {
+    lassign [run_post $kit [file join $here cases bridge_nodone]] rc out
+    list $rc [string match *done.dat* $out]
 } -result {1 1}
 
 test missing-dir {a missing folder fails} -body {

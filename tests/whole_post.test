@@ -48,6 +48,25 @@ test cli-garbled {a garbled number fails} -body {
     lindex [run_post [file join $here cases whole_garbled]] 0
 } -result 1
 
+# the logic's share of the quiescent current: kit 4.34903 uA, d_cosim 4.337 uA 0.1 us after
+# done: kit minus d_cosim = 0.01203 uA; swapped folders give the negative, -0.01203
+test logic-iq {kit minus d_cosim supply current at done} -body {
+    format %.5f [whole::logic_iq [file join $here cases whole_iq kit] [file join $here cases whole_iq cosim]]
+} -result 0.01203
+
+test logic-iq-swapped {the order of the folders sets the sign} -body {
+    format %.5f [whole::logic_iq [file join $here cases whole_iq cosim] [file join $here cases whole_iq kit]]
+} -result -0.01203
+
+test logic-iq-missing {a folder without isup_done.dat fails} -body {
+    list [catch {whole::logic_iq [file join $here cases whole_iq kit] [file join $here cases whole]} msg] \
+        [string match *isup_done.dat* $msg]
+} -result {1 1}
+
+test logic-iq-garbled {a garbled current fails} -body {
+    catch {whole::logic_iq [file join $here cases whole_iq kit] [file join $here cases whole_iq garbled]}
+} -result 1
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
