@@ -3,8 +3,10 @@ gannet-bias: design review table
 
 The one table of every review finding: the design review of the plan (DR-1 to DR-10), its second
 round (DR-11, DR-12), the second review's two cases, the review of the first whole circuit (RV-1
-to RV-6), and the cases found at the crossings (XR-1 to XR-3). Each row gives the failing case, its
-severity, the fix or the reason for none, and the test or run that covers it.
+to RV-6), the cases found at the crossings (XR-1 to XR-3), the review of the built specification
+(RV-7 to RV-9), and the third round on the plan's next stages (DR-13 to DR-17, open: they belong
+to the quiet calibration path and the re-calibration on wake, not built yet). Each row gives the
+failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 Runs: "CI" is ``signoff run signoff/gannet.toml`` inside ``.ci/run`` on a clean clone (its date and
 commit are in the README); "sim" is ``signoff sim signoff/gannet.toml BENCH --corner C``; "crossings"
@@ -155,11 +157,12 @@ their C-only extraction and the other cells from the schematic.
    * - RV-6
      - The search could decide below the supply range (en tied to a slow ramp)
      - high
-     - a supply monitor holds ok low until vdd x 5/13 passes VREF, about 1.04 V (design notes 23)
+     - a supply monitor holds ok low until vdd x 5/13 passes VREF, about 1.04 V (design notes 23);
+       since RV-8 vdd x 900/2292, 1.016 V at VREF 0.4 V (design notes 54)
      - row supply_monitor (1.0 to 1.07 V, every corner), CI; the ramp case through d_cosim at
        fast_hot with a 1 ms ramp and en tied to the supply (run by the whole bench beside its
-       decks), row ramp_accuracy, CI; planted fault
-       supmon_tap (tap one unit high) caught by supply_monitor
+       decks), row ramp_accuracy, CI; planted fault supmon_tap (now the divider's two lengths
+       swapped) caught by supply_monitor
    * - XR-1
      - The start-up oscillated at ss, -40 C, 1.32 V: the sense sat at its threshold
      - high
@@ -183,3 +186,83 @@ their C-only extraction and the other cells from the schematic.
        (design notes 38)
      - crossings (ss_res_bcs and ff_res_wcs at -40 and 85 C, slow_cold_hi, fast_hot_lo): row
        supply_monitor, 1.043-1.047 V; row supply_monitor at every corner, CI
+   * - RV-7
+     - The search never decided below the supply range only at its start: a dip to 0.9 V for 3 us
+       over the 4th strobe at slow_cold (held-out run, logic through d_cosim) ended on code 5 for
+       6, 3.3 % off, with done = 1; the outcome depended on which decision the dip met
+     - high
+     - the monitor watches the whole search: ok is the first synchroniser flop's asynchronous
+       clear, so a dip between two edges is kept; ok low from the wait to the first cycle after
+       the 5th decision restarts the search from its wait (design notes 53)
+     - brown-out bench through d_cosim at slow_cold (the same dip, beside the same power-up
+       without it): rows brownout_code (code difference 0), brownout_restart (strobes before done,
+       9 against 5), brownout_accuracy, brownout_done (reported), CI; planted fault
+       sar_restart_ignored (the second flop holding ok) caught by brownout_restart; Icarus sar_tb
+       (RTL and netlist): short and long dips in the wait, in a bit, before the 5th decision, and
+       after it (ignored), and ok falling with cal_en
+   * - RV-8
+     - VREF at 0.42 V (+5 %) at slow_cold, 1.08 V: the threshold VREF x 13/5 = 1.092 V lay above the
+       supply, ok never rose and done stayed 0; when VREF fell at sleep entry ok rose and the
+       search ran against 0 V to code 31. No VREF tolerance was stated
+     - high
+     - VREF +-5 %: the threshold VREF x 2292/900 (two rhigh lengths of one width, 1392 and 900 um)
+       lies below 1.08 V with VREF 0.42 V and above 0.955 V with VREF 0.38 V, the lowest supply at
+       which the held-code trim search still finds its 1.08 V code (fast_hot); the pair and load
+       enlarged for a third of the offset, and the supmon bench ramps slowly through the
+       threshold so that it reads the static value (design notes 54); the datasheet states the
+       tolerance
+     - rows supply_monitor_vref_high (at most 1.08 V at VREF 0.42 V, every corner, and 10 samples
+       at slow_cold) and supply_monitor_vref_low (at least 0.955 V at VREF 0.38 V, every corner,
+       and 10 samples at fast_hot), supply_monitor (1.0 to 1.07 V at VREF 0.4 V), CI; rows
+       vref_calibration and vref_accuracy (powerup bench through d_cosim at 1.08 V, VREF 0.38 and
+       0.42 V, slow_cold and fast_hot), CI; planted fault supmon_tap (the two lengths swapped)
+       caught by supply_monitor
+   * - RV-9
+     - The start-up's GDS carried 60 text labels that are no ports (R1_0..R1_29, R2_0..R2_29 in
+       the Rw subcell, left by the rhigh generator): the kit's KLayout LVS deck failed on it, and
+       in a macro they would become stray pins
+     - low
+     - the generator is called with doports 0; only the ports' labels, on metal in the top cell,
+       remain in every drawn cell (design notes 55)
+     - rows core_stray_labels, startup_stray_labels, mirrors_stray_labels (the rule script's count
+       of labels other than the ports' on metal in the top cell, 0 each), CI; the kit's KLayout
+       LVS deck (run_lvs.py, flat) on the three cells: PASS each, FAIL on the old start-up
+       (design notes 55)
+   * - DR-13
+     - No listed means brings the cal_en kick on pb to 0.5 LSB inside the quiescent limit (about
+       120 fC at each edge against 4 fC; 20 mV measured, design notes 22)
+     - high (open)
+     - the plan's fix: the calibration copy always on as one unit into an R_cal four times larger,
+       the preamp's tail and the monitor's bias not switched on pb, a charge budget on pb;
+       quiescent at most 5 uA at tt with it
+     - not built; its rows (the kick on every output at each cal_en edge, every corner; quiescent
+       at tt) come with the quiet calibration path
+   * - DR-14
+     - The tracking's end rule moves the code on the commonest wake (strobe 1, step up, strobe 0,
+       step back: a 1.4-2.2 % dip for a step's time)
+     - high (open)
+     - the plan's fix: a second comparison against an R_cal tap a little less than an LSB down,
+       so a code that is still right does not move
+     - not built; its case (the wake with VREF unchanged, every corner) comes with the
+       re-calibration on wake
+   * - DR-15
+     - An interrupted re-calibration throws away a good code while the outputs are in use
+     - medium (open)
+     - the plan's fix: the held code in its own register; release, override, ok falling or a rail
+       restores it through a multiplexer with no clock, and raises a flag
+     - not built; its cases go into the logic's bench around the model and the whole circuit
+   * - DR-16
+     - The bench's VREF steps leave the time budget and the supply monitor's range (0.42 then
+       0.38 V is a 5-7 LSB move; the old threshold at 0.42 V was above 1.08 V)
+     - medium (open)
+     - the plan's fix: the sequence 0.40, 0.42, 0.40, 0.38 V, each move about 3 LSB; the
+       re-calibration never waits on ok; reference codes from the held-code trim search. The
+       threshold part is closed by RV-8 (VREF 0.42 V starts the search at 1.08 V)
+     - not built; the wake rows come with the re-calibration on wake
+   * - DR-17
+     - The planned wake bench does not fit CI, and the new logic never runs on transistors
+     - medium (open)
+     - the plan's fix: the wakes appended to the d_cosim deck that each corner runs, accuracy over
+       mismatch through the power-up samples and a code-agreement row; the wake with the logic
+       on kit transistors as a make target. CI was first brought to fit (design notes 51, 52)
+     - not built; CI's wall time and CPU-minutes in the README

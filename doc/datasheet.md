@@ -29,7 +29,7 @@ the extracted layout or the model.
   ┌──────┴─────┐ vref     │ coded    │      └──┬───────────────────────┘ │
   │ supmon:    │◄──       └────┬─────┘         │ ical (cal_en)           │
   │ okc and    │                │ rs       ┌────┴────┐ vc ┌────────┐  ┌───┴──────┐
-  │ vdd > 1.04 │           ┌────┴─────┐    │ rcal    ├───►│ preamp ├─►│ latch    ├─ cmp
+  │ vdd > 1.02 │           ┌────┴─────┐    │ rcal    ├───►│ preamp ├─►│ latch    ├─ cmp
   └──────┬─────┘           │ trim 5 b │    └─────────┘    └───▲────┘  └───▲──────┘
          │ ok              └────▲─────┘              vref ────┘   strobe  │
  clk, ovr_en, trim_ovr ──►[ sar: SystemVerilog on sg13g2 stdcells ]──► code[4:0], done, cal_en
@@ -40,8 +40,9 @@ the extracted layout or the model.
 - **startup**: a strong injector that acts during the supply ramp or at en rising and is then
   turned fully off; a weak always-on injector of tens of nA into the 1x diode stack; `okc`, a
   logic level that says the core runs.
-- **supmon**: lets `ok` through to the logic once the core runs and vdd x 5/13 has passed VREF
-  (about 1.045 V), so that a search started early on a slow ramp waits for the supply.
+- **supmon**: lets `ok` through to the logic once the core runs and vdd x 900/2292 has passed
+  VREF (1.016 V at VREF 0.4 V), so that a search started early on a slow ramp waits for the
+  supply; it watches the whole search, and ok falling during it restarts the search.
 - **trim**: R_core = R0 (0.75 + 0.5 code/31), binary rhigh segments shorted by NMOS switches.
 - **mirrors**: the PMOS sources, the calibration copy (switched by cal_en), the nref feed and
   the four cascoded NMOS sinks, common centroid with dummies.
@@ -88,7 +89,7 @@ Times are from the supply passing 1.08 V (t_ref = 0.9 us); figures printed by
 | event | time | what it is |
 |---|---|---|
 | en rises | 0.01 us | the bench's en edge (10 ns through 1 kOhm) |
-| ok rises | 0.23 us | core running and vdd x 5/13 above VREF |
+| ok rises | 0.23 us | core running and vdd x 900/2292 above VREF (this run: the monitor of vdd x 5/13) |
 | first strobe | 17.01 us | with the 9th rising clock edge after ok (the bench's clock rises at 1, 3, 5 ... us): 2 synchroniser cycles, 4 settling cycles at code 16, then bit 4, strobed in its 4th cycle |
 | strobes | 5 | one a bit, bits 4 to 0; code 16, 24, 20, 18, 17, held 16 |
 | cal_en falls | 51.01 us | the 26th rising clock edge after ok: preamp, latch and calibration copy off; ok falls with it (the supply monitor runs while cal_en is high) |
@@ -103,9 +104,13 @@ The sequence in words:
    sign-off: 1 ms ramp, en tied to vdd, first strobe at 1.063 V, error 0.88 % 0.1 us after done
    in the CI run of the extracted cells).
 2. With en high the core starts (t95 within 1 us after the supply passes 1.08 V on a 1 us ramp,
-   see Start-up), and the supply monitor raises ok once vdd has passed about 1.045 V.
+   see Start-up), and the supply monitor raises ok once vdd has passed VREF x 2292/900
+   (1.016 V at VREF 0.4 V).
 3. The logic synchronises ok (2 cycles), waits 4 cycles at code 16, then decides bits 4 to 0,
-   4 cycles each, with one strobe of the comparator at the end of each bit.
+   4 cycles each, with one strobe of the comparator at the end of each bit. Should ok fall
+   before the 5th decision is taken (a supply dip), the search goes back to its wait and starts
+   again once ok is back: no decision taken below the supply range is kept (Supply dips,
+   below).
 4. cal_en falls after the last decision; 8 cycles later done rises. From then on VREF and the
    clock may go: the code is held, and the outputs keep their current (accuracy in sleep with
    VREF at 0 V and the clock stopped, within 1.2 % at every corner in the CI run).
@@ -118,11 +123,11 @@ passed 1.08 V at every corner (the specification's limit is 100 us).
 
 | signal | requirement |
 |---|---|
-| VREF | 0.4 V, valid from en rising until done rises (67 us in the run above); may fall to 0 V after |
+| VREF | 0.4 V +-5 % (0.38 to 0.42 V), valid from en rising until done rises (67 us in the run above); may fall to 0 V after |
 | clk | 500 kHz, running from en rising until done rises; may stop once done = 1 |
 | en | high for the whole calibration; a low pulse restarts it (below) |
 | ovr_en | low for a calibration |
-| supply | 1.08-1.32 V once the search runs (the supply monitor holds the search below about 1.045 V) |
+| supply | 1.08-1.32 V once the search runs (the supply monitor holds the search below VREF x 2292/900: 0.964 to 1.071 V over VREF's tolerance and the corners, schematic) |
 
 ### When a requirement is not met, and the other modes
 
@@ -142,6 +147,25 @@ extracted cells and the schematic run, same results):
   done = 1). Lowered again after that, the code returns to 16 with done = 0 until en is cycled:
   an abandoned search is not resumed.
 - **done = 0** with en high means no calibration has completed.
+
+### Supply dips and VREF's tolerance
+
+- **A supply dip during the search**: the supply monitor watches the whole search, and ok
+  falling at any time before the 5th decision is taken (the monitor has the cycle between a
+  strobe and its decision's edge, 2 us, to see a dip) sends the search back to its wait at
+  code 16; it runs again once ok is back, and done comes 34 cycles after that. A dip after the
+  5th decision is not seen (cal_en has turned the monitor off) and cannot move the code. Brown-out
+  bench (whole circuit, logic through d_cosim, slow_cold): the supply dipped to 0.9 V for 3 us
+  over the 4th strobe; the search restarted (9 strobes before done), ended on the code it finds
+  without the dip (6), 1.16 % off at done, and done rose 111.0 us after the supply passed
+  1.08 V (67.0 us without the dip).
+- **VREF's tolerance**: 0.38 to 0.42 V. The monitor's threshold follows VREF (VREF x
+  2292/900); over that range and the corners it lies between 0.955 V, the lowest supply at which
+  the trim search still finds the code it finds at 1.08 V with VREF at 0.38 V, and the 1.08 V
+  floor with VREF at 0.42 V, so the search starts at 1.08 V with any VREF in the range. With the
+  supply at 1.08 V the whole circuit calibrated in 67.0 us with VREF at 0.38 and 0.42 V at
+  slow_cold and fast_hot, within 1.2 % of that VREF over R_cal. The outputs follow VREF: a VREF
+  5 % high gives outputs 5 % high.
 
 ## Electrical characteristics
 
@@ -369,8 +393,8 @@ model --corner tt` on a patched copy).
 
 The logic's bench around the model (`benches/logic.tcl`, row logic_bench) runs rtl/sar.sv through
 d_cosim against this model: 16 trim cases from past code 0 to past code 31, the override, en
-cycling, a stopped clock, VREF absent at en rising, and no unknown output; the README lists the
-cases.
+cycling, a stopped clock, VREF absent at en rising, and no unknown output; "gannet-bias: using
+and running the project" (The logic's bench around the model) lists the cases.
 
 ## Layout
 

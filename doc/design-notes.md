@@ -330,7 +330,8 @@ fast_hot, run on 2026-12-25/26.
     block, with ORFS's metal fill on. The kit states these rules for the whole chip (any
     800 x 800 um2 area), whose fill sets them; the kit's filler script added nothing in one
     attempt. The flow's violations figure counts the same deck with its densityRules switch off;
-    `make flow-figures` prints the 13 density items on every run (README).
+    `make flow-figures` prints the 13 density items on every run (using and running the
+    project, The logic's flow).
 49. **CI took 40.5 min and 208 CPU-minutes with the model, logic bench and flow added** (`.ci/run`
     on a clean clone of f4948d8): the 1 ms ramp case (21.7 min through d_cosim) started 17 min
     into the sign-off run, since signoff starts its runs in the order of the rows and the ramp's
@@ -349,3 +350,73 @@ fast_hot, run on 2026-12-25/26.
     failure stops every ngspice run the bench started and has not finished. A d_cosim run
     killed by hand 15 s in ended the kit and ramp runs at once; the clean-clone CI run of
     c503cc1 passed with it (28 min 45 s).
+
+## Brown-outs, VREF tolerance, CI's cost
+
+51. **CI needed 167 to 222 CPU-minutes** (clean-clone runs of 8873583 on this machine, 167, and on
+    the review's, 222): too many for a machine of 2 processors inside CI's 120-minute stop. In
+    the 167-minute run the whole bench took 115: its three kit-transistor decks about 1000 s of
+    CPU each, the fifteen mismatch samples 2312 s, the 1 ms ramp case about 1000 s. Fixes: the
+    kit-transistor deck pauses when done rises, goes on 0.2 us and stops (benches/whole.sp,
+    `upto`), since after done the logic only holds its state with its clock gated; its figures
+    at done stand, and the sleep, supply-step and quiescent figures come from the d_cosim deck
+    beside it, whose analog cells are the same transistors, with the logic's own current added
+    to the quiescent figure (the two runs' supply currents 0.1 us after done differ by the kit
+    cells' current less the d_cosim run's crossing buffers: 0.017 uA at tt, sim whole --corner
+    tt; the kit-transistor run's own sleep reading in the run of 8873583 was 4.349 uA against
+    4.354 uA so composed); the bridge rows hold the two runs together at done. A mismatch
+    sample stops after its sleep reading. The d_cosim decks drop the tight charge tolerance
+    (note 52). The kit deck stopped at done took 1021 s of wall time at tt (sim whole --corner
+    tt, two runs at once): the power-up, not the sleep and the steps, is its cost.
+52. **The d_cosim decks ran with the kit cells' charge tolerance (chgtol=1e-16) for nothing.**
+    Note 6 set it for the logic on kit-cell transistors; through d_cosim the only kit cells are
+    the crossings' buffers. The powerup deck to done at slow_cold with VREF 0.42 V took 125 s of
+    CPU with it and 66 s without, and gave the same time, code and output currents to 7 digits;
+    the same at fast_hot with VREF 0.38 V (120 s against 70 s). chgtol=1e-15 took 92 s,
+    trtol=7 and a 100 ns step changed nothing. Fix: the d_cosim decks (whole, modes, ramp) keep
+    the default; benches/whole.tcl adds chgtol=1e-16 to the kit-transistor run alone. The bridge
+    rows (code difference 0, outputs within 0.1 % at done, every corner) compare the two.
+53. **The search decided below the supply range during a dip** (review RV-7: a dip to 0.9 V for
+    3 us over the 4th strobe at slow_cold ended on code 5 for 6, 3.3 % off, done = 1). Cause:
+    the synchroniser's second flop held ok once it had risen, so the monitor was only heeded at
+    the start. Fix (rtl/sar.sv): ok (with en) is the asynchronous clear of the synchroniser's
+    first flop, whose D is 1, so a dip of any length between two edges is kept until the next
+    edge; ok low from the wait to the first cycle after the 5th decision sends the search back
+    to its wait at code 16. The 5th decision is watched one cycle longer because the search reads
+    ok one edge late, and the monitor turns off with cal_en after it. A monitor that sees a dip
+    within the cycle between a strobe and its decision's edge (2 us) is enough. Brown-out bench
+    (sim brownout --corner slow_cold, schematic cells): the same dip restarts the search (9
+    strobes before done against 5), done at 111.0 us, code 6 as without the dip, 1.16 % at done.
+    The Icarus bench (make logic-bench, RTL and netlist) gained short and long dips in the wait,
+    in a bit and before the 5th decision (each a restart), one just after it (ignored), and ok
+    falling with cal_en; the old RTL fails 412 of its checks.
+54. **VREF 0.42 V put the monitor's threshold above the supply** (review RV-8: VREF x 13/5 =
+    1.092 V; the datasheet stated no VREF tolerance). The window for VREF +-5 %: below 1.08 V at
+    0.42 V, and not below the supply at which the held-code trim search still finds its 1.08 V
+    code at 0.38 V: 0.955 V, at fast_hot (sim match at vdd 0.88 to 1.08 V and VREF 0.38, 0.40,
+    0.42 V at each corner: code 27 down to 0.955 V, 26 at 0.95 V; slow_cold 0.93 V, tt below
+    0.88 V). A threshold of VREF x r needs r between 2.52 and 2.54 once offset and corners are
+    counted, a window of 0.9 %. The old monitor's threshold had a sigma of 8.7 mV over 30
+    samples at tt (1.025 to 1.060 V), 3 sigma wider than the window: its 13 units of 0.5/50
+    (3.7 mV of it), its 4/2 pair and 1/4 load. First attempt, 33 units of 1/70 with an 8/4 pair
+    and a 1/20 load: sigma 2.24 mV at tt; the supmon bench then read 0.965 to 0.973 V at VREF 0.38
+    V and 1.067 to 1.075 V at 0.42 V, 6 to 9 mV above VREF x 33/13: its 200 us ramp moved 5 to
+    7 mV/us past a monitor that answers in about 1 us. The bench now ramps to 0.9 V in 50 us and
+    on to the supply in 400 us (0.45 to 1.05 mV/us), and read the static thresholds (1.0154 V at
+    tt and VREF 0.4 V, against VREF x 33/13 = 1.0154 V). The kept design: two rhigh resistors
+    of one width, 1392 and 900 um (r = 2.547, the window's middle once the corners' 4 mV spread
+    is counted), the 8/4 pair and 1/20 load. Supmon bench (sim, schematic): 0.964 to 0.969 V
+    at VREF 0.38 V, 1.015 to 1.020 V at 0.40 V, 1.066 to 1.071 V at 0.42 V over the three
+    corners; 10 samples at fast_hot, VREF 0.38 V, 0.9585 to 0.9677 V; 10 at slow_cold, VREF
+    0.42 V, 1.0648 to 1.0744 V; 30 samples at each gave sigma 2.8 and 3.0 mV, worst 0.9571 and
+    1.0749 V. Powerup bench at 1.08 V through d_cosim (sim): done at 67.0 us with VREF 0.38 and
+    0.42 V at slow_cold and fast_hot, codes 9 and 4, 27 and 19, within 1.2 %. The model's ok
+    follows the same ratio (kok = 900/2292 in place of a fixed 1.045 V).
+55. **The start-up's GDS carried 60 labels that are no ports** (review RV-9): the rhigh
+    generator labels both ends of every segment unless asked not to (doports 1 by default), so
+    Rw's subcell held R1_0..R1_29 and R2_0..R2_29. The kit's KLayout LVS deck (run_lvs.py, its
+    default flat mode, the schematic netlist with its X prefixes dropped) failed on that GDS and
+    passes on the new one; core and mirrors pass it too (run by hand on 2026-12-26). Fix:
+    layout/startup.tcl calls the generator with doports 0. The rule script now counts, for each
+    drawn cell, the labels other than its ports' on metal in the top cell (0 for each cell; 60
+    on the old start-up), and rows hold each at 0.

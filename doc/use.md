@@ -1,0 +1,180 @@
+# gannet-bias: using and running the project
+
+The runs named here are those of the README's Results: "the CI run" is `signoff run
+signoff/gannet.toml` inside `.ci/run` on a clean clone of commit c503cc1 (core, startup and
+mirrors from their C-only extraction, the other cells from the schematic); "the schematic run"
+is its `sim --schematic` run on commit 5da32c9 (every cell from its schematic). The main job
+(`make sim`) and the tests (`make test`) are in the README; the pins, the timing diagram of the
+power-up and the curves are in gannet-bias: datasheet.
+
+## Power-up, as the benches run it
+
+Power-up, as the logic and the whole-circuit benches run it:
+
+1. The supply ramps.
+2. en rises (VREF must be valid from en rising until done).
+3. The core starts.
+4. The supply monitor (supmon) lets `ok` through once the core runs and vdd x 900/2292 has
+   passed VREF (1.016 V at VREF 0.4 V), so that a search that en starts early on a slow ramp
+   waits for the supply.
+5. 2 cycles to synchronise ok, 4 cycles of settling at code 16, 5 bits of 4 cycles. ok falling
+   at any time before the 5th decision is taken sends the search back to its wait (a supply
+   dip), so that no decision is kept that was taken below the supply range.
+6. cal_en falls; 8 more cycles for the outputs to settle.
+7. done rises, and VREF and the clock may go.
+
+With a 1 us ramp done rises 67.0 us after the supply passes 1.08 V at every corner in the CI
+run; in the schematic run it rose one clock cycle later at slow_cold (69.0 us). Code 0 or 31
+with done = 1 means the search ran out of range (VREF absent or out of specification); done = 0
+means no calibration has completed. en low powers down and clears; en high again recalibrates.
+The datasheet's Power-up sequence gives the timing diagram of one such run, its events and what
+the system must honour.
+
+## Make targets
+
+Besides `make sim` and `make test`:
+
+- `make crossings` runs each block's shortest bench at the crossings (signoff/crossings/),
+  outside CI.
+- `make plots` draws the pictures of the drawn cells in doc/.
+- `make rule-figures` prints the rule script's counts.
+- `make flow` runs the logic through the OpenROAD flow into build/flow (about a minute on
+  2 threads); `make flow-figures` prints its slack and violations (the flow bench); `make
+  flow-plot` draws doc/layout_sar.png (below).
+- `make yield` is the calibration yield on the model, a record too long for CI (36 min on this
+  machine): at each corner the model bench's fit, 30 mismatch samples of the match and offset
+  benches for the sigmas, and 1000 fixed-seed draws over mismatch and -40 to 85 C. Each corner's
+  report goes to build/yield/CORNER/report.txt. `make yield-plots` draws the output against code
+  and the yield histogram from it.
+- `make curves` makes the runs behind the datasheet's other curves (power-up, supply,
+  temperature, compliance, start-up) into build/curves, and `make datasheet-plots` draws them
+  into doc/ with scripts/curves.tcl and gnuplot.
+
+## The logic's flow
+
+`make flow` takes rtl/sar.sv through the kit's stock OpenROAD flow (ORFS under FLOW_HOME,
+platform ihp-sg13g2; flow/config.mk, flow/constraint.sdc): synthesis by ORFS's slang front end,
+floorplan, placement, the clock tree through the two kit clock gates, repair at the slow and
+fast corners, routing, filler cells, metal fill, GDS and the platform's KLayout DRC deck.
+
+`make flow-figures` then times the routed block in OpenSTA at each corner on its own and adds up
+its violations. The timing uses the kit Liberty slow 1.08 V 125 C and fast 1.32 V -40 C, the
+500 kHz clock, a 5% derate early and late, and the flow's OpenRCX parasitics of the routed
+layout.
+
+In the run `signoff sim signoff/gannet.toml flow --corner tt -j 2` on 2026-12-26, from an empty
+build/flow, all three flow rows were met, from the routed and extracted layout:
+
+- 110 cells on a 98.6 um square die (1706 um2 of cells, 45% of the core);
+- worst setup slack 498.775 ns at slow: an asynchronous input's quarter-period budget through
+  the override multiplexer to code, with the output's half-period budget (register to register
+  1998.3 ns in the same layout at slow);
+- worst hold slack 0.188 ns at fast;
+- 0 violations: detailed-route DRC, antenna nets, the KLayout deck with its global density rules
+  off, max slew, fanout and capacitance, 0 each.
+
+The global density items are chip-level rules that the chip's fill settles, left out of the
+violations count, printed on every run. The full deck gives 13 of them: Metal1 to 5, Activ and
+GatPoly are below the kit's global minimum on a block this size; the kit states that minimum for
+the whole chip, and the chip's fill sets it (design notes 48).
+
+ORFS took 59.6 s of wall time and 71.7 CPU-seconds (57.2 s user, 14.6 s system) on 2 threads,
+the timing and counts under 2 s more. The same run after `make clean all` gave the same figures
+in 67.6 s (81.1 CPU-seconds), other jobs sharing the machine. `make flow-plot` draws
+doc/layout_sar.png from that GDS (outlines, metal fill left out).
+
+## The logic's bench around the model
+
+`benches/logic.tcl` (row logic_bench, figure logic.failures) runs the search as written,
+rtl/sar.sv with the kit cells' Verilog for its clock gates, event-driven in Icarus through
+ngspice's d_cosim, against the Verilog-A model with the card that the model bench fitted at tt,
+in one transient of 2.05 ms.
+
+Each of 16 trim cases is its own instance of the model with the core current scaled by a factor
+from 0.5 to 1.5, so the crossing of the model's equation runs from below code 0 to past code 31
+(each at least 0.47 LSB from a code boundary). A case passes when the code equals the one the
+model's equations give (computed in Tcl from the same card), done rises at the 34th clock edge
+after ok (66.5 us after it here), and code 16 and done 0 hold while en is low.
+
+Then, on one instance (code 23):
+
+- the override after done: trim_ovr at once, with done 1 and cal_en 0, and followed while it is
+  held; released, the held code with done 1;
+- the clock and VREF gone after done: code and done held 100 us, an override answered with the
+  clock stopped;
+- en cycled: code 16 and done 0 while low, the same code again;
+- the override raised mid-search and left: code 16 and done 0 until en is cycled, then a full
+  calibration;
+- the clock stopped for 60 us mid-search: the code, done 0 and cal_en 1 held; the search then
+  ends on its 34th edge with the same code;
+- VREF at 0 V at en rising: code 31, done on time;
+- the wrapper's unknown flag low throughout.
+
+It prints a line for each of the 24 cases and `failures = N`. In `signoff sim
+signoff/gannet.toml logic --corner tt` on commit 678bdef (model and RTL, no transistor) it
+printed failures = 0 in 8.2 s of wall time (ngspice 4.5 s). The planted fault
+tests/faults/sar_lsb_ignores_cmp.patch (the last decision ignores cmp), run the same way on a
+patched copy of that commit, gave failures = 14.
+
+## Time of a CI run
+
+From the clean-clone CI run on 8 processors (c503cc1, `.ci/run` with an empty HOME): 28 min 45 s
+of wall time and 204 CPU-minutes (12198 s user, 68 s system), `make test` 1723 s of it. The
+gannet sign-off took 1689 s (spec 1602 s, faults 87 s), core, startup and mirrors 21, 39 and
+26 s beside it. That meets the aim of 30 min and is about twice the aim of 100 CPU-minutes.
+
+In the same run (benches/whole.tcl times each deck; the decks of one corner run side by side):
+
+| deck | wall time |
+|---|---|
+| logic on kit-cell transistors, tt / slow_cold / fast_hot | 1387 / 1445 / 1319 s |
+| logic through d_cosim, tt / slow_cold / fast_hot | 294 / 263 / 277 s |
+| the 1 ms ramp case at fast_hot | 1505 s |
+| the mode changes | 701 s |
+| a mismatch sample (the d_cosim deck alone) | 181-286 s |
+
+The kit-transistor runs, the ramp case and the fifteen samples are the long poles. signoff
+starts its runs in the order of the rows, so the whole bench runs the ramp case beside its own
+decks (design notes 49).
+
+Earlier clean-clone runs:
+
+- 4c76ad8 (the same benches; c503cc1 only stops a whole bench's other runs when one fails):
+  27 min 29 s, 198 CPU-minutes;
+- f80d515 (the mode changes after the slow_cold samples): 32 min 17 s, 209 CPU-minutes;
+- f4948d8 (the ramp case as its own run, started 17 min in): 40 min 32 s, 209 CPU-minutes.
+
+On a machine of 2 processors the CPU time alone is about 100 min, inside CI's 120 min stop but
+not by much.
+
+## Files
+
+- `xschem/` the leaf cells: core, startup, supmon, mirrors, preamp and latch are wired xschem
+  schematics, the source of their netlists; the regular arrays trim and rcal are typed out by
+  `scripts/spice2sch.py` from `xschem/src/`, which `scripts/gen_resistors.py` writes.
+- `spice/gannet_bias.spice` the hand-written top level.
+- `layout/` the Magic Tcl scripts of the drawn cells (core, startup, mirrors). `make` writes
+  their GDS into build/gds, and `scripts/rhigh_marks.py` then adds the nSD and EXTBlock layers
+  that Magic leaves off the kit's rhigh resistors, by the kit's own Magic rules, without which
+  LVS sees no resistor. `signoff/CELL.toml` signs each off, with the corners of
+  `signoff/drawn/corners.toml`.
+- `rtl/sar.sv` the logic, `scripts/synth/` its synthesis and SPICE typing, `tb/` its Icarus
+  benches and its d_cosim wrapper, `flow/` its OpenROAD flow (configuration, SDC, the flow's
+  hooks, the per-corner timing script).
+- `model/gannet_bias.va` the Verilog-A model (OpenVAF).
+- `benches/` the ngspice decks and the command benches: the whole circuit (`benches/whole.tcl`),
+  the model's fit and agreement (`benches/model.tcl`) and the logic's bench around the model
+  (`benches/logic.tcl`).
+- `scripts/` the Tcl post-processing (among it `scripts/model_fit.tcl`, `scripts/yield.tcl`,
+  `scripts/logic_post.tcl`, `scripts/flow_post.tcl` and `scripts/curves.tcl`), the gnuplot
+  scripts of the datasheet's curves (`scripts/plots/`) and `scripts/rules.py`, the project's own
+  measure of LU.b and the wide-line spacing.
+- `tests/` the tcltest cases, `tests/rules_test.py`, and in `tests/faults/` the planted faults:
+  the supply monitor's tap, the start-up's tie strip, a trim segment a unit short (which the
+  model bench's fit shows), the search's last decision ignoring cmp (which the logic's bench
+  around the model catches), and the unknown logic output of `make unknown-test`.
+- `signoff/` the configurations, the locked limits, the crossings configuration and the pending
+  list.
+- `doc/` the datasheet (datasheet.md) with its curves (curve_*.png), the design review table
+  (design_review.rst), the design notes, this description of the project's use (use.md) and the
+  layout pictures (layout_*.png).
