@@ -5,7 +5,8 @@
 * much later) and upto, how far the run goes:
 *   upto = 0  to 0.2 us after done (the run with the logic on kit-cell transistors, the
 *             power-up and brown-out cases): echoes t_done_us, strobes (up to done),
-*             t_strobe4_us, code, rcal_ohm; writes done.dat and state.dat
+*             t_strobe4_us, code, rcal_ohm; writes done.dat and state.dat (t_done_us, code,
+*             strobes, t_strobe4_us)
 *   upto = 1  to just after the sleep reading (a mismatch sample, logic through d_cosim): also
 *             echoes iq_ua and writes sleep.dat
 *   upto = 2  the whole run (logic through d_cosim at a corner): also writes line.dat, and wave.dat
@@ -195,7 +196,9 @@ set wr_vecnames
 wrdata done.dat isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 itarget
 let t_done_us = tran1.t_done_us
 let code = tran1.code
-wrdata state.dat t_done_us code
+let strobes = tran1.strobes
+let t_strobe4_us = tran1.t_strobe4_us
+wrdata state.dat t_done_us code strobes t_strobe4_us
 let isup_ua = -tran1.isup_d*1e6
 wrdata isup_done.dat isup_ua
 if const.upto > 0

@@ -289,21 +289,10 @@ foreach j $jobs { finish_deck $j }
 puts stderr [format "whole.tcl: %d run(s): %.1f s wall, %.1f s CPU" [llength $jobs] \
     [expr {([clock milliseconds] - $t0) / 1000.0}] [expr {[child_cpu] - $c0}]]
 
-# The brown-out case's figures against the same deck without the dip: the code difference, the
-# done time and the error at done, the strobes up to done (5 without a restart). The run fails
-# where the dip did not cover the 4th strobe (then it tests nothing).
+# The brown-out case's figures against the same deck without the dip (whole_post.tcl)
 proc brownout_figures {nominal bo} {
-    lassign [echoed $nominal {code}] - ck
-    set f [echoed $bo {t_done_us code strobes t_strobe4_us}]
-    set t4 [dict get $f t_strobe4_us]
-    set tdip $::brownout_t0_us
-    if {$t4 < $tdip + 0.2 || $t4 > $tdip + 3.2} {
-        fail "brown-out case: the 4th strobe at $t4 us fell outside the dip ($tdip to [expr {$tdip + 3.4}] us)"
-    }
-    if {[catch {whole::worst_err [file join $bo done.dat]} e]} { fail $e }
-    return [list brownout_code_diff [expr {abs([dict get $f code] - $ck)}] \
-                brownout_t_done_us [dict get $f t_done_us] brownout_err_pct $e \
-                brownout_strobes [expr {round([dict get $f strobes])}]]
+    if {[catch {whole::brownout $nominal $bo $::brownout_t0_us} f]} { fail $f }
+    return $f
 }
 
 switch -- $bench {

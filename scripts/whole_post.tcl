@@ -8,7 +8,8 @@
 #   err_pct       = max over outputs of |100 (i/itarget - 1)| at done
 #   sleep_err_pct = the same in sleep (VREF off, clock stopped)
 #   line_pct      = max over outputs of |100 (hi/lo - 1)|
-# and exits 0; whole::logic_iq (below) gives the logic's share of the quiescent current; on any failure (missing file or column, garbled value, more than one row,
+# and exits 0; whole::logic_iq (below) gives the logic's share of the quiescent current and
+# whole::brownout the brown-out case's figures; on any failure (missing file or column, garbled value, more than one row,
 # a missing output) prints a message on stderr, nothing on stdout, and exits 1.
 
 source [file join [file dirname [file normalize [info script]]] settle.tcl]
@@ -65,6 +66,36 @@ proc whole::logic_iq {kit cosim} {
     set fk [file join $kit isup_done.dat]
     set fc [file join $cosim isup_done.dat]
     return [expr {[value [read1 $fk] $fk isup_ua] - [value [read1 $fc] $fc isup_ua]}]
+}
+
+# The brown-out case against the same power-up without the dip, from each folder's state.dat
+# (t_done_us, code, strobes: the strobes up to done, t_strobe4_us: the 4th strobe's time, both
+# times from the supply passing 1.08 V) and the dipped run's done.dat. The dip is flat from
+# T0_US + 0.2 to T0_US + 3.2 us; a 4th strobe outside that span fails (the dip then tests no
+# decision), as does a strobe count that is not a whole number. Returns brownout_code_diff
+# (|code(dipped) - code(nominal)|), brownout_t_done_us, brownout_err_pct (worst output at done
+# against its target) and brownout_strobes.
+proc whole::brownout {nominal bo t0_us} {
+    set fn [file join $nominal state.dat]
+    set fb [file join $bo state.dat]
+    set dn [read1 $fn]
+    set db [read1 $fb]
+    set cn [value $dn $fn code]
+    set cb [value $db $fb code]
+    foreach {c f} [list $cn $fn $cb $fb] {
+        if {$c != round($c) || $c < 0 || $c > 31} { error "$f: code $c is not an integer 0..31" }
+    }
+    set t4 [value $db $fb t_strobe4_us]
+    if {$t4 < $t0_us + 0.2 || $t4 > $t0_us + 3.2} {
+        error "$fb: the 4th strobe at $t4 us lies outside the dip's flat part\
+            ([expr {$t0_us + 0.2}] to [expr {$t0_us + 3.2}] us)"
+    }
+    set ns [value $db $fb strobes]
+    if {abs($ns - round($ns)) > 1e-6} { error "$fb: strobes = $ns is not a whole number" }
+    return [list brownout_code_diff [expr {int(abs(round($cb) - round($cn)))}] \
+                brownout_t_done_us [value $db $fb t_done_us] \
+                brownout_err_pct [worst_err [file join $bo done.dat]] \
+                brownout_strobes [expr {int(round($ns))}]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -67,6 +67,47 @@ test logic-iq-garbled {a garbled current fails} -body {
     catch {whole::logic_iq [file join $here cases whole_iq kit] [file join $here cases whole_iq garbled]}
 } -result 1
 
+# the brown-out case (tests/cases/brownout_*): the dip's flat part from 39.6 + 0.2 to 39.6 + 3.2 us
+proc bo {name} {
+    global here
+    return [whole::brownout [file join $here cases brownout_nominal] [file join $here cases $name] 39.6]
+}
+
+# code 7 against 6 (one up): diff 1; done 111.0073 us; worst -2.5 % on isrc1, the last column
+# (+1 % on isnk0 first; a plain max gives 1); 9.0000000004 strobes read as 9
+test brownout-up {code one up, worst error last and negative} -body {
+    set f [bo brownout_up]
+    list [dict get $f brownout_code_diff] [format %.4f [dict get $f brownout_t_done_us]] \
+        [format %.4f [dict get $f brownout_err_pct]] [dict get $f brownout_strobes]
+} -result {1 111.0073 2.5000 9}
+
+# code 5 against 6 (one down): the difference is a magnitude; worst +3 % on isnk0, the first
+test brownout-down {code one down, worst error first and positive} -body {
+    set f [bo brownout_down]
+    list [dict get $f brownout_code_diff] [format %.4f [dict get $f brownout_err_pct]]
+} -result {1 3.0000}
+
+test brownout-same {the nominal run against itself: no difference, 5 strobes} -body {
+    set f [bo brownout_nominal]
+    list [dict get $f brownout_code_diff] [dict get $f brownout_strobes]
+} -result {0 5}
+
+test brownout-missed {a 4th strobe past the dip's flat part fails} -body {
+    list [catch {bo brownout_missed} msg] [string match {*outside the dip*} $msg]
+} -result {1 1}
+
+test brownout-halfstrobe {a strobe count that is not whole fails} -body {
+    list [catch {bo brownout_halfstrobe} msg] [string match {*not a whole number*} $msg]
+} -result {1 1}
+
+test brownout-garbled {a garbled code fails} -body {
+    catch {bo brownout_garbled}
+} -result 1
+
+test brownout-nodone {a dipped folder without done.dat fails} -body {
+    list [catch {bo brownout_nodone} msg] [string match *done.dat* $msg]
+} -result {1 1}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
