@@ -126,9 +126,12 @@ their C-only extraction and the other cells from the schematic.
      - The whole bench's cost: 195 CPU-min in CI, 130 of them in ten accuracy samples
      - high
      - the d_cosim deck for samples (about 2 min in place of 15); later the decks of one corner
-       side by side and the longest rows first (design notes 49)
-     - CI wall time and CPU-minutes in the README, from a clean clone (c503cc1: 28 min 45 s,
-       204 CPU-min, over the 100 CPU-min aim)
+       side by side and the longest rows first (design notes 49); then the kit-transistor deck
+       to done, the d_cosim decks at the default charge tolerance, samples to their sleep reading
+       (design notes 51, 52)
+     - CI wall time and CPU-minutes in the README, from a clean clone (a65b533: 21 min 51 s,
+       151 CPU-min after design notes 51 and 52, against 167 for 8873583 on the same machine;
+       over the 100 CPU-min aim)
    * - RV-2
      - Leaf cells that a reviewer cannot read: grids of devices joined by labels
      - medium

@@ -37,8 +37,8 @@ independent of the resistor's process and temperature must scale for it.
 
 - `make sim` runs the main job: the whole circuit at typical on transistors, with the logic
   event-driven through ngspice's d_cosim (kit buffers on transistors at every crossing), and
-  prints the done time, the held code and each output's error 0.1 us after done (2 min 43 s on
-  this machine, other jobs running).
+  prints the done time, the held code and each output's error 0.1 us after done (77 s on this
+  machine, nothing else running, 2026-12-26).
 - `make test` is what CI runs: it builds everything from source (netlists, the logic, the GDS of
   the drawn cells), checks the typed-out files against their generators, runs the Tcl tests, the
   rule script's drawn cases, the logic's Icarus benches and the d_cosim unknown-output test, then
@@ -51,16 +51,17 @@ sequence and the curves are in [gannet-bias: datasheet](doc/datasheet.md).
 ## Results
 
 Runs on this machine on 2026-12-26:
-- **CI**: `signoff run signoff/gannet.toml` inside `.ci/run` on a clean clone of commit c503cc1
+- **CI**: `signoff run signoff/gannet.toml` inside `.ci/run` on a clean clone of commit a65b533
   (empty HOME). Core, startup and mirrors are simulated from their C-only extraction (the layout
   keys in signoff/gannet.toml), the other cells from the schematic. signoff's own table labels
   these rows "met on the schematic"; the netlists in each run's folder (cells.spice) are the
   extracted ones.
 - **sim --schematic**: `signoff sim signoff/gannet.toml startup restart whole compliance match
   stability supmon codestep injector modes ramp offset drift --schematic --samples 0 -j 8` on
-  commit 5da32c9 (its schematics are those of the CI run; the start-up's layout has changed
-  since, not its schematic): every cell from its schematic, the decks of that commit, no mismatch
-  samples. 18 min 50 s of wall time, 82 CPU-minutes.
+  commit 5da32c9 (its schematics are those of the CI run but for the supply monitor, redrawn
+  since; the rows of the monitor, the brown-out and VREF's tolerance were not in it): every cell
+  from its schematic, the decks of that commit, no mismatch samples. 18 min 50 s of wall time,
+  82 CPU-minutes.
 - **make yield**: the calibration yield on the Verilog-A model (sources of commit 55dbf86): the
   model bench at each corner, 30 mismatch samples of the match and offset benches, 1000 draws
   a corner (below, and the datasheet).
@@ -70,24 +71,29 @@ signoff/gannet.toml; the others are the specification's locked limits.
 
 | row (limit) | schematic (sim --schematic) | extracted (CI) | bench |
 |---|---|---|---|
-| calibration: done after the supply passes 1.08 V (100 us) | 67.0 / 69.0 / 67.0 us | 67.0 / 67.0 / 67.0 us | whole, logic on kit transistors |
+| calibration: done after the supply passes 1.08 V (100 us) | 67.0 / 69.0 / 67.0 us | 67.0 / 67.0 / 67.0 us | whole, logic on kit transistors (to done) |
 | held code (16 nominal) | 16 / 6 / 24 | 16 / 6 / 24 | whole |
 | sink current 0.1 us after done (absolute) | 1.009 / 0.697 / 1.519 uA | 1.009 / 0.697 / 1.519 uA | whole |
 | source current 0.1 us after done (absolute) | 1.006 / 0.697 / 1.508 uA | 1.006 / 0.697 / 1.508 uA | whole |
 | function_tt, function: worst output error 0.1 us after done (4%) | 0.95 / 1.16 / 0.58 % | 0.95 / 1.16 / 0.58 % | whole |
-| accuracy: worst error in sleep, VREF 0 V, clock stopped (4%) | 0.95 / 1.16 / 0.58 % | 0.95 / 1.16 / 0.58 % | whole |
-| accuracy_mismatch: worst of 10 samples at tt (4%; stretch 3%) | not run | 2.01 % (0.39 to 2.01) | whole, d_cosim |
-| accuracy_slow_cold: worst of 5 samples (4%, project) | not run | 2.15 % (0.65 to 2.15) | whole, d_cosim |
-| line: 1.08 to 1.32 V at the held code (2%) | 0.76 / 1.00 / 1.06 % | 0.76 / 1.00 / 1.06 % | whole |
-| quiescent, outputs excluded (5 uA, typical only) | 4.35 uA | 4.35 uA (3.00 and 7.35 uA at the other corners, not bound) | whole |
-| bridge_dev: d_cosim against kit transistors, any output (0.1%, project) | 0 / 1.4e-5 / 0 % | 9.9e-5 / 1.4e-5 / 0 % | whole |
+| accuracy: worst error in sleep, VREF 0 V, clock stopped (4%) | 0.95 / 1.16 / 0.58 % | 0.95 / 1.16 / 0.58 % | whole, d_cosim deck (schematic column: kit transistors) |
+| accuracy_mismatch: worst of 10 samples at tt (4%; stretch 3%) | not run | 2.06 % (0.53 to 2.06) | whole, d_cosim |
+| accuracy_slow_cold: worst of 5 samples (4%, project) | not run | 2.72 % (0.74 to 2.72) | whole, d_cosim |
+| line: 1.08 to 1.32 V at the held code (2%) | 0.76 / 1.00 / 1.06 % | 0.76 / 1.00 / 1.06 % | whole, d_cosim deck (schematic column: kit transistors) |
+| quiescent, outputs excluded (5 uA, typical only) | 4.35 uA | 4.35 uA: 4.337 in sleep through d_cosim and the logic's 0.017 (3.00 and 7.35 uA at the other corners, not bound) | whole |
+| bridge_dev: d_cosim against kit transistors, any output (0.1%, project) | 0 / 1.4e-5 / 0 % (also in sleep and at the steps) | 0 / 0 / 0 % (at done) | whole |
 | bridge_code: held code, d_cosim against kit transistors (0, project) | 0 / 0 / 0 | 0 / 0 / 0 | whole |
 | modes at tt, through d_cosim (project): VREF absent: code, done | 31, 1 | 31, 1 | modes |
 | modes: en pulsed after sleep, VREF valid: code change, done | 0, 1 | 0, 1 | modes |
 | modes: override mid-search: code - trim_ovr, done | 0, 1 | 0, 1 | modes |
 | modes: override left: code, done (until en is cycled) | 16, 0 | 16, 0 | modes |
-| ramp_accuracy: 1 ms ramp at fast_hot, en tied to the supply (4%, project) | 0.87 %, code 23 | 0.88 %, code 23, first strobe at 1.063 V, done 36.8 us after 1.08 V | ramp case (the whole bench at fast_hot in CI), d_cosim |
-| supply_monitor: threshold (1.0 to 1.07 V, project) | 1.045 / 1.046 / 1.044 V | 1.045 / 1.046 / 1.044 V | supmon |
+| ramp_accuracy: 1 ms ramp at fast_hot, en tied to the supply (4%, project) | 0.87 %, code 23 (old monitor) | 0.77 %, code 23, first strobe at 1.039 V, done 18.8 us after 1.08 V | ramp case (the whole bench at fast_hot in CI), d_cosim |
+| supply_monitor: threshold at VREF 0.4 V (1.0 to 1.07 V, project) | not run | 1.019 / 1.020 / 1.015 V | supmon |
+| supply_monitor_vref_high: threshold at VREF 0.42 V (at most 1.08 V, project) | not run | 1.070 / 1.071 / 1.066 V; 10 samples at slow_cold 1.065 to 1.074 V | supmon |
+| supply_monitor_vref_low: threshold at VREF 0.38 V (at least 0.955 V, project) | not run | 0.968 / 0.969 / 0.964 V; 10 samples at fast_hot 0.9585 to 0.968 V | supmon |
+| vref_calibration, vref_accuracy: at 1.08 V, VREF 0.38 / 0.42 V, slow_cold and fast_hot (100 us, 4%, project) | not run | done 67.0 us each; 0.11 / 0.54 % (codes 9 / 4) at slow_cold, 0.49 / 1.20 % (codes 27 / 19) at fast_hot | powerup, d_cosim |
+| brownout_code, brownout_restart: 0.9 V for 3 us over the 4th strobe, slow_cold (code as without the dip; more than 5 strobes, project) | not run | code 6 (difference 0), 9 strobes | brownout, d_cosim |
+| brownout_accuracy (4%, project); brownout_done (reported) | not run | 1.16 %; done 111.0 us after 1.08 V (67.0 without the dip) | brownout, d_cosim |
 | startup_time, 1 us ramp; the 1 ms ramp gives 0 (20 us) | 2.66 / 4.00 / 1.19 us | 0.79 / 0.61 / 0.86 us | startup |
 | startup_zero (1000 us) | 1.18 / 2.63 / 0.90 us | 1.83 / 2.27 / 1.38 us | restart |
 | compliance, 0.35 to 0.8 V (2%) | 0.21 / 0.15 / 0.23 % | 0.21 / 0.16 / 0.23 % | compliance |
@@ -109,16 +115,22 @@ signoff/gannet.toml; the others are the specification's locked limits.
 | calibration yield, 1000 draws a corner over mismatch and -40..85 C (make yield, not in CI) | - | 100 % within 4 % and 3 % at each corner; worst 2.25 / 2.40 / 2.51 % | model |
 | logic_bench: failures of the logic's bench around the model (0) | - | 0 of 24 cases | logic (RTL through d_cosim, model) |
 | logic_reset: unknown outputs after reset (0) | - | 0 (RTL and netlist) | reset (Icarus) |
-| flow_setup, flow_hold: worst slack at slow and fast, 5% derate (0 ns) | - | 498.8 ns (slow), 0.188 ns (fast) | flow (routed, OpenRCX) |
+| flow_setup, flow_hold: worst slack at slow and fast, 5% derate (0 ns) | - | 498.7 ns (slow), 0.139 ns (fast) | flow (routed, OpenRCX) |
 | flow_route: routing and DRC violations (0) | - | 0 (global density rules left out, below) | flow |
 | own rule script on the drawn cells: LU.b and wide-line spacing (0 each, project) | - | 0 violations in 18 counts | rules |
+| stray labels: labels other than the ports' on metal in the top cell (0 each, project) | - | 0 / 0 / 0 (core, startup, mirrors; 60 on the old start-up) | rules |
 | drawn cells: DRC, LVS, C-only extraction (signoff/core.toml, startup.toml, mirrors.toml) | - | SIGNOFF PASS each | - |
 
 The CI run ends SIGNOFF PASS for gannet and for each drawn cell's configuration (core, startup,
-mirrors): every row is met, nothing is pending, and the four planted faults are caught:
-supmon_tap by supply_monitor (0.870 V at fast_hot), trim_short_segment by trim_dnl (2.33 LSB at
-slow_cold), sar_lsb_ignores_cmp by logic_bench (14 failures) and, in signoff/startup.toml,
-startup_no_tie by the kit's DRC (LU.b). The drift row is reported, not bound: the trim is made
+mirrors): every row is met, and the five planted faults are caught: supmon_tap (the divider's
+lengths swapped) by supply_monitor (0.671 V at fast_hot), trim_short_segment by trim_dnl
+(2.33 LSB at slow_cold), sar_lsb_ignores_cmp by logic_bench (14 failures), sar_restart_ignored
+(the search deaf to a dip) by brownout_restart (5 strobes) and, in signoff/startup.toml,
+startup_no_tie by the kit's DRC (LU.b). signoff/pending lists no row of the specification; it
+holds the design review's open findings on the next stages (DR-13 to DR-17) and the cells of the
+fifth stage, none built yet. The accuracy samples drew new values for every device once the
+supply monitor's devices changed (the draws follow the device list), so their worst moved
+from 2.01 to 2.06 % at tt and from 2.15 to 2.72 % at slow_cold. The drift row is reported, not bound: the trim is made
 once, at the temperature of power-up, so the outputs move by that much if the temperature moves
 afterwards; a system that needs less recalibrates by cycling en.
 
@@ -139,10 +151,17 @@ and GNU time; gnuplot draws the datasheet's curves (not in CI). Only a signoff r
 line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the
 pending list.
 
-Time, from the clean-clone CI run on 8 processors (c503cc1, `.ci/run` with an empty HOME):
-28 min 45 s of wall time and 204 CPU-minutes. The time of each part and of each deck, and the
-earlier clean-clone runs, are in [gannet-bias: using and running the project](doc/use.md),
-section Time of a CI run.
+Time of CI, `.ci/run` on a clean clone with an empty HOME on this machine's 8 processors
+(`/usr/bin/time -v`, user and system time added), on 2026-12-26:
+- after the changes of this round (a65b533): 21 min 51 s of wall time and 151 CPU-minutes
+  (8979 s user, 63 s system);
+- before them (8873583): 23 min 9 s and 167 CPU-minutes (9966 s user, 71 s system). The same
+  commit took 32 min 32 s and 222 CPU-minutes in a run on another machine.
+
+That is inside the CI budget of 180 CPU-minutes and near the 30-minute aim, above the 100
+CPU-minute aim; on 2 processors the CPU time alone is about 76 min of CI's 120-minute stop. The
+time of each part and of each deck, and the earlier clean-clone runs, are in [gannet-bias:
+using and running the project](doc/use.md), section Time of a CI run.
 
 ## Files
 

@@ -101,8 +101,8 @@ The sequence in words:
 
 1. The supply ramps. en may rise at any time during or after the ramp; it may be tied to the
    supply (the ramp case, benches/ramp.sp, which the whole bench runs at fast_hot in the
-   sign-off: 1 ms ramp, en tied to vdd, first strobe at 1.063 V, error 0.88 % 0.1 us after done
-   in the CI run of the extracted cells).
+   sign-off: 1 ms ramp, en tied to vdd, first strobe at 1.039 V, error 0.77 % 0.1 us after done
+   in the CI run of a65b533, extracted cells).
 2. With en high the core starts (t95 within 1 us after the supply passes 1.08 V on a 1 us ramp,
    see Start-up), and the supply monitor raises ok once vdd has passed VREF x 2292/900
    (1.016 V at VREF 0.4 V).
@@ -155,24 +155,28 @@ extracted cells and the schematic run, same results):
   strobe and its decision's edge, 2 us, to see a dip) sends the search back to its wait at
   code 16; it runs again once ok is back, and done comes 34 cycles after that. A dip after the
   5th decision is not seen (cal_en has turned the monitor off) and cannot move the code. Brown-out
-  bench (whole circuit, logic through d_cosim, slow_cold): the supply dipped to 0.9 V for 3 us
-  over the 4th strobe; the search restarted (9 strobes before done), ended on the code it finds
-  without the dip (6), 1.16 % off at done, and done rose 111.0 us after the supply passed
-  1.08 V (67.0 us without the dip).
+  bench (whole circuit, logic through d_cosim, slow_cold, CI run of a65b533, extracted cells):
+  the supply dipped to 0.9 V for 3 us over the 4th strobe; the search restarted (9 strobes
+  before done), ended on the code it finds without the dip (6), 1.16 % off at done, and done
+  rose 111.0 us after the supply passed 1.08 V (67.0 us without the dip).
 - **VREF's tolerance**: 0.38 to 0.42 V. The monitor's threshold follows VREF (VREF x
   2292/900); over that range and the corners it lies between 0.955 V, the lowest supply at which
   the trim search still finds the code it finds at 1.08 V with VREF at 0.38 V, and the 1.08 V
-  floor with VREF at 0.42 V, so the search starts at 1.08 V with any VREF in the range. With the
-  supply at 1.08 V the whole circuit calibrated in 67.0 us with VREF at 0.38 and 0.42 V at
-  slow_cold and fast_hot, within 1.2 % of that VREF over R_cal. The outputs follow VREF: a VREF
+  floor with VREF at 0.42 V, so the search starts at 1.08 V with any VREF in the range (CI
+  supmon, schematic monitor: 0.964 to 0.969 V and 1.066 to 1.071 V over the corners; 10 samples
+  at the binding corner of each end, 0.959 V and 1.074 V at worst). With the supply at 1.08 V
+  the whole circuit calibrated in 67.0 us with VREF at 0.38 and 0.42 V at slow_cold and
+  fast_hot, within 1.2 % of that VREF over R_cal (CI powerup, d_cosim, extracted cells). The outputs follow VREF: a VREF
   5 % high gives outputs 5 % high.
 
 ## Electrical characteristics
 
-From the sign-off run inside `.ci/run` on a clean clone of commit c503cc1 (2026-12-26): the
+From the sign-off run inside `.ci/run` on a clean clone of commit a65b533 (2026-12-26): the
 whole circuit and the block benches on transistors, core, start-up and mirror bank from their
 extracted layout (capacitance only), the other cells from their schematics; the values read
-from the run's spec/table.md and spec/values.csv. min and max are over the three corners (tt:
+from the run's spec/table.md and spec/values.csv. The whole bench's figures at done come from
+its run with the logic on kit-cell transistors; those in sleep and at the supply steps from its
+run with the logic through d_cosim (the same analog transistors). min and max are over the three corners (tt:
 tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, rhigh wcs; fast_hot: ff, 1.32 V, 85 C, rhigh
 bcs) unless the row says samples; typ is tt. Outputs held at 0.6 V.
 
@@ -182,7 +186,7 @@ bcs) unless the row says samples; typ is tt. Outputs held at 0.6 V.
 | source current after calibration | 0.1 us after done | as above | 0.697 uA | 1.006 uA | 1.508 uA | CI whole, extracted |
 | held code | | | 6 | 16 | 24 | CI whole, extracted |
 | accuracy, worst output | at done and in sleep (VREF 0 V, clock stopped) | 4 % (stretch 3 %) | 0.58 % | 0.95 % | 1.16 % | CI whole, extracted |
-| accuracy, worst output, mismatch | 10 samples at tt, 5 at slow_cold | 4 % | 0.39 % | - | 2.15 % | CI whole samples, d_cosim, extracted |
+| accuracy, worst output, mismatch | 10 samples at tt, 5 at slow_cold | 4 % | 0.53 % | - | 2.72 % | CI whole samples, d_cosim, extracted |
 | calibration yield | 1000 draws a corner, mismatch and -40..85 C | 4 % (3 %) | - | 100 % (100 %) | - | make yield, model |
 | line | 1.08 to 1.32 V, held code | 2 % | 0.76 % | 0.76 % | 1.06 % | CI whole, extracted |
 | compliance, each sink | 0.35 to 0.8 V against 0.6 V | 2 % | 0.16 % | 0.21 % | 0.23 % | CI compliance, extracted |
@@ -192,8 +196,14 @@ bcs) unless the row says samples; typ is tt. Outputs held at 0.6 V.
 | start-up from the zero-current state | full supply | 1000 us | 1.38 us | 1.83 us | 2.27 us | CI restart, extracted |
 | calibration time, done after the supply passes 1.08 V | 1 us ramp, 500 kHz | 100 us | 67.0 us | 67.0 us | 67.0 us | CI whole, extracted |
 | calibration time, done after ok | 500 kHz | - | 66 us | 66.5 us | 68 us | 34 clock edges (logic bench, model) |
-| quiescent current, outputs excluded | after calibration | 5 uA at tt | 3.00 uA | 4.35 uA | 7.35 uA | CI whole, extracted (bound at tt only) |
-| supply monitor threshold | slow supply ramp | 1.0 to 1.07 V | 1.044 V | 1.045 V | 1.046 V | CI supmon, schematic |
+| quiescent current, outputs excluded | after calibration: in sleep through d_cosim, plus the logic's own current at done | 5 uA at tt | 3.00 uA | 4.35 uA | 7.35 uA | CI whole, extracted (bound at tt only) |
+| supply monitor threshold | VREF 0.4 V, slow supply ramp | 1.0 to 1.07 V | 1.015 V | 1.019 V | 1.020 V | CI supmon, schematic |
+| supply monitor threshold | VREF 0.42 V | 1.08 V max | 1.066 V | 1.070 V | 1.071 V | CI supmon, schematic |
+| supply monitor threshold | VREF 0.42 V, 10 samples at slow_cold | 1.08 V max | 1.065 V | - | 1.074 V | CI supmon samples, schematic |
+| supply monitor threshold | VREF 0.38 V | 0.955 V min | 0.964 V | 0.968 V | 0.969 V | CI supmon, schematic |
+| supply monitor threshold | VREF 0.38 V, 10 samples at fast_hot | 0.955 V min | 0.959 V | - | 0.968 V | CI supmon samples, schematic |
+| calibration at the VREF tolerance's ends | 1.08 V, VREF 0.38 and 0.42 V, slow_cold and fast_hot | done 100 us, 4 % | 67.0 us, 0.11 % | - | 67.0 us, 1.20 % | CI powerup, d_cosim, extracted |
+| supply dip over the 4th strobe | 0.9 V for 3 us, slow_cold only | code as without the dip, 4 % | - | - | code 6 (as without), 1.16 %, done at 111.0 us | CI brownout, d_cosim, extracted |
 | search settling, 16-LSB step to 0.1 LSB | slow_cold | 6 us | - | - | 4.87 us | CI codestep, extracted |
 | code-step kick | | 0.25 LSB | 0.113 LSB | 0.119 LSB | 0.132 LSB | CI codestep, extracted |
 | drift at the held code | -40 to 85 C, against the corner's temperature | reported | 28 % | 28 % | 77 % | CI drift, extracted |

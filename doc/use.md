@@ -118,34 +118,43 @@ patched copy of that commit, gave failures = 14.
 
 ## Time of a CI run
 
-From the clean-clone CI run on 8 processors (c503cc1, `.ci/run` with an empty HOME): 28 min 45 s
-of wall time and 204 CPU-minutes (12198 s user, 68 s system), `make test` 1723 s of it. The
-gannet sign-off took 1689 s (spec 1602 s, faults 87 s), core, startup and mirrors 21, 39 and
-26 s beside it. That meets the aim of 30 min and is about twice the aim of 100 CPU-minutes.
+`.ci/run` on a clean clone, empty HOME, 8 processors, timed by `/usr/bin/time -v` (user and
+system time added), on 2026-12-26:
 
-In the same run (benches/whole.tcl times each deck; the decks of one corner run side by side):
+| commit | wall time | CPU | make test | gannet sign-off |
+|---|---|---|---|---|
+| a65b533 (this round: the kit-transistor deck to done, the d_cosim decks at the default charge tolerance, samples to their sleep reading; brown-out, powerup and monitor rows added) | 21 min 51 s | 151 CPU-min (8979 s user, 63 s system) | 1309 s | 1280 s (spec 1200 s, faults 79 s) |
+| 8873583 (before it) | 23 min 9 s | 167 CPU-min (9966 s user, 71 s system) | 1386 s | 1361 s (spec 1298 s, faults 62 s) |
 
-| deck | wall time |
-|---|---|
-| logic on kit-cell transistors, tt / slow_cold / fast_hot | 1387 / 1445 / 1319 s |
-| logic through d_cosim, tt / slow_cold / fast_hot | 294 / 263 / 277 s |
-| the 1 ms ramp case at fast_hot | 1505 s |
-| the mode changes | 701 s |
-| a mismatch sample (the d_cosim deck alone) | 181-286 s |
+core, startup and mirrors sign off beside gannet in 16 to 23 s each. The same commit 8873583
+took 32 min 32 s and 222 CPU-minutes in a run on another machine, so the figures here depend on
+the machine: on 2 processors the CPU time alone of a65b533 is about 76 min, inside CI's 120-min
+stop.
 
-The kit-transistor runs, the ramp case and the fifteen samples are the long poles. signoff
-starts its runs in the order of the rows, so the whole bench runs the ramp case beside its own
-decks (design notes 49).
+In the run of a65b533 (benches/whole.tcl times each deck; the decks of one corner run side by
+side), against the run of 8873583:
+
+| deck | a65b533 | 8873583 |
+|---|---|---|
+| logic on kit-cell transistors, tt / slow_cold / fast_hot (wall) | 1134 / 1178 / 1058 s, to 0.2 us after done | 1224 / 1233 / 1138 s, to the end of the deck |
+| logic through d_cosim at a corner, tt / slow_cold / fast_hot (wall) | 120 / 123 / 114 s | 243 / 255 / 220 s |
+| the 1 ms ramp case at fast_hot (wall) | 745 s | 1248 s |
+| the mode changes (CPU) | 277 s | about 585 s (wall) |
+| a mismatch sample, the d_cosim deck alone (CPU) | 59 to 82 s, to its sleep reading | 134 to 171 s |
+| the powerup deck, four runs (CPU) | 69 to 74 s each | - |
+| the brown-out case and its twin without the dip (CPU) | 200 s | - |
+
+The kit-transistor decks are now the long poles: their cost is the power-up itself (design
+notes 51). signoff starts its runs in the order of the rows, so the whole bench runs the ramp
+case beside its own decks (design notes 49).
 
 Earlier clean-clone runs:
 
+- c503cc1: 28 min 45 s, 204 CPU-minutes (12198 s user, 68 s system), `make test` 1723 s;
 - 4c76ad8 (the same benches; c503cc1 only stops a whole bench's other runs when one fails):
   27 min 29 s, 198 CPU-minutes;
 - f80d515 (the mode changes after the slow_cold samples): 32 min 17 s, 209 CPU-minutes;
 - f4948d8 (the ramp case as its own run, started 17 min in): 40 min 32 s, 209 CPU-minutes.
-
-On a machine of 2 processors the CPU time alone is about 100 min, inside CI's 120 min stop but
-not by much.
 
 ## Files
 
