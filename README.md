@@ -136,10 +136,11 @@ afterwards; a system that needs less recalibrates by cycling en.
 
 The model behind the model_agreement, trim_dnl and calibration yield rows, its fit at each
 corner and the yield record are in [gannet-bias: datasheet](doc/datasheet.md), sections The
-model and Calibration yield (model). The flow's global density rules, left out of flow_route's
-count, and the cases of the logic's bench around the model are in
-[gannet-bias: using and running the project](doc/use.md), sections The logic's flow and The
-logic's bench around the model.
+model and Calibration yield (model). The flow's 13 global density items (Metal1 to 5, Activ,
+GatPoly on a 98.6 um block) are chip-level rules that the chip's fill settles: flow_route's count
+leaves them out, and `make flow-figures` prints them on every run. Their details, and the cases
+of the logic's bench around the model, are in [gannet-bias: using and running the
+project](doc/use.md), sections The logic's flow and The logic's bench around the model.
 
 ## Tools
 
