@@ -155,7 +155,9 @@ pending list.
 Time of CI, `.ci/run` on a clean clone with an empty HOME on this machine's 8 processors
 (`/usr/bin/time -v`, user and system time added), on 2026-12-26:
 - after the changes of this round (a65b533): 21 min 51 s of wall time and 151 CPU-minutes
-  (8979 s user, 63 s system);
+  (8979 s user, 63 s system); a second run, of a867d6a (the same benches with the brown-out's
+  figures moved into the post-processing, and docs), 22 min 28 s and 156 CPU-minutes (9283 s
+  user, 63 s system), SIGNOFF PASS on every configuration too;
 - before them (8873583): 23 min 9 s and 167 CPU-minutes (9966 s user, 71 s system). The same
   commit took 32 min 32 s and 222 CPU-minutes in a run on another machine.
 

@@ -124,6 +124,7 @@ system time added), on 2026-12-26:
 | commit | wall time | CPU | make test | gannet sign-off |
 |---|---|---|---|---|
 | a65b533 (this round: the kit-transistor deck to done, the d_cosim decks at the default charge tolerance, samples to their sleep reading; brown-out, powerup and monitor rows added) | 21 min 51 s | 151 CPU-min (8979 s user, 63 s system) | 1309 s | 1280 s (spec 1200 s, faults 79 s) |
+| a867d6a (the same benches; the brown-out's figures moved into scripts/whole_post.tcl, and docs) | 22 min 28 s | 156 CPU-min (9283 s user, 63 s system) | 1345 s | 1315 s (spec 1232 s, faults 82 s) |
 | 8873583 (before it) | 23 min 9 s | 167 CPU-min (9966 s user, 71 s system) | 1386 s | 1361 s (spec 1298 s, faults 62 s) |
 
 core, startup and mirrors sign off beside gannet in 16 to 23 s each. The same commit 8873583
