@@ -91,9 +91,10 @@ vrh rh 0 5m
 * default 1e-14 C, steps where a latch flips are accepted wrongly): whole.tcl adds it to the run
 * with the logic on kit-cell transistors. The d_cosim runs keep the default: their only kit cells
 * are the crossings' buffers, and the same deck gave the same figures to 7 digits with either, in
-* half the time (design notes 52); reltol 1e-3 gives wrong logic. trtol=1 (default 7): at slow_cold the run stopped 3-4 ns into a falling clock edge ('timestep
-* too small', node en); the tighter truncation-error control steps into the edge in smaller
-* steps, and the run time does not grow (design notes, Simulation and measurement).
+* half the time (design notes 52); reltol 1e-3 gives wrong logic. trtol=1 (default 7): at
+* slow_cold the run stopped 3-4 ns into a falling clock edge ('timestep too small', node en);
+* the tighter truncation-error control steps into the edge in smaller steps, and the run time
+* does not grow (design notes, Simulation and measurement).
 * klu: the KLU solver gives the same figures to the printed digits and halves the slow_cold run
 * (13 min in place of 24 with three corners at once).
 .options method=gear reltol=1e-4 trtol=1 klu

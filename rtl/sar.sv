@@ -4,9 +4,10 @@
 //
 // en is the system's enable and reset: every flop is reset while en = 0 (code 16, done 0,
 // cal_en 0, strobe 0). After the reset is released the logic waits for ok (core running and the
-// supply above the monitor's threshold, asynchronous), synchronised by two flops. Then 4 cycles of settling at code 16, then bits 4..0,
-// 4 cycles a bit; the trial of a bit is the bits decided so far, the bit itself 1, the lower bits 0
-// (the first trial is 16, so the wait lengthens the MSB's settling). One strobe a bit, in the high
+// supply above the monitor's threshold, asynchronous), synchronised by two flops. Then 4 cycles of
+// settling at code 16, then bits 4..0, 4 cycles a bit; the trial of a bit is the bits decided so
+// far, the bit itself 1, the lower bits 0 (the first trial is 16, so the wait lengthens the MSB's
+// settling). One strobe a bit, in the high
 // phase of the bit's 4th cycle; cmp (held by the latch's SR stage) is sampled at the rising edge
 // that ends that cycle: cmp = 1 is too much current, the bit is kept (more resistance).
 // After the 5th decision the code is held in flops and cal_en = 0; the outputs then settle for
@@ -64,7 +65,7 @@ module gannet_sar (
 
   logic       gclk;      // state clock, stopped after the search
   logic       ok_seen;   // synchroniser, first flop: cleared at once by ok low, set at an edge
-  logic       ok_sync;   // synchroniser, second flop: ok held high through the last cycle
+  logic       ok_sync;   // synchroniser, second flop: the ok that the search reads
   logic [1:0] cyc;       // cycle within a step, 0..3
   logic [2:0] step;      // 0: settling wait; 1..5: decide bit 5 - step; 6, 7: outputs settle
   logic [4:0] trial;     // trial code during the search, held code after it

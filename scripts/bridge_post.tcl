@@ -43,10 +43,7 @@ proc bridge::worst_dev {kit cosim} {
 proc bridge::state {dir} {
     set file [file join $dir state.dat]
     set d [whole::read1 $file]
-    set t [whole::value $d $file t_done_us]
-    set c [whole::value $d $file code]
-    if {$c != round($c) || $c < 0 || $c > 31} { error "$file: code $c is not an integer 0..31" }
-    return [list $t [expr {int(round($c))}]]
+    return [list [whole::value $d $file t_done_us] [whole::code $d $file]]
 }
 
 # the three figures as a name value list

@@ -8,9 +8,9 @@
 #   err_pct       = max over outputs of |100 (i/itarget - 1)| at done
 #   sleep_err_pct = the same in sleep (VREF off, clock stopped)
 #   line_pct      = max over outputs of |100 (hi/lo - 1)|
-# and exits 0; whole::logic_iq (below) gives the logic's share of the quiescent current and
-# whole::brownout the brown-out case's figures; on any failure (missing file or column, garbled value, more than one row,
-# a missing output) prints a message on stderr, nothing on stdout, and exits 1.
+# and exits 0; on any failure (missing file or column, garbled value, more than one row, a
+# missing output) prints a message on stderr, nothing on stdout, and exits 1. whole::code,
+# whole::logic_iq and whole::brownout (below) serve the whole bench and scripts/bridge_post.tcl.
 
 source [file join [file dirname [file normalize [info script]]] settle.tcl]
 
@@ -58,6 +58,13 @@ proc whole::worst_line {file} {
     return [expr {abs([settle::worst $errs])}]
 }
 
+# The held code of a one-row state.dat, as an integer; a value that is not an integer 0..31 fails.
+proc whole::code {data file} {
+    set c [value $data $file code]
+    if {$c != round($c) || $c < 0 || $c > 31} { error "$file: code $c is not an integer 0..31" }
+    return [expr {int(round($c))}]
+}
+
 # The logic's share of the supply current that the d_cosim run leaves out: the supply current
 # 0.1 us after done (DIR/isup_done.dat, isup_ua) of the run with the logic on kit-cell
 # transistors less that of the d_cosim run, whose logic draws nothing but its crossing buffers.
@@ -80,11 +87,8 @@ proc whole::brownout {nominal bo t0_us} {
     set fb [file join $bo state.dat]
     set dn [read1 $fn]
     set db [read1 $fb]
-    set cn [value $dn $fn code]
-    set cb [value $db $fb code]
-    foreach {c f} [list $cn $fn $cb $fb] {
-        if {$c != round($c) || $c < 0 || $c > 31} { error "$f: code $c is not an integer 0..31" }
-    }
+    set cn [code $dn $fn]
+    set cb [code $db $fb]
     set t4 [value $db $fb t_strobe4_us]
     if {$t4 < $t0_us + 0.2 || $t4 > $t0_us + 3.2} {
         error "$fb: the 4th strobe at $t4 us lies outside the dip's flat part\
@@ -92,7 +96,7 @@ proc whole::brownout {nominal bo t0_us} {
     }
     set ns [value $db $fb strobes]
     if {abs($ns - round($ns)) > 1e-6} { error "$fb: strobes = $ns is not a whole number" }
-    return [list brownout_code_diff [expr {int(abs(round($cb) - round($cn)))}] \
+    return [list brownout_code_diff [expr {abs($cb - $cn)}] \
                 brownout_t_done_us [value $db $fb t_done_us] \
                 brownout_err_pct [worst_err [file join $bo done.dat]] \
                 brownout_strobes [expr {int(round($ns))}]]
