@@ -50,12 +50,12 @@ build/model/gannet_bias.osdi: model/gannet_bias.va | env
 	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 	@test -s $@ || { echo "make: openvaf wrote no $@"; exit 1; }
 
-# the drawn cells: each Magic Tcl script places the kit's devices and writes build/gds/CELL.gds;
-# scripts/rhigh_marks.py then adds the nSD and EXTBlock layers of its rhigh resistors, which Magic
-# leaves out of the GDS
+# the drawn cells: each Magic Tcl script places the kit's devices with the drawing helpers of
+# layout/draw.tcl and writes build/gds/CELL.gds; scripts/rhigh_marks.py then adds the nSD and
+# EXTBlock layers of its rhigh resistors, which Magic leaves out of the GDS
 gds: $(GDS)
 
-build/gds/%.gds: layout/%.tcl scripts/rhigh_marks.py | env
+build/gds/%.gds: layout/%.tcl layout/draw.tcl scripts/rhigh_marks.py | env
 	@mkdir -p build/gds
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }

@@ -13,70 +13,8 @@ snap internal
 drc off
 load core
 cellname rename core core
+source layout/draw.tcl
 
-proc r {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-# a via of Metal n to n+1; pads long enough for the minimum metal areas, vertical on the even
-# metals and horizontal on Metal3
-proc via {n x y} {
-    foreach m [list $n [expr {$n+1}]] {
-        set dx [expr {$m == 3 ? 0.25 : 0.15}]
-        set dy [expr {$m == 1 ? 0.18 : ($m == 3 ? 0.15 : 0.25)}]
-        r m$m [expr {$x-$dx}] [expr {$y-$dy}] [expr {$x+$dx}] [expr {$y+$dy}]
-    }
-    r via$n [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
-}
-proc hstrap {layer y x1 x2} { r $layer $x1 [expr {$y-0.15}] $x2 [expr {$y+0.15}] }
-proc vstrap {layer x y1 y2} { r $layer [expr {$x-0.15}] $y1 [expr {$x+0.15}] $y2 }
-proc m2line {x y1 y2} { r m2 [expr {$x-0.15}] $y1 [expr {$x+0.15}] $y2 }
-# a device with its lower left corner at x y; returns its S/D contact columns
-proc dev {kind name x y w l nf args} {
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    magic::gencell sg13g2::sg13_lv_$kind $name w $w l $l nf $nf \
-        conn_gates 1 viagate 0 doports 0 {*}$args
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    select clear
-    set c0 [expr {$kind eq "pmos" ? 0.46 : 0.15}]
-    set p [expr {($x2 - $x1 - 2*$c0) / $nf}]
-    set cols {}
-    for {set k 0} {$k <= $nf} {incr k} { lappend cols [expr {$x1 + $c0 + $k*$p}] }
-    return $cols
-}
-proc ptap {x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    sg13g2::subconn_draw
-    r m1 $x1 [expr {$y1-0.1}] $x2 [expr {$y2+0.1}]
-}
-proc ntap {x1 y1 x2 y2} {
-    r nsd [expr {$x1-0.07}] [expr {$y1-0.07}] [expr {$x2+0.07}] [expr {$y2+0.07}]
-    r m1 $x1 [expr {$y1-0.1}] $x2 [expr {$y2+0.1}]
-    r nsc $x1 $y1 $x2 $y2
-}
-proc pin {name layer x1 y1 x2 y2} {
-    r $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-# a small device's terminals: S/D on Metal1 tabs out to the sides, gate up, each ending in a via1
-# at the returned points {left right gate}
-proc smallpins {cols y h} {
-    lassign $cols a b
-    set yc [expr {$y + $h/2.0}]
-    r m1 [expr {$a-0.65}] [expr {$yc-0.08}] $a [expr {$yc+0.08}]
-    r m1 $b [expr {$yc-0.08}] [expr {$b+0.65}] [expr {$yc+0.08}]
-    set g [expr {($a+$b)/2.0}]
-    r m1 [expr {$g-0.15}] [expr {$y+$h-0.23}] [expr {$g+0.15}] [expr {$y+$h+0.46}]
-    r m1 [expr {$g-0.2}] [expr {$y-0.05}] [expr {$g+0.2}] [expr {$y+0.23}]
-    via 1 [expr {$a-0.5}] $yc
-    via 1 [expr {$b+0.5}] $yc
-    via 1 $g [expr {$y+$h+0.31}]
-    return [list [list [expr {$a-0.5}] $yc] [list [expr {$b+0.5}] $yc] [list $g [expr {$y+$h+0.31}]]]
-}
 proc gatebar {x1 x2 ytop} { r m1 $x1 [expr {$ytop-0.23}] $x2 [expr {$ytop-0.07}] }
 
 # ---- row A: MN1 in the middle of MN2's 16 units, a dummy at each end ----
@@ -145,7 +83,7 @@ foreach {name x d gt} {xein 112.0 enb en xenb 114.5 nb enb xenc 117.0 nc enb} {
     set p [smallpins $cs $yB 1.04]
     foreach k {0 1 2} net [list $d vss $gt] {
         lassign [lindex $p $k] px py
-        m2line $px [expr {min($py,[sb $net])}] [expr {max($py,[sb $net])}]
+        m2line $px $py [sb $net]
         via 2 $px [sb $net]
     }
 }

@@ -13,66 +13,8 @@ units microns
 snap internal
 drc off
 load mirrors
+source layout/draw.tcl
 
-proc r {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-# a via of Metal n to n+1; pads long enough for the minimum metal areas
-proc via {n x y} {
-    foreach m [list $n [expr {$n+1}]] {
-        set dx [expr {$m == 3 ? 0.25 : 0.15}]
-        set dy [expr {$m == 1 ? 0.18 : ($m == 3 ? 0.15 : 0.25)}]
-        r m$m [expr {$x-$dx}] [expr {$y-$dy}] [expr {$x+$dx}] [expr {$y+$dy}]
-    }
-    r via$n [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
-}
-proc stack {x y} { via 1 $x $y ; via 2 $x $y ; via 3 $x $y }
-proc m2line {x y1 y2} { r m2 [expr {$x-0.15}] [expr {min($y1,$y2)}] [expr {$x+0.15}] [expr {max($y1,$y2)}] }
-proc m4line {x y1 y2} { r m4 [expr {$x-0.15}] [expr {min($y1,$y2)}] [expr {$x+0.15}] [expr {max($y1,$y2)}] }
-proc dev {kind name x y w l nf args} {
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    magic::gencell sg13g2::sg13_lv_$kind $name w $w l $l nf $nf \
-        conn_gates 1 viagate 0 doports 0 {*}$args
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    select clear
-    set c0 [expr {$kind eq "pmos" ? 0.46 : 0.15}]
-    set p [expr {($x2 - $x1 - 2*$c0) / $nf}]
-    set cols {}
-    for {set k 0} {$k <= $nf} {incr k} { lappend cols [expr {$x1 + $c0 + $k*$p}] }
-    return $cols
-}
-proc ptap {x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    sg13g2::subconn_draw
-    r m1 $x1 [expr {$y1-0.1}] $x2 [expr {$y2+0.1}]
-}
-proc ntap {x1 y1 x2 y2} {
-    r nsd [expr {$x1-0.07}] [expr {$y1-0.07}] [expr {$x2+0.07}] [expr {$y2+0.07}]
-    r m1 $x1 [expr {$y1-0.1}] $x2 [expr {$y2+0.1}]
-    r nsc $x1 $y1 $x2 $y2
-}
-proc pin {name layer x1 y1 x2 y2} {
-    r $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-proc smallpins {cols y h} {
-    lassign $cols a b
-    set yc [expr {$y + $h/2.0}]
-    r m1 [expr {$a-0.65}] [expr {$yc-0.08}] $a [expr {$yc+0.08}]
-    r m1 $b [expr {$yc-0.08}] [expr {$b+0.65}] [expr {$yc+0.08}]
-    set g [expr {($a+$b)/2.0}]
-    r m1 [expr {$g-0.15}] [expr {$y+$h-0.23}] [expr {$g+0.15}] [expr {$y+$h+0.46}]
-    r m1 [expr {$g-0.2}] [expr {$y-0.05}] [expr {$g+0.2}] [expr {$y+0.23}]
-    via 1 [expr {$a-0.5}] $yc
-    via 1 [expr {$b+0.5}] $yc
-    via 1 $g [expr {$y+$h+0.31}]
-    return [list [list [expr {$a-0.5}] $yc] [list [expr {$b+0.5}] $yc] [list $g [expr {$y+$h+0.31}]]]
-}
 # straps of a row: a Metal2 riser from (x, y) to the net's strap, which grows to reach it
 proc tostrap {row net x y} {
     global straps reach
@@ -161,11 +103,11 @@ foreach {name x l d s g} {
 set ytop 38.5
 ptap -0.5 [expr {$ytop-0.08}] 227.0 [expr {$ytop+0.08}]
 # vss: the cascode row's strap to both tie strips
-m4line 203.5 [dict get $straps(c) vss] $ytop
+vstrap m4 203.5 [dict get $straps(c) vss] $ytop
 via 3 203.5 [dict get $straps(c) vss] ; stack 203.5 $ytop
 dict lappend reach(c) vss 203.5
 stack 177.2 -0.92
-m4line 177.2 -0.92 [dict get $straps(c) vss]
+vstrap m4 177.2 -0.92 [dict get $straps(c) vss]
 via 3 177.2 [dict get $straps(c) vss]
 dict lappend reach(c) vss 177.2
 
@@ -198,7 +140,7 @@ for {set j 0} {$j < 14} {incr j} {
     tostrap p pb $g [expr {$yP+$h-0.15}]
 }
 # the feed's drain down to the cascode row's nf strap (xls) on Metal4
-m4line 176.5 [dict get $straps(c) nf] [dict get $straps(p) nf]
+vstrap m4 176.5 [dict get $straps(c) nf] [dict get $straps(p) nf]
 via 3 176.5 [dict get $straps(c) nf] ; via 3 176.5 [dict get $straps(p) nf]
 dict lappend reach(c) nf 176.5 ; dict lappend reach(p) nf 176.5
 

@@ -15,68 +15,7 @@ units microns
 snap internal
 drc off
 load startup
-
-proc r {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-# a via of Metal n to n+1; pads long enough for the minimum metal areas
-proc via {n x y} {
-    foreach m [list $n [expr {$n+1}]] {
-        set dx [expr {$m == 3 ? 0.25 : 0.15}]
-        set dy [expr {$m == 1 ? 0.18 : ($m == 3 ? 0.15 : 0.25)}]
-        r m$m [expr {$x-$dx}] [expr {$y-$dy}] [expr {$x+$dx}] [expr {$y+$dy}]
-    }
-    r via$n [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
-}
-proc stack {x y} { via 1 $x $y ; via 2 $x $y ; via 3 $x $y }
-proc m2line {x y1 y2} { r m2 [expr {$x-0.15}] [expr {min($y1,$y2)}] [expr {$x+0.15}] [expr {max($y1,$y2)}] }
-proc dev {kind name x y w l nf args} {
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    magic::gencell sg13g2::sg13_lv_$kind $name w $w l $l nf $nf \
-        conn_gates 1 viagate 0 doports 0 {*}$args
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    select clear
-    set c0 [expr {$kind eq "pmos" ? 0.46 : 0.15}]
-    set p [expr {($x2 - $x1 - 2*$c0) / $nf}]
-    set cols {}
-    for {set k 0} {$k <= $nf} {incr k} { lappend cols [expr {$x1 + $c0 + $k*$p}] }
-    return $cols
-}
-proc ptap {x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    sg13g2::subconn_draw
-    r m1 $x1 [expr {$y1-0.1}] $x2 [expr {$y2+0.1}]
-}
-proc ntap {x1 y1 x2 y2} {
-    r nsd [expr {$x1-0.07}] [expr {$y1-0.07}] [expr {$x2+0.07}] [expr {$y2+0.07}]
-    r m1 $x1 [expr {$y1-0.1}] $x2 [expr {$y2+0.1}]
-    r nsc $x1 $y1 $x2 $y2
-}
-proc pin {name layer x1 y1 x2 y2} {
-    r $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-# a device's two outer S/D columns out sideways on Metal1 and its gate contact on top, each to a via
-# (two series fingers: the gate of the first, g, given)
-proc smallpins {cols y h {g ""}} {
-    set a [lindex $cols 0]
-    set b [lindex $cols end]
-    set yc [expr {$y + $h/2.0}]
-    r m1 [expr {$a-0.65}] [expr {$yc-0.08}] $a [expr {$yc+0.08}]
-    r m1 $b [expr {$yc-0.08}] [expr {$b+0.65}] [expr {$yc+0.08}]
-    if {$g eq ""} { set g [expr {($a+$b)/2.0}] }
-    r m1 [expr {$g-0.15}] [expr {$y+$h-0.23}] [expr {$g+0.15}] [expr {$y+$h+0.46}]
-    r m1 [expr {$g-0.2}] [expr {$y-0.05}] [expr {$g+0.2}] [expr {$y+0.23}]
-    via 1 [expr {$a-0.5}] $yc
-    via 1 [expr {$b+0.5}] $yc
-    via 1 $g [expr {$y+$h+0.31}]
-    return [list [list [expr {$a-0.5}] $yc] [list [expr {$b+0.5}] $yc] [list $g [expr {$y+$h+0.31}]]]
-}
+source layout/draw.tcl
 
 # the band of Metal3 straps: a Metal2 riser from (x, y) to a net's strap. The nets that the big
 # devices' Metal2 columns reach (height 10) sit lowest.
