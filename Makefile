@@ -15,7 +15,7 @@ SHELL := /bin/bash
 .DEFAULT_GOAL := all
 
 XSCHEMRC   = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS      := core startup supmon trim rcal mirrors preamp latch
+CELLS      := core startup cbias supmon trim rcal mirrors preamp latch
 TYPED      := trim rcal
 DRAWN      := core startup mirrors
 GDS        := $(DRAWN:%=build/gds/%.gds)

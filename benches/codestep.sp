@@ -1,4 +1,4 @@
-* codestep: the core, start-up, trim, mirror bank and rcal with cal_en high, the trim code stepped
+* codestep: the core, start-up, trim, mirror bank and rcal (the copy always on), the trim code stepped
 * as the search steps it: each bit through 1 kOhm with 10 ns edges, like a logic output. Codes
 * 8, 24, 8, 15, 16, 15, a phase each: 8 -> 24 and back is the 16-LSB step (bit 4 alone); 15 -> 16
 * and back switch all five bits at once, the worst charge injection of the trim (design review
@@ -26,17 +26,17 @@ rb0 b2s t0 1k
 vsup vdd 0 {vdd}
 ven ens 0 {vdd}
 ren ens en 1k
-rce ens ce 1k
 xcore vdd 0 en pb nb nc rs inj core
 xsu vdd 0 en pb nb inj ok startup
 xtrim vdd 0 rs t0 t1 t2 t3 t4 trim
-xmir vdd 0 en ce pb ical s0 s1 k0 k1 k2 k3 mirrors
+xmir vdd 0 en pb ical s0 s1 k0 k1 k2 k3 mirrors
 xrc ical 0 rcal
 xwpb pb 0 cparasitic c=250f
 xwnb nb 0 cparasitic c=30f
 xwical ical 0 cparasitic c=30f
-* the preamp's input pair on ical, off here: its gate load
-xpre vdd 0 0 pb ical vref outp outn preamp
+* the preamp's input pair on ical, off here: its gate load; its tail on the bias line pc
+xcb vdd 0 nb pc cbias
+xpre vdd 0 0 pc ical vref outp outn preamp
 vrf vref 0 0.4
 vk0 k0 0 0.6
 vk1 k1 0 0.6

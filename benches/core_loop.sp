@@ -2,12 +2,14 @@
 * (as the trim draws them: 11 rsil 0.5/100 units, then 25 rhigh 4/7.05 units and a half unit;
 * no switch). en high through 1 kOhm; pb and nb carry the top level's estimated wires. The loop
 * is started by a 1 uA pulse into inj for 2 us (the start-up's job), then left alone. A replica
-* of rcal (80.5 rhigh units) with VREF across it gives the calibration target at the same corner.
+* of half of rcal (80.5 of its 161 rhigh units) with VREF across it gives the calibration target
+* at the same corner.
 * Prints, if the current held within 0.01 % over the last 5 us:
 *   ibranch_ua  the current in the trim (the resistor branch) at the end, in uA
 *   vr_mv       the voltage across it, n UT ln 16
-*   x16         ibranch over the branch's calibration target VREF / (2 R_cal) (the diode is two
-*               PMOS units, the cal copy four units carrying VREF / R_cal). The search reaches the
+*   x16         ibranch over the branch's calibration target, VREF / R_cal = VREF / (2 R_h), R_h
+*               the half (the diode is two PMOS units, the cal copy two units' current carrying
+*               VREF / R_cal). The search reaches the
 *               target from code 0 (R_core 23.5 units) to 31 (39 units) against 31.5 at code 16,
 *               so x16 must lie within 23.5/31.5 = 0.746 and 39/31.5 = 1.238.
 .param tstop=60u
@@ -53,7 +55,7 @@ xs2 r2 r3 0 r8
 xs3 r3 r4 0 r8
 xu1 r4 r5 0 rhigh w=4u l=7.05u m=1 b=0
 xuh r5 0 0 rhigh w=4u l=3.525u m=1 b=0
-* the rcal replica: 80 units and a half unit
+* half of rcal: 80 units and a half unit
 vrf c0 0 {vref}
 xc1 c0 c1 0 r8
 xc2 c1 c2 0 r8

@@ -1,6 +1,6 @@
 * held: core, start-up, trim, mirror bank and rcal at a held trim code, for the benches that
 * judge the outputs at the code calibration picks at the corner (compliance, match, drift).
-* The supply is constant at {vdd}; en and cal_en high through 1 kOhm; the trim bits t0..t4 each
+* The supply is constant at {vdd}; en high through 1 kOhm; the trim bits t0..t4 each
 * come through 1 kOhm from a source at b0..b4 times vdd. Outputs held at 0.6 V by vk0..vk3
 * (sinks: they draw from vk*) and vs0, vs1 (sources); their currents are the outputs.
 * The .control section below is the trim search with the SAR's rule: for bit 4 down to 0, set
@@ -20,8 +20,6 @@
 vsup vdd 0 {vdd}
 ven ens 0 {vdd}
 ren ens en 1k
-vce ces 0 {vdd}
-rce ces ce 1k
 xcore vdd 0 en pb nb nc rs inj core
 xsu vdd 0 en pb nb inj ok startup
 xtrim vdd 0 rs t0 t1 t2 t3 t4 trim
@@ -35,7 +33,7 @@ vb3 b3s 0 {b3*vdd}
 rb3 b3s t3 1k
 vb4 b4s 0 {b4*vdd}
 rb4 b4s t4 1k
-xmir vdd 0 en ce pb ical s0 s1 k0 k1 k2 k3 mirrors
+xmir vdd 0 en pb ical s0 s1 k0 k1 k2 k3 mirrors
 * estimated wires between the cells, as in the top level
 xwpb pb 0 cparasitic c=250f
 xwnb nb 0 cparasitic c=30f

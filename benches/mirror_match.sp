@@ -1,6 +1,6 @@
 * mirror_match: the mirror bank alone. pb from a diode-connected kit PMOS, one core cell (4/10),
 * fed 0.35 uA by the bench: the current of one core unit that calibration sets at slow_cold (outputs
-* 0.69 uA). en and cal_en high through 1 kOhm, ical held at vref, outputs held at 0.6 V.
+* 0.69 uA). en high through 1 kOhm, ical held at vref, outputs held at 0.6 V.
 * Prints, if isnk0 held within 0.01 % over the last 5 us:
 *   sink_pct    100 (isnk1/isnk0 - 1)
 *   source_pct  100 (isrc1/isrc0 - 1)
@@ -11,13 +11,11 @@
 vsup vdd 0 {vdd}
 ven ens 0 {vdd}
 ren ens en 1k
-vce ces 0 {vdd}
-rce ces ce 1k
 xpd pb pb vdd vdd sg13_lv_pmos w=4u l=10u ng=1
 ipb pb 0 0.35u
 xwpb pb 0 cparasitic c=250f
 vcal ical 0 {vref}
-xmir vdd 0 en ce pb ical s0 s1 k0 k1 k2 k3 mirrors
+xmir vdd 0 en pb ical s0 s1 k0 k1 k2 k3 mirrors
 vk0 k0 0 0.6
 vk1 k1 0 0.6
 vk2 k2 0 0.6

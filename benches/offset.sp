@@ -1,7 +1,8 @@
 * offset: calibration comparator (preamp + latch), offset, preamp gain, resolution time
 *
 * vc ramps slowly across vref (vref - 6 mV to vref + 6 mV in 60 strobe periods, 0.2 mV a
-* decision: +-7 sigma of the 0.8 mV aim, quantisation 0.06 mV rms) through 200 kOhm, the source impedance of rcal; vref comes through 10 kOhm. The
+* decision: +-7 sigma of the 0.8 mV aim, quantisation 0.06 mV rms) through 400 kOhm, the source
+* impedance of rcal; vref comes through 10 kOhm. The
 * strobe comes from a kit AND gate (clock and enable, as the SAR's clock gate: the enable moves
 * only while the clock is low) fed from a pulse at fclk through 1 kOhm with 10 ns edges, enabled
 * through the ramp and gated off after it. The kit clock-gate cell itself is not used here: its
@@ -17,10 +18,11 @@
 *   iq_off_na  preamp and latch supply current after the ramp, cal_en = 0 and the strobe gated
 *              off (the state after done)
 *   ion_ua     preamp supply current with cal_en = 1
-*   iunit_ua   the bias current of the pb unit
-* The pb line stands for the core: a diode-connected unit of the core's PMOS (4/10) carrying
-* vref over an rhigh replica of 0.8 MOhm at tt, so the unit current follows VREF/R over the
-* corners as the calibrated core's does (0.5 uA at tt, ~0.35 uA slow_cold, ~0.8 uA fast_hot).
+*   iunit_ua   the current of the core unit that the bias line stands for
+* The pc line stands for the calibration bias line (cbias): its diode, a quarter of the core's
+* PMOS unit (1/10), carries a quarter of vref over an rhigh replica of 0.8 MOhm at tt, so pc sits
+* at the core unit's VSG and follows VREF/R over the corners as the calibrated core's does (a unit
+* 0.5 uA at tt, ~0.35 uA slow_cold, ~0.8 uA fast_hot).
 
 .param tper = {1/fclk}
 .param tck0 = 5u
@@ -45,18 +47,18 @@ vdd vdd 0 {vdd}
 vipa vdd vddp 0
 vila vdd vddl 0
 
-* pb bias (stands for the core): unit diode fed by vref / R_replica
-xpd pb pb vdd vdd sg13_lv_pmos w=4u l=10u ng=1
+* pc bias (stands for cbias): its 1/10 diode fed a quarter of vref / R_replica
+xpd pc pc vdd vdd sg13_lv_pmos w=1u l=10u ng=1
 vrep rep 0 {vref}
 vsns rep repm 0
 xrep repm 0 0 rhigh w=1e-6 l=53e-6 b=9
-fbias pb 0 vsns 1
+fbias pc 0 vsns 0.25
 
-* vref through 10 kOhm, vc ramp through 200 kOhm
+* vref through 10 kOhm, vc ramp through 400 kOhm
 vvr vrs 0 {vref}
 rvr vrs vref 10k
 vvc vcs 0 pwl(0 {vref-dvr} {tstart} {vref-dvr} {tend} {vref+dvr})
-rvc vcs vc 200k
+rvc vcs vc 400k
 
 * cal_en: kit logic level through 1 kOhm, 10 ns edges, high from 3 us to toff
 vcal cals 0 pwl(0 0 3u 0 {3u+10n} {vdd} {toff} {vdd} {toff+10n} 0)
@@ -80,11 +82,11 @@ xcge ge 0 cparasitic c=5f
 xcclk clk 0 cparasitic c=5f
 xcg strobe clk ge vdd 0 sg13g2_and2_1
 
-xpre vddp 0 cal_en pb vc vref outp outn preamp
+xpre vddp 0 cal_en pc vc vref outp outn preamp
 xlat vddl 0 strobe outp outn cmp latch
 xld cmpb cmp vdd 0 sg13g2_buf_1
 
-.save v(cmp) v(vcs) v(outp) v(outn) v(strobe) v(xlat.nb) v(pb) i(vipa) i(vila) i(vsns)
+.save v(cmp) v(vcs) v(outp) v(outn) v(strobe) v(xlat.nb) v(pc) i(vipa) i(vila) i(vsns)
 
 .control
 tran 20n $&tstop 0 20n

@@ -50,13 +50,11 @@ xb2 nb2 code2 vddl 0 sg13g2_buf_1
 xb3 nb3 code3 vddl 0 sg13g2_buf_1
 xb4 nb4 code4 vddl 0 sg13g2_buf_1
 xbd nbd done vddl 0 sg13g2_buf_1
-* replica of rcal's unit and half unit, mismatch off: R_cal = 80 R_unit + R_half
+* replica of rcal's unit, mismatch off: R_cal = 161 R_unit
 xru ru 0 0 rhigh w=4u l=7.05u m=1 b=0 mm_ok=0
 vru ru 0 5m
-xrh rh 0 0 rhigh w=4u l=3.525u m=1 b=0 mm_ok=0
-vrh rh 0 5m
 .save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(vdd) v(en) v(xdut.strobe) v(xdut.ok)
-+ i(vk0) i(vk1) i(vk2) i(vk3) i(vs0) i(vs1) i(vru) i(vrh)
++ i(vk0) i(vk1) i(vk2) i(vk3) i(vs0) i(vs1) i(vru)
 * the default chgtol: through d_cosim the only kit cells are the crossings' buffers (design notes 52)
 .options method=gear reltol=1e-4 trtol=1 klu
 .control
@@ -81,7 +79,6 @@ meas tran d_k3 find i(vk3) at=$&tdone_m
 meas tran d_s0 find i(vs0) at=$&tdone_m
 meas tran d_s1 find i(vs1) at=$&tdone_m
 meas tran d_ru find i(vru) at=$&tdone_m
-meas tran d_rh find i(vrh) at=$&tdone_m
 meas tran e_k0 find i(vk0) at=$&tend_m
 meas tran e_k1 find i(vk1) at=$&tend_m
 meas tran e_k2 find i(vk2) at=$&tend_m
@@ -89,10 +86,9 @@ meas tran e_k3 find i(vk3) at=$&tend_m
 meas tran e_s0 find i(vs0) at=$&tend_m
 meas tran e_s1 find i(vs1) at=$&tend_m
 meas tran e_ru find i(vru) at=$&tend_m
-meas tran e_rh find i(vrh) at=$&tend_m
-* target VREF / (2 R_cal), R_cal = 80 R_unit + R_half from the replica at the same instant
-let d_itarget = vrefv/(2*(80*(-5m/d_ru) + (-5m/d_rh)))
-let e_itarget = vrefv/(2*(80*(-5m/e_ru) + (-5m/e_rh)))
+* target VREF / R_cal (the copy's current), R_cal = 161 R_unit from the replica at the same instant
+let d_itarget = vrefv/(161*(-5m/d_ru))
+let e_itarget = vrefv/(161*(-5m/e_ru))
 let tr0 = tref
 setplot new
 let idx = 0

@@ -1,5 +1,5 @@
 * stability: the self-biased core loop with its real loads: core, start-up, trim at code 16,
-* mirror bank (sources and sinks held at 0.6 V, cal_en high) and rcal, constant supply, en high
+* mirror bank (sources and sinks held at 0.6 V, the copy into rcal) and rcal, constant supply, en high
 * through 1 kOhm. Once settled, a current step of 2 % of the core branch current (read from a
 * first short run through the trim's ground, vtv; 10 nA at tt), with 10 ns edges, is injected
 * into the resistor node rs from the bench. Output: isrc0.
@@ -17,8 +17,6 @@
 vsup vdd 0 {vdd}
 ven ens 0 {vdd}
 ren ens en 1k
-vce ces 0 {vdd}
-rce ces ce 1k
 xcore vdd 0 en pb nb nc rs inj core
 xsu vdd 0 en pb nb inj ok startup
 xtrim vdd tv rs t0 t1 t2 t3 t4 trim
@@ -29,7 +27,7 @@ vt0 t0 0 0
 vt1 t1 0 0
 vt2 t2 0 0
 vt3 t3 0 0
-xmir vdd 0 en ce pb ical s0 s1 k0 k1 k2 k3 mirrors
+xmir vdd 0 en pb ical s0 s1 k0 k1 k2 k3 mirrors
 * estimated wires between the cells, as in the top level
 xwpb pb 0 cparasitic c=250f
 xwnb nb 0 cparasitic c=30f

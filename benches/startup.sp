@@ -24,8 +24,7 @@ vt0 t0 0 0
 vt1 t1 0 0
 vt2 t2 0 0
 vt3 t3 0 0
-vce ce 0 0
-xmir vdd 0 en ce pb ical s0 s1 k0 k1 k2 k3 mirrors
+xmir vdd 0 en pb ical s0 s1 k0 k1 k2 k3 mirrors
 * estimated wires between the cells, as in the top level
 xwpb pb 0 cparasitic c=250f
 xwnb nb 0 cparasitic c=30f
@@ -43,7 +42,7 @@ xcoreb vddb 0 vddb pbb nbb ncb rsb injb core
 xsub vddb 0 vddb pbb nbb injb okb startup
 xtrimb vddb tvb rsb 0 0 0 0 vddb trim
 vtvb tvb 0 0
-xmirb vddb 0 vddb 0 pbb icalb s0b s1b k0b k1b k2b k3b mirrors
+xmirb vddb 0 vddb pbb icalb s0b s1b k0b k1b k2b k3b mirrors
 * estimated wires between the cells, as in the top level
 xwpbb pbb 0 cparasitic c=250f
 xwnbb nbb 0 cparasitic c=30f

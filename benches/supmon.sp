@@ -1,4 +1,4 @@
-* supmon: the supply monitor on a slow ramp. Core, start-up and trim (code 16) make pb as in the
+* supmon: the supply monitor on a slow ramp. Core, start-up, cbias and trim (code 16) make pc as in the
 * top level; en and cal_en follow the supply through 1 kOhm, VREF ({vref}) through 10 kOhm from
 * the start. The supply ramps to {vdd} in 200 us; ok must rise once the supply passes vref x 33/13
 * (1.015 V at VREF 0.4 V), or not before the ramp's end where that is lower. Then cal_en falls and the monitor
@@ -28,7 +28,9 @@ xtrim vdd 0 rs 0 0 0 0 t4 trim
 rt4 vs t4 1k
 xwpb pb 0 cparasitic c=250f
 xwnb nb 0 cparasitic c=30f
-xsm vdm 0 ce pb vref okc ok supmon
+* the calibration bias line pc on the bench's main supply, so that i(vsm) is the monitor's own
+xcb vdd 0 nb pc cbias
+xsm vdm 0 ce pc vref okc ok supmon
 * ok loads a kit flop's D input in the logic: a buffer input here
 xbl nbl ok vdd 0 sg13g2_buf_1
 .save v(vdd) v(ok) v(okc) i(vsm)

@@ -5,8 +5,8 @@
 * much later) and upto, how far the run goes:
 *   upto = 0  to 0.2 us after done (the run with the logic on kit-cell transistors, the
 *             power-up and brown-out cases): echoes t_done_us, strobes (up to done),
-*             t_strobe4_us, code, rcal_ohm; writes done.dat and state.dat (t_done_us, code,
-*             strobes, t_strobe4_us)
+*             t_strobe4_us, code, kick_pct and kick_lsb (the outputs' move at cal_en's fall),
+*             rcal_ohm; writes done.dat and state.dat (t_done_us, code, strobes, t_strobe4_us)
 *   upto = 1  to just after the sleep reading (a mismatch sample, logic through d_cosim): also
 *             echoes iq_ua and writes sleep.dat
 *   upto = 2  the whole run (logic through d_cosim at a corner): also writes line.dat, and wave.dat
@@ -78,13 +78,11 @@ xb2 nb2 code2 vddl 0 sg13g2_buf_1
 xb3 nb3 code3 vddl 0 sg13g2_buf_1
 xb4 nb4 code4 vddl 0 sg13g2_buf_1
 xbd nbd done vddl 0 sg13g2_buf_1
-* replica of rcal's unit and half unit, mismatch off: R_cal = 80 R_unit + R_half
+* replica of rcal's unit, mismatch off: R_cal = 161 R_unit
 xru ru 0 0 rhigh w=4u l=7.05u m=1 b=0 mm_ok=0
 vru ru 0 5m
-xrh rh 0 0 rhigh w=4u l=3.525u m=1 b=0 mm_ok=0
-vrh rh 0 5m
 .save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(vdd) v(en) v(xdut.ok) v(xdut.vc)
-+ i(vk0) i(vk1) i(vk2) i(vk3) i(vs0) i(vs1) i(vsup) i(vru) i(vrh)
++ i(vk0) i(vk1) i(vk2) i(vk3) i(vs0) i(vs1) i(vsup) i(vru)
 * for the timing diagram only
 .save v(clk) v(vref) v(xdut.strobe) v(xdut.cal_en)
 * The logic on kit stdcells needs chgtol=1e-16 (a cell node's charge swing is about 1 fC: at the
@@ -140,10 +138,38 @@ meas tran c3 find v(code3) at=$&tdone_m
 meas tran c4 find v(code4) at=$&tdone_m
 let code = (c0 gt vh) + 2*(c1 gt vh) + 4*(c2 gt vh) + 8*(c3 gt vh) + 16*(c4 gt vh)
 echo "code = $&code"
+* the cal_en edge after the search (design notes 56): each output's largest move over the 2 us
+* after cal_en falls, against its value 20 ns before it; the worst, in % and in LSB at the held
+* code (1 LSB = 1/(46.5 + code) of the current: the trim's step over R0 (0.75 + 0.5 code/31))
+meas tran tcal when v(xdut.cal_en)=$&vh fall=last
+let tkb = tcal - 20n
+let tka = tcal + 2u
+if tka > tdone_m
+  echo "whole: cal_en fell less than 2 us before the at-done reading; no kick figure"
+  quit 1
+end
+let kick_pct = 0
+foreach o k0 k1 k2 k3 s0 s1
+  meas tran kb_$o find i(v$o) at=$&tkb
+  meas tran kx_$o max i(v$o) from=$&tcal to=$&tka
+  meas tran kn_$o min i(v$o) from=$&tcal to=$&tka
+  let km = 100*abs(kx_$o - kb_$o)/abs(kb_$o)
+  let kmn = 100*abs(kn_$o - kb_$o)/abs(kb_$o)
+  if kmn > km
+    let km = kmn
+  end
+  if km > kick_pct
+    let kick_pct = km
+  end
+end
+let kick_lsb = kick_pct*(46.5 + code)/100
+echo "kick_pct = $&kick_pct"
+echo "kick_lsb = $&kick_lsb"
 meas tran rut find i(vru) at=$&tdone_m
-meas tran rht find i(vrh) at=$&tdone_m
-let rcal_ohm = 80*(-5m/rut) + (-5m/rht)
-let itarget = vrefv/(2*rcal_ohm)
+let rcal_ohm = 161*(-5m/rut)
+* the outputs are 3.97/4 of the copy (two cells' current into R_cal); the target is the copy's
+* VREF/R_cal, and the 3.97/4 centres the search's one-sided error (architecture, Budgets)
+let itarget = vrefv/rcal_ohm
 echo "rcal_ohm = $&rcal_ohm"
 * outputs at done (VREF valid), in sleep, and at 1.08 V and 1.32 V
 meas tran d_k0 find i(vk0) at=$&tdone_m

@@ -182,7 +182,8 @@ proc print_figures {pairs} {
 
 # the whole deck's figures, as far as the run went (upto): what it echoes, then whole_post's
 proc whole_figures {dir upto} {
-    set f [echoed $dir [expr {$upto > 0 ? {t_done_us code rcal_ohm iq_ua} : {t_done_us code rcal_ohm}}]]
+    set f [echoed $dir [expr {$upto > 0 ? {t_done_us code kick_pct kick_lsb rcal_ohm iq_ua} \
+                                         : {t_done_us code kick_pct kick_lsb rcal_ohm}}]]
     if {[catch {
         lappend f err_pct [whole::worst_err [file join $dir done.dat]]
         if {$upto > 0} { lappend f sleep_err_pct [whole::worst_err [file join $dir sleep.dat]] }

@@ -12,9 +12,10 @@
 //
 //     I_snk = m_snk I_core (1 + kline (V(vdd) - vdd0))                        (3)
 //     I_src = m_src I_core (1 + kline (V(vdd) - vdd0))
-//     I_cal = m_cal I_core (1 + kline (V(vdd) - vdd0))    while cal_en = 1
+//     I_cal = m_cal I_core (1 + kline (V(vdd) - vdd0))
 //
-// The calibration copy runs into R_cal, and the comparator asks whether it lands above VREF:
+// The calibration copy is always on (with en) and runs into R_cal; the comparator, powered by
+// cal_en, asks whether it lands above VREF:
 //
 //     V(vc) = I_cal R_cal,    R_cal = rcal (1 + tc_cal (T - T0))              (4)
 //     cmp   = 1 when V(vc) - V(vref) > vos   (too much current: the search keeps the bit)
@@ -44,12 +45,12 @@ module gannet_bias(vdd, vss, en, cal_en, t0, t1, t2, t3, t4, vref, vc, cmp, ok,
     parameter real r0      = 77e3     from (0:inf);     // ohm, R0 of the trim law at T0
     parameter real tc_core = 0.0      from (-0.01:0.01); // 1/K, the core resistor (rhigh and rsil)
     // calibration resistor
-    parameter real rcal    = 200e3    from (0:inf);     // ohm at T0
+    parameter real rcal    = 400e3    from (0:inf);     // ohm at T0
     parameter real tc_cal  = -2.3e-3  from (-0.01:0.01); // 1/K (rhigh)
     // output bank: ratios to the core's resistor branch, and the line coefficient
     parameter real m_snk   = 1.0      from (0:inf);
     parameter real m_src   = 1.0      from (0:inf);
-    parameter real m_cal   = 2.0      from (0:inf);
+    parameter real m_cal   = 1.0      from (0:inf);
     parameter real kline   = 0.0;                       // 1/V
     parameter real vdd0    = 1.2      from (0:inf);     // V, where kline's line crosses
     // mismatch draws, one set an instance: comparator offset at its input, and each output's
@@ -72,7 +73,7 @@ module gannet_bias(vdd, vss, en, cal_en, t0, t1, t2, t3, t4, vref, vc, cmp, ok,
     parameter real vw_cmp   = 0.1e-3  from (0:inf);     // V, comparator (0.1 mV)
     parameter real t0c      = 27.0;                     // C, T0 of the resistors' coefficients
 
-    real vhalf, code, dT, rcore, icore, line, ion, ical_on, icopy, rcalT, u;
+    real vhalf, code, dT, rcore, icore, line, ion, cmp_on, icopy, rcalT, u;
 
     analog function real step;      // smooth 0..1 step of x over width w
         input x, w;
@@ -96,7 +97,7 @@ module gannet_bias(vdd, vss, en, cal_en, t0, t1, t2, t3, t4, vref, vc, cmp, ok,
         // (3): the output bank, on while en = 1
         line    = 1.0 + kline * (V(vdd, vss) - vdd0);
         ion     = step(V(en, vss) - vhalf, vw_logic);
-        ical_on = ion * step(V(cal_en, vss) - vhalf, vw_logic);
+        cmp_on  = ion * step(V(cal_en, vss) - vhalf, vw_logic);
         icopy   = icore * line;
 
         I(isnk0, vss) <+ ion * m_snk * (1.0 + dm_snk0) * icopy * tanh(max(V(isnk0, vss), 0.0) / vsat);
@@ -108,8 +109,8 @@ module gannet_bias(vdd, vss, en, cal_en, t0, t1, t2, t3, t4, vref, vc, cmp, ok,
 
         // (4): the calibration copy into R_cal (inside the model), and the comparator
         rcalT = rcal * (1.0 + tc_cal * dT);
-        I(vc, vss) <+ V(vc, vss) / rcalT - ical_on * m_cal * (1.0 + dm_cal) * icopy;
-        V(cmp, vss) <+ V(vdd, vss) * ical_on * step(V(vc, vss) - V(vref, vss) - vos, vw_cmp);
+        I(vc, vss) <+ V(vc, vss) / rcalT - ion * m_cal * (1.0 + dm_cal) * icopy;
+        V(cmp, vss) <+ V(vdd, vss) * cmp_on * step(V(vc, vss) - V(vref, vss) - vos, vw_cmp);
 
         // ok: en high and the supply above the monitor's threshold, vref / kok
         V(ok, vss) <+ V(vdd, vss) * ion * step(kok * V(vdd, vss) - V(vref, vss), 1e-3);

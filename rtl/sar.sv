@@ -10,12 +10,14 @@
 // settling). One strobe a bit, in the high
 // phase of the bit's 4th cycle; cmp (held by the latch's SR stage) is sampled at the rising edge
 // that ends that cycle: cmp = 1 is too much current, the bit is kept (more resistance).
-// After the 5th decision the code is held in flops and cal_en = 0; the outputs then settle for
-// 8 cycles with the state clock running, and only then done = 1 and the state clock is stopped by
-// its own clock gate. Reason: cal_en falling switches off the cal copy and the preamp, which kicks
-// pb. In scratch runs of the whole deck through d_cosim without this wait (schematic, one run
-// a corner) the outputs were 22% off 0.1 us after cal_en fell and within 0.1% after 10 us at tt,
-// 10.5 us at slow_cold and 8.5 us at fast_hot; 16 us left at most 0.004% at each corner.
+// After the 5th decision the code is held in flops; the outputs settle from the last code step
+// for 4 cycles with the comparator still on, then cal_en = 0 for 4 more cycles, and only then
+// done = 1 and the state clock is stopped by its own clock gate. cal_en now switches only the
+// comparator and the supply monitor, whose tails mirror from their own bias line: nothing on pb
+// or the sinks' lines switches with it, and the whole bench reads each output's move over the
+// 2 us after cal_en falls (design notes 56). cal_en falls apart from the last code step so that
+// its edge moves the outputs by its own kick alone; 4 cycles of wait between cal_en falling and
+// done, where 8 were needed while the switched calibration copy kicked pb (design notes 22).
 //
 // The supply monitor watches the whole search (review RV-7): ok low at any time from the wait to
 // the 5th decision restarts the search from its wait, code 16, so that no decision taken with the
@@ -23,17 +25,18 @@
 // asynchronous reset, as in a reset synchroniser), so a dip shorter than a clock period is kept
 // until the next edge; the search reads the second flop. The 5th decision is watched one cycle
 // longer: at the first edge after it the search still reads what ok was before that decision's
-// edge, and restarts if it was low. After that, cal_en = 0 turns the monitor off and ok is low by
-// design, so the settling steps ignore it. A monitor that sees the dip within the cycle between
-// the strobe and the decision's edge (2 us) is therefore enough. A restart costs the cycles run
+// edge, and restarts if it was low. After that the settling steps ignore ok (no decision is left
+// to protect; from the 30th edge cal_en = 0 turns the monitor off and ok is low by design). A
+// monitor that sees the dip within the cycle between the strobe and the decision's edge (2 us) is
+// therefore enough. A restart costs the cycles run
 // so far: done comes 34 cycles after ok is back.
 //
 // Override: ovr_en = 1 gives code = trim_ovr and done = 1 through a multiplexer (no clock needed)
 // and forces cal_en = 0; it never alters the held code. ovr_en = 1 before done rises abandons the
 // search at the next clock edge: after the override, done = 0 and code 16 until en is cycled.
 //
-// Timing at 500 kHz: ok synchroniser 2 cycles + wait 4 + 5 bits x 4 + settling 8 = 34 cycles
-// = 68 us after ok; cal_en falls at the 26th edge.
+// Timing at 500 kHz: ok synchroniser 2 cycles + wait 4 + 5 bits x 4 + settling 4 + 4 = 34 cycles
+// = 68 us after ok; the 5th decision at the 26th edge, cal_en falls at the 30th.
 //
 // The release of the reset is not synchronised: until ok_sync rises every flop but the
 // synchroniser's first holds its reset value, so a release near a clock edge cannot move the
@@ -57,7 +60,7 @@ module gannet_sar (
     input  logic       cmp,       // 1: too much current (keep the bit)
     output logic [4:0] code,
     output logic       done,
-    output logic       cal_en,    // powers preamp, latch and calibration copy
+    output logic       cal_en,    // powers the comparator (preamp, latch) and the supply monitor
     output logic       strobe     // latch strobe
 );
 
@@ -68,6 +71,7 @@ module gannet_sar (
   logic       ok_sync;   // synchroniser, second flop: the ok that the search reads
   logic [1:0] cyc;       // cycle within a step, 0..3
   logic [2:0] step;      // 0: settling wait; 1..5: decide bit 5 - step; 6, 7: outputs settle
+                         // (6 with the comparator on, 7 with cal_en = 0)
   logic [4:0] trial;     // trial code during the search, held code after it
   logic       fin;       // search complete and outputs settled
   logic       quit;      // search abandoned by the override
@@ -77,7 +81,7 @@ module gannet_sar (
   assign deciding = (step != 3'd0) & ~settling;   // steps 1..5
   assign settling = step[2] & step[1];            // steps 6, 7
   // ok is read from the wait to the first cycle after the 5th decision (its ok_sync is ok before
-  // that decision's edge); then the monitor is off
+  // that decision's edge); after it no decision is left to protect
   assign watching = ~settling | (~step[0] & (cyc == 2'd0));
   assign run = en & ~fin & ~quit;
 
@@ -140,6 +144,6 @@ module gannet_sar (
   assign ovr    = en & ovr_en;
   assign code   = ovr ? trim_ovr : (quit ? CODE_MID : trial);
   assign done   = ovr | (fin & ~quit);
-  assign cal_en = en & ~ovr_en & ~settling & ~fin & ~quit;
+  assign cal_en = en & ~ovr_en & ~(settling & step[0]) & ~fin & ~quit;
 
 endmodule

@@ -1,5 +1,5 @@
 * gannet-bias top level: a self-calibrating 1 uA bias generator on IHP SG13G2.
-* Hand-written. The leaf cells (core, startup, supmon, trim, rcal, mirrors, preamp, latch) are xschem
+* Hand-written. The leaf cells (core, startup, cbias, supmon, trim, rcal, mirrors, preamp, latch) are xschem
 * schematics, supplied by name; the logic gannet_sar is Yosys's sg13g2 netlist typed out as kit
 * stdcells (build/sar/sar.spice), included by the benches.
 *
@@ -16,22 +16,27 @@
 * self-biased core and its two-stage start-up
 xcore vdd vss en pb nb nc rs inj core
 xsu vdd vss en pb nb inj okc startup
+* the calibration bias line pc, always on: the preamp's and the monitor's switched tails mirror
+* from it, so that nothing on pb or the sinks' lines switches with cal_en
+xcb vdd vss nb pc cbias
 * ok for the logic: core running and the supply in range (vdd x 900/2292 above vref: 1.016 V at
 * VREF 0.4 V; VREF +-5 % keeps it inside 0.955-1.08 V); it watches the whole search
-xsm vdd vss cal_en pb vref okc ok supmon
+xsm vdd vss cal_en pc vref okc ok supmon
 * core resistor, trimmed by the held code
 xtrim vdd vss rs code0 code1 code2 code3 code4 trim
-* output bank and calibration copy into the calibration resistor
-xmir vdd vss en cal_en pb vc isrc0 isrc1 isnk0 isnk1 isnk2 isnk3 mirrors
+* output bank, and the calibration copy (always on, two cells' current) into the calibration
+* resistor (161 rhigh units): the outputs are 3.97/4 of the copy
+xmir vdd vss en pb vc isrc0 isrc1 isnk0 isnk1 isnk2 isnk3 mirrors
 xrcal vc vss rcal
 * estimated wires between the cells (a drawn cell's own wiring comes from its extraction):
-* pb from the core to the start-up, the mirror bank and the preamp; nb to the start-up;
-* vc from the mirror bank to rcal and the preamp
+* pb from the core to the start-up and the mirror bank; nb to the start-up and cbias;
+* vc from the mirror bank to rcal and the preamp; pc from cbias to the monitor
 xwpb pb vss cparasitic c=250f
 xwnb nb vss cparasitic c=30f
 xwvc vc vss cparasitic c=30f
+xwpc pc vss cparasitic c=30f
 * comparator: vc against vref
-xpre vdd vss cal_en pb vc vref outp outn preamp
+xpre vdd vss cal_en pc vc vref outp outn preamp
 xlat vdd vss strobe outp outn cmp latch
 * successive-approximation logic on kit stdcells
 xsar clk en ok ovr_en trim_ovr0 trim_ovr1 trim_ovr2 trim_ovr3 trim_ovr4 cmp

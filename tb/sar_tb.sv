@@ -9,8 +9,9 @@
 // (comparator unpowered), so a decision taken at any other edge, or with the comparator off,
 // shows as an X code.
 //
-// Checks: every target 0..31 ends on its code with cal_en falling at the 26th clock edge after ok
-// (2 synchroniser + 4 wait + 5 x 4) and done rising at the 34th (8 cycles of output settling);
+// Checks: every target 0..31 ends on its code at the 26th clock edge after ok (2 synchroniser +
+// 4 wait + 5 x 4), with cal_en falling at the 30th (4 cycles of the last step's settling) and done
+// rising at the 34th (4 more cycles);
 // the code, done, cal_en and strobe in every clock phase of the search and of the settling; the
 // trial code at each strobe; 5 strobes a search, none after the 5th decision; the state clock
 // (the GCLK of u_cg_state) runs through the settling and stops at done; ovr_en in the middle of a
@@ -27,7 +28,8 @@
 module sar_tb;
 
   localparam realtime T = 2000.0;   // 500 kHz
-  localparam int CAL_EDGE = 26;     // cal_en falls at this clock edge after ok rises
+  localparam int LAST_EDGE = 26;    // the 5th decision's clock edge after ok rises
+  localparam int CAL_EDGE = 30;     // cal_en falls at this clock edge after ok rises
   localparam int DONE_EDGE = 34;    // done rises at this clock edge after ok rises
 
   logic       ph = 1'b0;            // free-running phase; clk = ph while clk_run
@@ -175,9 +177,12 @@ module sar_tb;
       automatic realtime th = e1 + (k - 1) * T + T / 4;
       automatic bit strobe_cyc = (k >= 9) && (k <= 25) && ((k - 9) % 4 == 0);
       #(th - $realtime);
-      if (k < CAL_EDGE) begin
+      if (k < LAST_EDGE) begin
         check_out(code_in_cycle(k, tgt), 1'b0, 1'b1, strobe_cyc, $sformatf("cycle %0d high", k));
         #(T / 2) check_out(code_in_cycle(k, tgt), 1'b0, 1'b1, 1'b0, $sformatf("cycle %0d low", k));
+      end else if (k < CAL_EDGE) begin
+        check_out(tgt[4:0], 1'b0, 1'b1, 1'b0, $sformatf("settling, comparator on, cycle %0d high", k));
+        #(T / 2) check_out(tgt[4:0], 1'b0, 1'b1, 1'b0, $sformatf("settling, comparator on, cycle %0d low", k));
       end else if (k < DONE_EDGE) begin
         check_out(tgt[4:0], 1'b0, 1'b0, 1'b0, $sformatf("settling, cycle %0d high", k));
         #(T / 2) check_out(tgt[4:0], 1'b0, 1'b0, 1'b0, $sformatf("settling, cycle %0d low", k));
@@ -217,7 +222,7 @@ module sar_tb;
 
   // A supply dip during a search (review RV-7): ok low for `width` from the low phase of cycle
   // `cyc` (cycle 1 starts at the first edge after ok rose). Unless the dip falls after the 5th
-  // decision's edge (cycle 26 on), where cal_en = 0 has turned the monitor off and ok is ignored,
+  // decision's edge (cycle 26 on), where no decision is left and ok is ignored,
   // the search restarts from its wait: it runs as if ok had risen when the dip ended, or at the
   // edge after its start for a dip shorter than a clock period, and ends on the same code.
   task automatic brownout(input int tgt, input int cyc, input realtime width);
@@ -233,7 +238,7 @@ module sar_tb;
     #(t_dip - $realtime) ok = 1'b0;
     #(width) ok = 1'b1;
     t_back = $realtime;
-    if (cyc >= CAL_EDGE) begin
+    if (cyc >= LAST_EDGE) begin
       follow(tgt, t_ok, cyc + 1);
     end else begin
       // the restart's edge is the second after the dip's start, or after ok is back
@@ -299,7 +304,9 @@ module sar_tb;
     reset_pulse(2);
     clear_records();
     @(negedge ph); #300 ok = 1'b1;
-    repeat (CAL_EDGE + 3) @(posedge ph);
+    repeat (LAST_EDGE + 2) @(posedge ph);
+    #500 check_out(5'd13, 1'b0, 1'b1, 1'b0, "settling before the override, comparator on");
+    repeat (CAL_EDGE - LAST_EDGE - 1) @(posedge ph);
     #500 check_out(5'd13, 1'b0, 1'b0, 1'b0, "settling before the override");
     override_on(5'b01001, 1'b1, "settling");
     repeat (DONE_EDGE - CAL_EDGE) @(posedge ph);

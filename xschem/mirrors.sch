@@ -5,12 +5,11 @@ V {}
 S {}
 E {}
 T {mirrors: the output bank on pb: two PMOS sources, the calibration copy, the nref feed and the cascode bias;
-NMOS: the nref diode (two units) and four cascoded sinks. Repeated units are meant for a common-centroid
+NMOS: the nref diode (two half units) and four cascoded sinks. Repeated units are meant for a common-centroid
 array with dummies (layout stage).} -920 -200 0 0 0.3 0.3 {}
 C {iopin.sym} -920 0 0 1 {name=p0 lab=vdd}
 C {iopin.sym} -920 860 0 1 {name=p1 lab=vss}
 C {ipin.sym} -920 280 0 0 {name=p2 lab=en}
-C {ipin.sym} -520 240 0 0 {name=p3 lab=cal_en}
 C {ipin.sym} -120 140 0 0 {name=p4 lab=pb}
 C {opin.sym} 1060 340 0 0 {name=p5 lab=ical}
 C {opin.sym} 110 240 0 0 {name=p6 lab=isrc0}
@@ -19,9 +18,9 @@ C {opin.sym} 2350 400 0 1 {name=p8 lab=isnk0}
 C {opin.sym} 2670 400 0 0 {name=p9 lab=isnk1}
 C {opin.sym} 2890 400 0 1 {name=p10 lab=isnk2}
 C {opin.sym} 3210 400 0 0 {name=p11 lab=isnk3}
-N -920 0 2260 0 {}
+N -920 0 1900 0 {}
 N -920 860 3280 860 {}
-N -120 140 2120 140 {}
+N -120 140 1760 140 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 80 0 0 {name=Ms0a l=10u w=3.97u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 50 20 0 {}
 N 20 80 100 80 {}
@@ -64,54 +63,68 @@ N 740 80 820 80 {}
 N 820 80 820 0 {}
 N 700 80 680 80 {}
 N 680 80 680 140 {}
-N 740 110 740 190 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 80 0 0 {name=Mc2 l=10u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 740 110 740 200 {}
+C {lab_wire.sym} 740 170 0 1 {name=lw1 lab=c1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 230 0 0 {name=Mc2 l=10u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 740 230 820 230 {}
+N 820 230 820 80 {}
+N 700 230 680 230 {}
+N 680 230 680 140 {}
+N 740 260 740 300 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 80 0 0 {name=Mc3 l=10u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 920 50 920 0 {}
 N 920 80 1000 80 {}
 N 1000 80 1000 0 {}
 N 880 80 860 80 {}
 N 860 80 860 140 {}
-N 920 110 920 190 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 80 0 0 {name=Mc3 l=10u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 920 110 920 200 {}
+C {lab_wire.sym} 920 170 0 1 {name=lw2 lab=c2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 230 0 0 {name=Mc4 l=10u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 920 230 1000 230 {}
+N 1000 230 1000 80 {}
+N 880 230 860 230 {}
+N 860 230 860 140 {}
+N 920 260 920 300 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 80 0 0 {name=Mc5 l=10u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1100 50 1100 0 {}
 N 1100 80 1180 80 {}
 N 1180 80 1180 0 {}
 N 1060 80 1040 80 {}
 N 1040 80 1040 140 {}
-N 1100 110 1100 190 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 80 0 0 {name=Mc4 l=10u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1100 110 1100 200 {}
+C {lab_wire.sym} 1100 170 0 1 {name=lw3 lab=c3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 230 0 0 {name=Mc6 l=10u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1100 230 1180 230 {}
+N 1180 230 1180 80 {}
+N 1060 230 1040 230 {}
+N 1040 230 1040 140 {}
+N 1100 260 1100 300 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 80 0 0 {name=Mc7 l=10u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1280 50 1280 0 {}
 N 1280 80 1360 80 {}
 N 1360 80 1360 0 {}
 N 1240 80 1220 80 {}
 N 1220 80 1220 140 {}
-N 1280 110 1280 190 {}
-N 740 190 1280 190 {}
-C {lab_wire.sym} 1150 190 0 1 {name=lw1 lab=cd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 990 280 0 0 {name=Mcsw l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1010 250 1010 190 {}
-N 1010 310 1010 340 {}
-N 1010 340 1060 340 {}
-N 1010 280 1100 280 {}
-C {lab_pin.sym} 1100 280 0 1 {name=lp2 lab=vdd}
-T {Calibration copy: 4 core cells (k = 2: 2 uA into rcal
-at tt), switched at its drain (Mcsw 2/0.13, VSD a few
-mV) so that pb sees no step when cal_en falls.} 720 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 210 0 0 {name=Mcip l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -380 180 -380 0 {}
-N -380 210 -300 210 {}
-N -300 210 -300 0 {}
-N -380 240 -380 320 {}
-N -420 210 -440 210 {}
-N -440 210 -440 350 {}
-N -440 350 -420 350 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 350 0 0 {name=Mcin l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N -380 380 -380 860 {}
-N -380 350 -280 350 {}
-N -280 350 -280 860 {}
-N -520 240 -440 240 {}
-N -380 280 970 280 {}
-C {lab_wire.sym} -250 280 0 1 {name=lw3 lab=cenb}
+N 1280 110 1280 200 {}
+C {lab_wire.sym} 1280 170 0 1 {name=lw4 lab=c4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 230 0 0 {name=Mc8 l=10u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1280 230 1360 230 {}
+N 1360 230 1360 80 {}
+N 1240 230 1220 230 {}
+N 1220 230 1220 140 {}
+N 1280 260 1280 300 {}
+N 740 300 1280 300 {}
+N 1060 300 1060 340 {}
+T {Calibration copy, always on (nothing on pb switches with cal_en): four
+strings of two core cells in series (Mc1-Mc2 .. Mc7-Mc8), each string
+a 4/20 device, so the copy carries two cells' current (1 uA at tt)
+into rcal (161 units, 0.40 MOhm at tt: vc = VREF at the target) and
+matches like eight cells: 320 um2, sigma(source/copy) 0.32% at
+slow_cold by hand (0.35% with the switched four-cell copy). The
+outputs' scale: a source is 3.97/4 of the copy, a sink the same
+through the feed. One cell into four times rcal drew 0.5 uA less
+but rcal's own capacitance slowed the comparator's input past the
+settling row (design notes 56).} 640 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1620 80 0 0 {name=Mf1 l=10u w=3.97u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1640 50 1640 0 {}
 N 1640 80 1720 80 {}
@@ -126,21 +139,7 @@ N 1900 80 1900 0 {}
 N 1780 80 1760 80 {}
 N 1760 80 1760 140 {}
 N 1820 110 1820 190 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1980 80 0 0 {name=Mf3 l=10u w=3.97u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 2000 50 2000 0 {}
-N 2000 80 2080 80 {}
-N 2080 80 2080 0 {}
-N 1960 80 1940 80 {}
-N 1940 80 1940 140 {}
-N 2000 110 2000 190 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 80 0 0 {name=Mf4 l=10u w=3.97u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 2180 50 2180 0 {}
-N 2180 80 2260 80 {}
-N 2260 80 2260 0 {}
-N 2140 80 2120 80 {}
-N 2120 80 2120 140 {}
-N 2180 110 2180 190 {}
-N 1640 190 2180 190 {}
+N 1640 190 2090 190 {}
 C {lab_wire.sym} 1700 190 0 1 {name=lw4 lab=nf}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2070 280 0 0 {name=Mls l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2090 190 2090 250 {}
@@ -150,31 +149,32 @@ N 2030 220 2090 220 {}
 N 2090 310 2090 360 {}
 N 2090 280 2170 280 {}
 C {lab_pin.sym} 2170 280 0 1 {name=lp5 lab=vss}
-T {nref feed: 4 cells scaled like the sources (2 uA into the
-two nref units). Mls 4/1: a diode lifts the feed's drain one
+T {nref feed: 2 cells scaled like the sources (1 uA into the
+nref diode; 2 uA before the copy stayed on: the quiescent
+current's largest term). Mls 4/1: a diode lifts the feed's drain one
 VGS above nref, near the outputs' 0.6 V, so the feed cells
 see the sources' VSD (their Early effect cancels).} 2300 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1990 460 0 1 {name=Mrc1 l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1990 460 0 1 {name=Mrc1 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1970 490 1970 530 {}
 C {lab_wire.sym} 1970 510 0 1 {name=lw6 lab=r1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1990 560 0 1 {name=Mrb1a l=10u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1990 560 0 1 {name=Mrb1a l=10u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1970 590 1970 630 {}
 C {lab_wire.sym} 1970 610 0 1 {name=lw7 lab=r1a}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1990 660 0 1 {name=Mrb1b l=10u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1990 660 0 1 {name=Mrb1b l=10u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1970 690 1970 730 {}
 C {lab_wire.sym} 1970 710 0 1 {name=lw8 lab=r1b}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1990 760 0 1 {name=Mrb1c l=10u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1990 760 0 1 {name=Mrb1c l=10u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1970 790 1970 860 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2190 460 0 0 {name=Mrc2 l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2190 460 0 0 {name=Mrc2 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2210 490 2210 530 {}
 C {lab_wire.sym} 2210 510 0 0 {name=lw9 lab=r2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2190 560 0 0 {name=Mrb2a l=10u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2190 560 0 0 {name=Mrb2a l=10u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2210 590 2210 630 {}
 C {lab_wire.sym} 2210 610 0 0 {name=lw10 lab=r2a}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2190 660 0 0 {name=Mrb2b l=10u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2190 660 0 0 {name=Mrb2b l=10u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2210 690 2210 730 {}
 C {lab_wire.sym} 2210 710 0 0 {name=lw11 lab=r2b}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2190 760 0 0 {name=Mrb2c l=10u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2190 760 0 0 {name=Mrb2c l=10u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2210 790 2210 860 {}
 N 2010 560 2090 560 {}
 N 2170 560 2090 560 {}
@@ -195,10 +195,12 @@ N 1970 760 1880 760 {}
 N 2210 760 2300 760 {}
 N 1970 430 1970 360 {}
 N 2210 430 2210 360 {}
-T {nref: two units, each a wide-swing diode (bottom gates at the cascode's drain),
-so every bottom device in the bank sits at the same VDS. Bottom 14/30 (3 x 14/10
-in series, past the model's 10 um L range): 420 um2 for sigma(sink/nref) 0.33%
-at slow_cold; W/L 0.47 keeps Vov near 0.17 V at fast_hot (1.6 uA), for
+T {nref: two half units side by side (one finger of the sinks' two: 7/10 bottoms,
+10/2 cascode), one sink's size in all, so a sink copies the 1 uA feed 1:1. Each half
+is a wide-swing diode (bottom gates at the cascode's drain), so every bottom device
+in the bank sits at the same VDS. Bottom 14/30 a sink (3 x 14/10 in series, past the
+model's 10 um L range): 420 um2 for sigma(sink/nref) 0.38% at slow_cold (0.33% with
+two full units); W/L 0.47 keeps Vov near 0.17 V at fast_hot (1.6 uA), for
 compliance at 0.35 V.} 1810 900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 80 0 0 {name=Mbp l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1460 50 1460 0 {}

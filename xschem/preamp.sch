@@ -10,7 +10,7 @@ gives up). cal_en = 0: tail switch open, no current, outp = outn = vss through t
 C {iopin.sym} -120 0 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -120 720 0 1 {name=p2 lab=vss}
 C {ipin.sym} -120 260 0 0 {name=p3 lab=cal_en}
-C {ipin.sym} -120 140 0 0 {name=p4 lab=pb}
+C {ipin.sym} -120 140 0 0 {name=p4 lab=pc}
 C {ipin.sym} -120 400 0 0 {name=p5 lab=vc}
 C {ipin.sym} 480 400 0 1 {name=p6 lab=vref}
 C {opin.sym} 480 480 0 0 {name=p7 lab=outp}
@@ -40,17 +40,18 @@ N 280 110 280 180 {}
 N -120 140 220 140 {}
 N 100 180 280 180 {}
 C {lab_wire.sym} 240 180 0 1 {name=l2 lab=tl}
-T {MT1, MT2: tail on pb, 2/5 each: the W/L of two core
-units, a quarter of their gate area on pb (20 um2, which
-the search's settling sees); 1.0 uA at tt (0.7 slow_cold,
-1.6 fast_hot); the tail needs no matching} 400 30 0 0 0.2 0.2 {}
+T {MT1, MT2: tail on pc, the calibration bias line
+(cbias), not on pb: their switching kicks pc alone.
+2/5 each, the W/L of two core units at pc's current
+density: 1.0 uA at tt (0.7 slow_cold, 1.6 fast_hot);
+the tail needs no matching} 400 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 170 260 0 0 {name=MSW l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 190 230 190 180 {}
 N 190 290 190 330 {}
 N 190 260 270 260 {}
 C {lab_pin.sym} 270 260 0 1 {name=l3 lab=vdd}
-T {MSW: tail switch below the tail, so the pb units
-need no gate switching; R_on ~10 kOhm when on: ~10 mV
+T {MSW: tail switch below the tail, so pc's
+devices need no gate switching; R_on ~10 kOhm when on: ~10 mV
 of the 0.3 V of tail headroom at slow_cold; minimum L,
 the least charge} 400 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 400 0 0 {name=M1 l=2u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -83,7 +84,7 @@ unit: I R_L follows n UT ln16 R_L / R_core, so the gain holds over temperature: 
 21.7 dB fast_hot (the lowest), 25 dB slow_cold; 620 um2 each: sigma(dR/R) 0.28% = 0.1 mV
 at the input} -120 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 620 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1000 590 0 0 {name=lc1 lab=pb}
+C {lab_pin.sym} 1000 590 0 0 {name=lc1 lab=pc}
 N 1000 650 1000 720 {}
 C {sg13g2_pr/cap_cpara.sym} 1100 620 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1100 590 0 0 {name=lc2 lab=vc}
@@ -109,7 +110,7 @@ N 1700 650 1700 720 {}
 C {sg13g2_pr/cap_cpara.sym} 1800 620 0 0 {name=C9 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 1800 590 0 0 {name=lc9 lab=cs}
 N 1800 650 1800 720 {}
-T {estimated wire loads: pb 20 fF (run from the mirror bank), vc 10 fF
+T {estimated wire loads: pc 20 fF (run from cbias), vc 10 fF
 (from rcal), vref 20 fF (from the pin), outp, outn 5 fF each (to the
 latch beside it), cal_en 10 fF (from the SAR logic), 1 fF on each
 internal net} 980 500 0 0 0.2 0.2 {}

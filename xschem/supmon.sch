@@ -12,7 +12,7 @@ Powered only while cal_en = 1; off it draws nothing and holds pg = 0.} -120 -820
 C {iopin.sym} -300 -640 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -610 0 0 {name=p2 lab=vss}
 C {ipin.sym} 120 -400 0 0 {name=p3 lab=cal_en}
-C {ipin.sym} 340 -500 0 0 {name=p4 lab=pb}
+C {ipin.sym} 340 -500 0 0 {name=p4 lab=pc}
 C {ipin.sym} 400 -300 0 0 {name=p5 lab=vref}
 C {ipin.sym} 640 -80 0 0 {name=p6 lab=okc}
 C {opin.sym} 1000 -140 0 0 {name=p7 lab=ok}
@@ -44,16 +44,17 @@ N 200 -300 320 -300 {lab=tap}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 160 -400 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_ }
 N 200 -400 380 -400 {lab=cenb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=MT l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 340 -500 380 -500 {lab=pb}
+N 340 -500 380 -500 {lab=pc}
 C {lab_pin.sym} 420 -530 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 420 -500 0 1 {name=l6 lab=vdd}
-T {MT: tail, a quarter of the core's 4/10 unit on pb:
-0.12 uA at tt (0.09 slow_cold, 0.2 fast_hot)} 460 -560 0 0 0.2 0.2 {}
+T {MT: tail, a quarter of the core's 4/10 unit, on pc
+(cbias), not on pb: 0.12 uA at tt (0.09 slow_cold,
+0.2 fast_hot); its switching kicks pc alone} 460 -560 0 0 0.2 0.2 {}
 N 420 -470 420 -430 {lab=tl}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=MS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -400 0 1 {name=l7 lab=vdd}
 T {MS: tail switch (cal_en), below the tail
-so that pb sees no switched gate} 460 -440 0 0 0.2 0.2 {}
+so that pc sees no switched gate} 460 -440 0 0 0.2 0.2 {}
 N 420 -370 420 -330 {lab=cs}
 N 360 -330 420 -330 {lab=cs}
 N 420 -330 480 -330 {lab=cs}
@@ -92,7 +93,7 @@ N 580 -210 640 -210 {lab=d2}
 N 640 -210 640 -180 {lab=d2}
 N 640 -180 680 -180 {lab=d2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -300 0 0 {name=M6 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 680 -300 0 0 {name=l25 lab=pb}
+C {lab_pin.sym} 680 -300 0 0 {name=l25 lab=pc}
 C {lab_pin.sym} 720 -330 0 1 {name=l26 lab=vdd}
 C {lab_pin.sym} 720 -300 0 1 {name=l27 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -180 0 0 {name=M5 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -107,7 +108,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 820 -300 0 0 {name=MU l=0.13u w=0.3u ng=1 m=1 mod
 C {lab_pin.sym} 800 -300 0 0 {name=l30 lab=cal_en}
 C {lab_pin.sym} 840 -330 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 840 -300 0 1 {name=l32 lab=vdd}
-T {MU: pgb to vdd while off (pb may be at vdd)} 880 -320 0 0 0.2 0.2 {}
+T {MU: pgb to vdd while off (pc may be at vdd)} 880 -320 0 0 0.2 0.2 {}
 N 720 -240 840 -240 {lab=pgb}
 N 840 -270 840 -240 {lab=pgb}
 N 840 -240 840 -160 {lab=pgb}
