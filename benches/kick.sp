@@ -1,17 +1,24 @@
 * kick: the outputs' move at each cal_en edge, with the calibration path working between them.
-* The analog cells as the top level wires them (core, start-up, cbias, supply monitor, trim,
-* mirror bank, rcal, preamp, latch, with the top level's wire estimates) at a held code, 16: its
-* bits through 1 kOhm. en high through 1 kOhm from the start, at full supply. cal_en, a logic
+* The analog cells as the top level wires them (gannet_analog: core, start-up, cbias, supply
+* monitor, trim, mirror bank, rcal, preamp, latch, with the top level's wire estimates) at a held
+* code, 16: its bits through 1 kOhm. en high through 1 kOhm from the start, at full supply. cal_en, a logic
 * level through 1 kOhm with 10 ns edges, rises at tce1 and falls at tce0, as at the start and the
 * end of a re-calibration on wake; between them the latch is strobed at fclk (the high phase of a
-* clock cycle, as the logic's clock gate gives it), 15 times. Outputs held at 0.6 V with 1 pF.
+* clock cycle, as the logic's clock gate gives it), 14 times, the first 8 us (4 cycles, the logic's
+* wait before its first decision) after cal_en rises, the last 6 us before it falls. Outputs held at 0.6 V with 1 pF.
 * Each output's largest move over the 2 us after an edge, against its value 20 ns before it,
 * relative; the worst of the six, in % and in LSB at code 16 (1 LSB = 1/(46.5 + code) of the
-* current, the trim's step):
-*   kick_rise_pct, kick_rise_lsb   at cal_en rising
-*   kick_fall_pct, kick_fall_lsb   at cal_en falling
+* current, the trim's step). The output currents are read through a first-order filter of 20 ns
+* (a current-controlled source into 1 MOhm and 20 fF, 1 V a uA): at an edge the outputs carry
+* displacement spikes some tens of ps wide, the charge that their gates' channel moves as pb
+* shifts by microvolts (under 0.1 fC), which the filter takes out; a move over 0.1 us, like the
+* kick of the switched copy (design notes 22), passes it whole. The unfiltered peak is printed too.
+*   kick_rise_pct, kick_rise_lsb   at cal_en rising (filtered)
+*   kick_fall_pct, kick_fall_lsb   at cal_en falling (filtered)
+*   kick_peak_pct                  the largest unfiltered move at either edge
 * No figure is printed if an output moved more than 0.01 % over the 5 us before cal_en rose (not
 * settled from the start).
+.include $ROOT/spice/gannet_bias.spice
 .param tce1=60u tce0=100u tstop=105u
 .param tclk='1/fclk'
 .csparam tce1='tce1'
@@ -25,8 +32,8 @@ ren ens en 1k
 vce ces 0 pwl(0 0 {tce1} 0 {tce1+10n} {vdd} {tce0} {vdd} {tce0+10n} 0)
 rce ces cal_en 1k
 cce cal_en 0 10f
-* strobe: the high phase of 15 clock cycles, from 2 us after cal_en rises
-vst sts 0 pulse(0 {vdd} {tce1+2u} 10n 10n {tclk/2-10n} {tclk} 15)
+* strobe: the high phase of 14 clock cycles, from 8 us after cal_en rises
+vst sts 0 pulse(0 {vdd} {tce1+8u} 10n 10n {tclk/2-10n} {tclk} 14)
 rst sts strobe 1k
 cst strobe 0 5f
 * code 16
@@ -38,19 +45,7 @@ rt2 0 t2 1k
 rt3 0 t3 1k
 vrf vrs 0 {vref}
 rrf vrs vref 10k
-xcore vdd 0 en pb nb nc rs inj core
-xsu vdd 0 en pb nb inj okc startup
-xcb vdd 0 nb pc cbias
-xsm vdd 0 cal_en pc vref okc ok supmon
-xtrim vdd 0 rs t0 t1 t2 t3 t4 trim
-xmir vdd 0 en pb vc s0 s1 k0 k1 k2 k3 mirrors
-xrcal vc 0 rcal
-xwpb pb 0 cparasitic c=250f
-xwnb nb 0 cparasitic c=30f
-xwvc vc 0 cparasitic c=30f
-xwpc pc 0 cparasitic c=30f
-xpre vdd 0 cal_en pc vc vref outp outn preamp
-xlat vdd 0 strobe outp outn cmp latch
+xan vdd 0 en vref cal_en strobe t0 t1 t2 t3 t4 ok cmp k0 k1 k2 k3 s0 s1 gannet_analog
 * cmp and ok each load a kit flop's input in the logic: a buffer input here
 xbc nbc cmp vdd 0 sg13g2_buf_1
 xbo nbo ok vdd 0 sg13g2_buf_1
@@ -66,7 +61,27 @@ vk2 k2 0 0.6
 vk3 k3 0 0.6
 vs0 s0 0 0.6
 vs1 s1 0 0.6
-.save v(cal_en) v(cmp) v(pb) v(pc) v(vc) i(vk0) i(vk1) i(vk2) i(vk3) i(vs0) i(vs1)
+* the filters: each output's current, 1 V a uA, through 20 ns
+fk0 0 kf0 vk0 1
+fk1 0 kf1 vk1 1
+fk2 0 kf2 vk2 1
+fk3 0 kf3 vk3 1
+fs0 0 sf0 vs0 1
+fs1 0 sf1 vs1 1
+rkf0 kf0 0 1meg
+rkf1 kf1 0 1meg
+rkf2 kf2 0 1meg
+rkf3 kf3 0 1meg
+rsf0 sf0 0 1meg
+rsf1 sf1 0 1meg
+ckf0 kf0 0 20f
+ckf1 kf1 0 20f
+ckf2 kf2 0 20f
+ckf3 kf3 0 20f
+csf0 sf0 0 20f
+csf1 sf1 0 20f
+.save v(kf0) v(kf1) v(kf2) v(kf3) v(sf0) v(sf1)
+.save v(cal_en) v(cmp) i(vk0) i(vk1) i(vk2) i(vk3) i(vs0) i(vs1)
 .options method=gear reltol=1e-4 chgtol=1e-16
 .control
 tran 10n $&tstop
@@ -82,7 +97,8 @@ foreach o k0 k1 k2 k3 s0 s1
     let moved = m
   end
 end
-* the worst move at each edge: 1 rising, 2 falling
+* the worst move at each edge: 1 rising, 2 falling; filtered (the figure) and unfiltered (peak)
+let kick_peak_pct = 0
 foreach e 1 2
   if $e = 1
     meas tran te when v(cal_en)=$&vh rise=1
@@ -98,6 +114,19 @@ foreach e 1 2
     meas tran kn_$o min i(v$o) from=$&te to=$&tka
     let km = 100*abs(kx_$o - kb_$o)/abs(kb_$o)
     let kmn = 100*abs(kn_$o - kb_$o)/abs(kb_$o)
+    if kmn > km
+      let km = kmn
+    end
+    if km > kick_peak_pct
+      let kick_peak_pct = km
+    end
+  end
+  foreach o kf0 kf1 kf2 kf3 sf0 sf1
+    meas tran fb_$o find v($o) at=$&tkb
+    meas tran fx_$o max v($o) from=$&te to=$&tka
+    meas tran fn_$o min v($o) from=$&te to=$&tka
+    let km = 100*abs(fx_$o - fb_$o)/abs(fb_$o)
+    let kmn = 100*abs(fn_$o - fb_$o)/abs(fb_$o)
     if kmn > km
       let km = kmn
     end
@@ -120,6 +149,7 @@ else
   echo "kick_rise_lsb = $&kick_rise_lsb"
   echo "kick_fall_pct = $&kick_fall_pct"
   echo "kick_fall_lsb = $&kick_fall_lsb"
+  echo "kick_peak_pct = $&kick_peak_pct"
 end
 .endc
 .end

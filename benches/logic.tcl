@@ -14,7 +14,7 @@
 # output. Its factors put every crossing at least 0.45 LSB from a code boundary at tt; a
 # crossing within 0.1 LSB of one would accept either neighbour (scripts/logic_post.tcl).
 #
-# Then, on the instance of factor 1.102 (code 23 at tt), the cases that a user sees: the
+# Then, on the instance of factor 1.095 (code 23 at tt), the cases that a user sees: the
 # override after done (at once, followed, released), the clock and VREF gone after done (with an
 # override while the clock is stopped), en cycled, the override mid-search and left, the clock
 # stopped mid-search, and VREF absent at en rising. Every event falls in the middle of the
@@ -40,13 +40,13 @@ foreach {n v} [list SIGNOFF_VDD $vdd SIGNOFF_TEMP $temp SIGNOFF_VREF $vref SIGNO
 set T [expr {1.0 / $fclk}]
 
 # the model card fitted at tt by the model bench (nlnk is scaled per case)
-set card [dict create nlnk 3.0801 r0 77907.1 tc_core -0.00124268 rcal 200137 tc_cal -0.00227939 \
-    m_snk 0.99681 m_src 0.99384 m_cal 2.0032 kline 0.034045 vdd0 1.2 t0c 27]
-# core current factors: below code 0 (0.5, 0.7), inside the range with c* at mid-code (0.740 to
-# 1.227: codes 0, 1, 4, 8, 12, 15, 16, 20, 23, 27, 30, 31 at tt) and past code 31 (1.25, 1.5)
-set factors {0.500 0.700 0.740 0.755 0.803 0.866 0.928 0.976 0.991 1.054 1.102 1.165 1.212 1.227
+set card [dict create nlnk 3.07996 r0 77907.1 tc_core -0.00124268 rcal 400233 tc_cal -0.00227892 \
+    m_snk 0.996958 m_src 0.993715 m_cal 1.00806 kline 0.0333712 vdd0 1.2 t0c 27]
+# core current factors: below code 0 (0.5, 0.7), inside the range with c* at mid-code (0.735 to
+# 1.220: codes 0, 1, 4, 8, 12, 15, 16, 20, 23, 27, 30, 31 at tt) and past code 31 (1.25, 1.5)
+set factors {0.500 0.700 0.735 0.751 0.798 0.860 0.923 0.970 0.985 1.048 1.095 1.157 1.204 1.220
              1.250 1.500}
-set fnom 1.102
+set fnom 1.095
 
 # ---- the schedule, in clock cycles: the clock rises at k T; events fall at (n + 0.75) T ----
 proc at {n} { return [expr {($n + 0.75) * $::T}] }

@@ -5,8 +5,8 @@
 * much later) and upto, how far the run goes:
 *   upto = 0  to 0.2 us after done (the run with the logic on kit-cell transistors, the
 *             power-up and brown-out cases): echoes t_done_us, strobes (up to done),
-*             t_strobe4_us, code, kick_pct and kick_lsb (the outputs' move at cal_en's fall),
-*             rcal_ohm; writes done.dat and state.dat (t_done_us, code, strobes, t_strobe4_us)
+*             t_strobe4_us, code, kick_pct, kick_lsb and kick_peak_pct (the outputs' move at
+*             cal_en's fall), rcal_ohm; writes done.dat and state.dat (t_done_us, code, strobes, t_strobe4_us)
 *   upto = 1  to just after the sleep reading (a mismatch sample, logic through d_cosim): also
 *             echoes iq_ua and writes sleep.dat
 *   upto = 2  the whole run (logic through d_cosim at a corner): also writes line.dat, and wave.dat
@@ -69,6 +69,28 @@ vk2 k2 0 0.6
 vk3 k3 0 0.6
 vs0 s0 0 0.6
 vs1 s1 0 0.6
+* each output's current through a first-order filter of 20 ns, 1 V a uA, for the kick figure: at
+* the cal_en edge the outputs carry displacement spikes some tens of ps wide (their gates' channel
+* charge as pb shifts by microvolts, under 0.1 fC), which it takes out; a move over 0.1 us, like
+* the kick of the switched copy (design notes 22), passes it whole
+fk0 0 kf0 vk0 1
+fk1 0 kf1 vk1 1
+fk2 0 kf2 vk2 1
+fk3 0 kf3 vk3 1
+fs0 0 sf0 vs0 1
+fs1 0 sf1 vs1 1
+rkf0 kf0 0 1meg
+rkf1 kf1 0 1meg
+rkf2 kf2 0 1meg
+rkf3 kf3 0 1meg
+rsf0 sf0 0 1meg
+rsf1 sf1 0 1meg
+ckf0 kf0 0 20f
+ckf1 kf1 0 20f
+ckf2 kf2 0 20f
+ckf3 kf3 0 20f
+csf0 sf0 0 20f
+csf1 sf1 0 20f
 * code and done each load a kit buffer input (bench supply, not counted in iq)
 vddl vddl 0 pwl(0 0 {tramp} {vdd} {tdip} {vdd} {tdip+0.2u} {vdip} {tdip+3.2u} {vdip} {tdip+3.4u} {vdd}
 + {tq+94u} {vdd} {tq+96u} 1.08 {tq+107u} 1.08 {tq+109u} 1.32 {tstop} 1.32)
@@ -81,8 +103,9 @@ xbd nbd done vddl 0 sg13g2_buf_1
 * replica of rcal's unit, mismatch off: R_cal = 161 R_unit
 xru ru 0 0 rhigh w=4u l=7.05u m=1 b=0 mm_ok=0
 vru ru 0 5m
-.save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(vdd) v(en) v(xdut.ok) v(xdut.vc)
+.save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(vdd) v(en) v(xdut.ok) v(xdut.xan.vc)
 + i(vk0) i(vk1) i(vk2) i(vk3) i(vs0) i(vs1) i(vsup) i(vru)
++ v(kf0) v(kf1) v(kf2) v(kf3) v(sf0) v(sf1)
 * for the timing diagram only
 .save v(clk) v(vref) v(xdut.strobe) v(xdut.cal_en)
 * The logic on kit stdcells needs chgtol=1e-16 (a cell node's charge swing is about 1 fC: at the
@@ -139,8 +162,9 @@ meas tran c4 find v(code4) at=$&tdone_m
 let code = (c0 gt vh) + 2*(c1 gt vh) + 4*(c2 gt vh) + 8*(c3 gt vh) + 16*(c4 gt vh)
 echo "code = $&code"
 * the cal_en edge after the search (design notes 56): each output's largest move over the 2 us
-* after cal_en falls, against its value 20 ns before it; the worst, in % and in LSB at the held
-* code (1 LSB = 1/(46.5 + code) of the current: the trim's step over R0 (0.75 + 0.5 code/31))
+* after cal_en falls, against its value 20 ns before it, read through the 20 ns filters; the worst,
+* in % and in LSB at the held code (1 LSB = 1/(46.5 + code) of the current: the trim's step over
+* R0 (0.75 + 0.5 code/31)); and the largest unfiltered move, kick_peak_pct
 meas tran tcal when v(xdut.cal_en)=$&vh fall=last
 let tkb = tcal - 20n
 let tka = tcal + 2u
@@ -148,13 +172,27 @@ if tka > tdone_m
   echo "whole: cal_en fell less than 2 us before the at-done reading; no kick figure"
   quit 1
 end
-let kick_pct = 0
+let kick_peak_pct = 0
 foreach o k0 k1 k2 k3 s0 s1
   meas tran kb_$o find i(v$o) at=$&tkb
   meas tran kx_$o max i(v$o) from=$&tcal to=$&tka
   meas tran kn_$o min i(v$o) from=$&tcal to=$&tka
   let km = 100*abs(kx_$o - kb_$o)/abs(kb_$o)
   let kmn = 100*abs(kn_$o - kb_$o)/abs(kb_$o)
+  if kmn > km
+    let km = kmn
+  end
+  if km > kick_peak_pct
+    let kick_peak_pct = km
+  end
+end
+let kick_pct = 0
+foreach o kf0 kf1 kf2 kf3 sf0 sf1
+  meas tran fb_$o find v($o) at=$&tkb
+  meas tran fx_$o max v($o) from=$&tcal to=$&tka
+  meas tran fn_$o min v($o) from=$&tcal to=$&tka
+  let km = 100*abs(fx_$o - fb_$o)/abs(fb_$o)
+  let kmn = 100*abs(fn_$o - fb_$o)/abs(fb_$o)
   if kmn > km
     let km = kmn
   end
@@ -165,6 +203,7 @@ end
 let kick_lsb = kick_pct*(46.5 + code)/100
 echo "kick_pct = $&kick_pct"
 echo "kick_lsb = $&kick_lsb"
+echo "kick_peak_pct = $&kick_peak_pct"
 meas tran rut find i(vru) at=$&tdone_m
 let rcal_ohm = 161*(-5m/rut)
 * the outputs are 3.97/4 of the copy (two cells' current into R_cal); the target is the copy's

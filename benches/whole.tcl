@@ -182,8 +182,8 @@ proc print_figures {pairs} {
 
 # the whole deck's figures, as far as the run went (upto): what it echoes, then whole_post's
 proc whole_figures {dir upto} {
-    set f [echoed $dir [expr {$upto > 0 ? {t_done_us code kick_pct kick_lsb rcal_ohm iq_ua} \
-                                         : {t_done_us code kick_pct kick_lsb rcal_ohm}}]]
+    set f [echoed $dir [expr {$upto > 0 ? {t_done_us code kick_pct kick_lsb kick_peak_pct rcal_ohm iq_ua} \
+                                         : {t_done_us code kick_pct kick_lsb kick_peak_pct rcal_ohm}}]]
     if {[catch {
         lappend f err_pct [whole::worst_err [file join $dir done.dat]]
         if {$upto > 0} { lappend f sleep_err_pct [whole::worst_err [file join $dir sleep.dat]] }
@@ -238,14 +238,15 @@ check_cells $netlist [concat [expr {$kit_run ? [list $kit_logic] : {}}] [list $c
     [expr {$ramp_run ? [list $ramp_body] : {}}]]
 
 # benches/whole.sp's settings: how far it runs, and the supply dip (none: vdip = vdd). The
-# brown-out case dips the supply to 0.9 V for 3 us from 39.6 us after it passes 1.08 V, over the
-# 4th strobe, whose decision (the search's 4th) is then taken below the supply range; its sleep
-# entry comes 40 us later, after the restarted search's done
+# brown-out case dips the supply to 0.9 V for 3 us from 43.6 us after it passes 1.08 V, over the
+# 4th strobe at slow_cold (45.0 us: ok rises 4.2 us after en there, where the monitor's tail waits
+# for its bias line, design notes 56), whose decision (the search's 4th) is then taken below the
+# supply range; its sleep entry comes 40 us later, after the restarted search's done
 proc whole_settings {upto {vdip vdd} {tdip tref+20u} {tlate 0}} {
     return [list ".csparam upto=$upto" ".param vdip='$vdip' tdip='$tdip' tlate='$tlate'"]
 }
 set brownout_vdip 0.9
-set brownout_t0_us 39.6
+set brownout_t0_us 43.6
 set brownout_tlate 40u
 
 # At a corner the d_cosim deck (and, at the corner --ramp-at names, the 1 ms ramp case through

@@ -13,6 +13,18 @@
 *   code0..4 done    held code and done flag
 .subckt gannet_bias vdd vss en clk vref ovr_en trim_ovr0 trim_ovr1 trim_ovr2 trim_ovr3 trim_ovr4
 + isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 code0 code1 code2 code3 code4 done
+* the analog cells (below)
+xan vdd vss en vref cal_en strobe code0 code1 code2 code3 code4 ok cmp
++ isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 gannet_analog
+* successive-approximation logic on kit stdcells
+xsar clk en ok ovr_en trim_ovr0 trim_ovr1 trim_ovr2 trim_ovr3 trim_ovr4 cmp
++ code0 code1 code2 code3 code4 done cal_en strobe vdd vss gannet_sar
+.ends gannet_bias
+
+* The analog cells as wired in gannet_bias, also placed alone by the benches that drive cal_en,
+* strobe and the code themselves (benches/kick.sp).
+.subckt gannet_analog vdd vss en vref cal_en strobe code0 code1 code2 code3 code4 ok cmp
++ isnk0 isnk1 isnk2 isnk3 isrc0 isrc1
 * self-biased core and its two-stage start-up
 xcore vdd vss en pb nb nc rs inj core
 xsu vdd vss en pb nb inj okc startup
@@ -38,7 +50,4 @@ xwpc pc vss cparasitic c=30f
 * comparator: vc against vref
 xpre vdd vss cal_en pc vc vref outp outn preamp
 xlat vdd vss strobe outp outn cmp latch
-* successive-approximation logic on kit stdcells
-xsar clk en ok ovr_en trim_ovr0 trim_ovr1 trim_ovr2 trim_ovr3 trim_ovr4 cmp
-+ code0 code1 code2 code3 code4 done cal_en strobe vdd vss gannet_sar
-.ends gannet_bias
+.ends gannet_analog

@@ -1,8 +1,9 @@
 # tcltest cases for scripts/logic_post.tcl (the logic bench's judgement).
 # Inputs: tests/cases/logic/*.ev, hand-written events that expand_events below turns into a
 # trace of the deck's form (rows at each edge's ends, 10 ns edges, levels times the supply), and
-# hand-written traces (*.dat) that must fail. The model card is the one that the logic bench
-# types in (fitted at tt by the model bench).
+# hand-written traces (*.dat) that must fail. The model card is one that the logic bench typed
+# in before the calibration copy stayed on (fitted at tt by the model bench then: m_cal 2 into
+# 200 kOhm); the cases' known answers are worked out from it, and it stays a valid card.
 package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
