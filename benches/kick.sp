@@ -11,7 +11,7 @@
 * current, the trim's step). The output currents are read through a first-order filter of 20 ns
 * (a current-controlled source into 1 MOhm and 20 fF, 1 V a uA): at an edge the outputs carry
 * displacement spikes some tens of ps wide, the charge that their gates' channel moves as pb
-* shifts by microvolts (under 0.1 fC), which the filter takes out; a move over 0.1 us, like the
+* shifts by microvolts (under 0.001 fC), which the filter takes out; a move over 0.1 us, like the
 * kick of the switched copy (design notes 22), passes it whole. The unfiltered peak is printed too.
 *   kick_rise_pct, kick_rise_lsb   at cal_en rising (filtered)
 *   kick_fall_pct, kick_fall_lsb   at cal_en falling (filtered)

@@ -71,7 +71,7 @@ vs0 s0 0 0.6
 vs1 s1 0 0.6
 * each output's current through a first-order filter of 20 ns, 1 V a uA, for the kick figure: at
 * the cal_en edge the outputs carry displacement spikes some tens of ps wide (their gates' channel
-* charge as pb shifts by microvolts, under 0.1 fC), which it takes out; a move over 0.1 us, like
+* charge as pb shifts by microvolts, under 0.001 fC), which it takes out; a move over 0.1 us, like
 * the kick of the switched copy (design notes 22), passes it whole
 fk0 0 kf0 vk0 1
 fk1 0 kf1 vk1 1

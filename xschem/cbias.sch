@@ -35,5 +35,6 @@ N 300 260 300 360 {}
 T {Mnb: NMOS copy of the core's diode Mn1 (30/3), 1/8 of
 its W at the same L: 0.125 uA at tt, tracking the core
 over the corners. Its drain overlap (about 1 fF) is all
-that couples a pc kick onto nb: 0.1 fC for 0.1 V, against
-about 10 pF of gate on nb. Off with the core (en = 0).} 460 220 0 0 0.2 0.2 {}
+that couples a pc kick onto nb, and through the core onto
+pb: pc moves about 30 mV at a cal_en edge at tt, so about
+0.03 fC (pb's budget: 4 fC an edge). Off with the core.} 460 220 0 0 0.2 0.2 {}

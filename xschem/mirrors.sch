@@ -122,7 +122,13 @@ into rcal (161 units, 0.40 MOhm at tt: vc = VREF at the target) and
 matches like eight cells: 320 um2, sigma(source/copy) 0.32% at
 slow_cold by hand (0.35% with the switched four-cell copy). The
 outputs' scale: a source is 3.97/4 of the copy, a sink the same
-through the feed. One cell into four times rcal drew 0.5 uA less
+through the feed. Charge onto pb at a cal_en edge, at tt: nothing
+on pb switches; vc moves about 20 mV as the preamp's tail switches
+(its input pair's kickback), through the bottom units' gate-drain
+overlap (about 4 fF): 0.08 fC. With cbias's 0.03 fC, about 0.1 fC
+against the 4 fC budget (0.5 LSB); pb moved 18 uV at the edges in
+a scratch run of the kick bench at tt, 0.1 fC on its 5.3 pF.
+One cell into four times rcal drew 0.5 uA less
 but rcal's own capacitance slowed the comparator's input past the
 settling row (design notes 56).} 640 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1620 80 0 0 {name=Mf1 l=10u w=3.97u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -41,7 +41,9 @@ N -120 140 220 140 {}
 N 100 180 280 180 {}
 C {lab_wire.sym} 240 180 0 1 {name=l2 lab=tl}
 T {MT1, MT2: tail on pc, the calibration bias line
-(cbias), not on pb: their switching kicks pc alone.
+(cbias), not on pb: their switching kicks pc alone
+(pb's charge budget at a cal_en edge: 0 fC from here;
+pc moves about 30 mV at tt, see cbias).
 2/5 each, the W/L of two core units at pc's current
 density: 1.0 uA at tt (0.7 slow_cold, 1.6 fast_hot);
 the tail needs no matching} 400 30 0 0 0.2 0.2 {}

@@ -49,7 +49,8 @@ C {lab_pin.sym} 420 -530 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 420 -500 0 1 {name=l6 lab=vdd}
 T {MT: tail, a quarter of the core's 4/10 unit, on pc
 (cbias), not on pb: 0.12 uA at tt (0.09 slow_cold,
-0.2 fast_hot); its switching kicks pc alone} 460 -560 0 0 0.2 0.2 {}
+0.2 fast_hot); its switching kicks pc alone (pb's
+charge budget at a cal_en edge: 0 fC from MT and M6)} 460 -560 0 0 0.2 0.2 {}
 N 420 -470 420 -430 {lab=tl}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=MS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -400 0 1 {name=l7 lab=vdd}

@@ -420,3 +420,51 @@ fast_hot, run on 2026-12-25/26.
     layout/startup.tcl calls the generator with doports 0. The rule script now counts, for each
     drawn cell, the labels other than its ports' on metal in the top cell (0 for each cell; 60
     on the old start-up), and rows hold each at 0.
+
+## The quiet calibration path
+
+56. **cal_en's edges kicked pb** (design review DR-13; note 22: 20 mV on pb, the sources 22 %
+    low 0.1 us after cal_en fell). Cause: the switched four-cell calibration copy moved about
+    96 fC onto pb at each edge, the preamp's and the monitor's tails about 12 fC each, against
+    about 4 fC for 0.5 LSB. Fix: nothing on pb or the sinks' lines switches with cal_en. The
+    copy is always on; the preamp's tail and the monitor's tail and pull-up mirror from a bias
+    line of their own, pc (cbias: an NMOS copy of the core's diode, 1/8 of its W, into a 1/10
+    PMOS diode, 0.125 uA at tt), whose kick reaches nb only through one device's gate-drain
+    overlap; cal_en now switches the comparator and the monitor alone. To keep the quiescent
+    current within 5 uA at tt with the copy on, the nref feed went from 2 uA to 1 uA (two feed
+    cells into two half nref units, the sinks 1:1). First attempt, as the architecture planned:
+    one cell into four times rcal (322 units, 0.80 MOhm): 16-LSB settling 6.13 us at slow_cold
+    against the settling row's 6 us (sim codestep, schematic; 4.69 us before). In scratch copies
+    of that deck an ideal 0.70 MOhm in place of rcal gave 3.87 us and rcal without the preamp's
+    gate 4.87 us: rcal's own capacitance (322 units of rhigh over the field) put a pole at the
+    comparator's input. Kept: two cells' current (1 uA at tt) into twice rcal (161 units,
+    0.40 MOhm), the copy made of eight cells as four series strings of two (each string a 4/20
+    device), so it matches like eight cells (sigma of source against copy 0.79 of a cell's,
+    against 0.87 with the switched four-cell copy). Scratch runs: 4.5 us with two parallel cells,
+    5.35 us with the eight-cell copy (more gate on pb); sim codestep at slow_cold: 5.39 us on the
+    schematic. The outputs are 3.97/4 of the copy; the whole bench's target is VREF/R_cal. The
+    logic keeps the comparator on for 4 cycles after the 5th decision, so the last code step has
+    settled when cal_en falls and its edge moves the outputs by its own kick alone; done still
+    comes 4 cycles later (34 cycles after ok, as before), 4 cycles after cal_en where 8 were
+    needed. A planted fault (tests/faults/preamp_tail_on_pb.patch: the preamp's tail on pb)
+    gives 1.9 and 1.2 LSB at the two edges at tt (kick bench, schematic) and is caught.
+57. **The first kick figures read 0.55 to 0.66 LSB with nothing on pb switching.** The whole
+    deck's move at cal_en falling was 0.86 % at tt; the kick bench's at cal_en rising 1.05 %.
+    Cause: spikes some tens of ps wide on the outputs at the edge (and, in the kick bench's
+    first version, at a strobe 2 us after it): as pb shifts by a microvolt within some tens of
+    ps, the outputs' gates move their channel charge (the PSP model's charge partition), up to
+    1 % of the current (about 10 nA) for about 50 ps, under 0.001 fC; the outputs' level moved
+    0.02 % (scratch run of the whole deck at tt with the waveforms written). Fix: the benches read each output through a first-order
+    filter of 20 ns (a current-controlled source into 1 MOhm and 20 fF), which passes any move
+    over 0.1 us, such as the old kick, whole; the unfiltered peak is reported beside the kick
+    rows (cal_kick_peak). The kick bench's first strobe comes 8 us after cal_en rises, as the
+    logic's wait gives it.
+58. **ok came 3 us later at slow_cold**, and done at 71.0 us in place of 67.0 us (sim
+    whole_cosim, schematic): the monitor's tail now waits for pc, which follows the core's nb
+    through cbias's 0.09 uA at slow_cold; ok rose 4.2 us after en (1.04 us at fast_hot, 1.72 us
+    at tt). The brown-out bench's dip, timed over the 4th strobe at slow_cold, moved from
+    39.6 us to 43.6 us after the supply passes 1.08 V (sim brownout --corner slow_cold: code as
+    without the dip, 9 strobes, done at 115.0 us). The calibration row's limit is 100 us.
+59. **The redrawn mirror bank's first GDS had 243 problems** (Magic: parent and child disagree)
+    and a cascode 20.7 um tall running into the PMOS row: the kit generator's w is the width of
+    a finger, and the total had been passed. Fix: 7 and 10 um a finger with nf 2 or 1.
