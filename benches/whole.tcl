@@ -16,10 +16,11 @@
 #   tclsh benches/whole.tcl whole_cosim   benches/whole.sp through d_cosim alone
 #   tclsh benches/whole.tcl powerup       benches/whole.sp through d_cosim to 0.2 us after done: the
 #                                         calibration alone (the VREF tolerance rows set vref)
-#   tclsh benches/whole.tcl brownout      the same, twice side by side: as it is, and with the
-#                                         supply dipped to 0.9 V for 3 us over the 4th strobe;
-#                                         the code difference, the done time, error and strobes
-#                                         of the dipped run, printed with the prefix brownout_
+#   tclsh benches/whole.tcl brownout      the same, twice, one after the other: as it is, and
+#                                         with the supply dipped to 0.9 V for 3 us over the 4th
+#                                         strobe of the first run; the code difference, the done
+#                                         time, error and strobes of the dipped run, printed with
+#                                         the prefix brownout_
 #   tclsh benches/whole.tcl modes         benches/modes.sp through d_cosim
 #   tclsh benches/whole.tcl ramp          benches/ramp.sp through d_cosim
 #
@@ -238,21 +239,21 @@ check_cells $netlist [concat [expr {$kit_run ? [list $kit_logic] : {}}] [list $c
     [expr {$ramp_run ? [list $ramp_body] : {}}]]
 
 # benches/whole.sp's settings: how far it runs, and the supply dip (none: vdip = vdd). The
-# brown-out case dips the supply to 0.9 V for 3 us from 43.6 us after it passes 1.08 V, over the
-# 4th strobe at slow_cold (45.0 us: ok rises 4.2 us after en there, where the monitor's tail waits
-# for its bias line, design notes 56), whose decision (the search's 4th) is then taken below the
-# supply range; its sleep entry comes 40 us later, after the restarted search's done
+# brown-out case dips the supply to 0.9 V for 3 us from 1.4 us before the 4th strobe of the run
+# without the dip, whose decision (the search's 4th) is then taken below the supply range; its
+# sleep entry comes 40 us later, after the restarted search's done. The strobes follow ok, which
+# is asynchronous to the clock, so the first run places the dip (design notes 58)
 proc whole_settings {upto {vdip vdd} {tdip tref+20u} {tlate 0}} {
     return [list ".csparam upto=$upto" ".param vdip='$vdip' tdip='$tdip' tlate='$tlate'"]
 }
 set brownout_vdip 0.9
-set brownout_t0_us 43.6
+set brownout_lead_us 1.4
 set brownout_tlate 40u
 
 # At a corner the d_cosim deck (and, at the corner --ramp-at names, the 1 ms ramp case through
 # d_cosim) run beside the kit-transistor deck, so that the longest runs of the sign-off start
-# together; each is its own ngspice process, one thread each. The brown-out bench runs its dipped
-# deck beside the same deck without the dip, both through d_cosim to done.
+# together; each is its own ngspice process, one thread each. The brown-out bench runs the deck
+# without the dip, then the dipped deck, both through d_cosim to done.
 cd $dir
 file delete -force kit cosim ramp brownout
 set c0 [child_cpu]
@@ -276,18 +277,24 @@ if {$ramp_run} {
     lappend jobs [start_deck $root [file join $dir ramp] "ramp, logic through d_cosim" $cosim_logic \
         $ramp_body {} [list $cosim_check]]
 }
-if {$bench eq "brownout"} {
-    file mkdir brownout
-    compile_vvp $root [file join $dir brownout]
-    lappend jobs [start_deck $root [file join $dir brownout] "brown-out, logic through d_cosim" \
-        $cosim_logic $body [whole_settings 0 $brownout_vdip "tref+${brownout_t0_us}u" $brownout_tlate] [list $cosim_check]]
-}
 if {$kit_run} {
     # the logic's kit cells need the tight charge tolerance (benches/whole.sp, .options)
     lappend jobs [start_deck $root [file join $dir kit] "$bench, logic on kit-cell transistors" \
         $kit_logic $body [concat [whole_settings 0] [list ".options chgtol=1e-16"]]]
 }
 foreach j $jobs { finish_deck $j }
+if {$bench eq "brownout"} {
+    # the dip from brownout_lead_us before the first run's 4th strobe
+    set fs [file join cosim state.dat]
+    if {[catch {whole::value [whole::read1 $fs] $fs t_strobe4_us} t4]} { fail $t4 }
+    set brownout_t0_us [format %.3f [expr {$t4 - $brownout_lead_us}]]
+    file mkdir brownout
+    compile_vvp $root [file join $dir brownout]
+    finish_deck [start_deck $root [file join $dir brownout] "brown-out, logic through d_cosim" \
+        $cosim_logic $body [whole_settings 0 $brownout_vdip "tref+${brownout_t0_us}u" $brownout_tlate] \
+        [list $cosim_check]]
+    lappend jobs brownout
+}
 puts stderr [format "whole.tcl: %d run(s): %.1f s wall, %.1f s CPU" [llength $jobs] \
     [expr {([clock milliseconds] - $t0) / 1000.0}] [expr {[child_cpu] - $c0}]]
 

@@ -129,7 +129,10 @@ foreach {name dx l d s g} {
 
 # ---- PMOS line on pb: unit slots 0..13 between the dummies ----
 set ytop 38.5 ; set yP 40.5
-set straps(p) [dict create vdd 0.9 isrc0 1.5 isrc1 2.1 ical 2.7 nf 3.3 pb 5.3]
+# ical, which moves at each cal_en edge (the preamp's kickback), runs between a vdd shield (vdds,
+# joined to vdd at every vdd column) and the copy's own mid-node straps, away from the outputs'
+# and the feed's straps (design notes 61)
+set straps(p) [dict create vdd 0.9 isrc0 1.5 isrc1 2.1 vdds 2.7 ical 3.3 nf 4.5 pb 5.3]
 dict for {n v} $straps(p) { dict set straps(p) $n [expr {$yP + $v}] }
 set reach(p) {}
 # the copy's mid nodes c1..c4, each on its own short strap on one track
@@ -157,6 +160,7 @@ for {set j 0} {$j < 16} {incr j} {
         r m1 [expr {$c0-0.15}] [expr {$yP+$h-0.44}] [expr {$c0+0.15}] [expr {$yP+$h-0.07}]
         foreach c $cs {
             via 2 $c [dict get $straps(p) vdd]
+            via 2 $c [dict get $straps(p) vdds]
             m2line $c [expr {$yP+$h-0.5}] [expr {$yP+6.28}] ; via 1 $c [expr {$yP+6.28}]
         }
         continue
@@ -170,6 +174,7 @@ for {set j 0} {$j < 16} {incr j} {
             dict lappend mid $net $xc
         } else {
             via 2 $xc [dict get $straps(p) $net]
+            if {$net eq "vdd"} { via 2 $xc [dict get $straps(p) vdds] }
         }
     }
     set g [expr {$c0 + 5.19}]

@@ -25,7 +25,7 @@ independent of the resistor's process and temperature must scale for it.
       └──┬─────────┘◄─────┤ K = 16,  │      │ cal copy, nref, 4 cas-   ◄─┼── isnk[3:0]
          │ okc            │ NMOS cas-│      │ coded NMOS sinks         │ │
   ┌──────┴─────┐ vref     │ coded    │      └──┬───────────────────────┘ │
-  │ supmon:    │◄──       └────┬─────┘         │ ical (cal_en)           │
+  │ supmon:    │◄──       └────┬─────┘         │ ical (always on)        │
   │ okc and    │                │ rs       ┌────┴────┐ vc ┌────────┐  ┌───┴──────┐
   │ vdd > 1.02 │           ┌────┴─────┐    │ rcal    ├───►│ preamp ├─►│ latch    ├─ cmp
   └──────┬─────┘           │ trim 5 b │    └─────────┘    └───▲────┘  └───▲──────┘

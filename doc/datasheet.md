@@ -27,7 +27,7 @@ the extracted layout or the model.
       └──┬─────────┘◄─────┤ K = 16,  │      │ cal copy, nref, 4 cas-   ◄─┼── isnk[3:0]
          │ okc            │ NMOS cas-│      │ coded NMOS sinks         │ │
   ┌──────┴─────┐ vref     │ coded    │      └──┬───────────────────────┘ │
-  │ supmon:    │◄──       └────┬─────┘         │ ical (cal_en)           │
+  │ supmon:    │◄──       └────┬─────┘         │ ical (always on)        │
   │ okc and    │                │ rs       ┌────┴────┐ vc ┌────────┐  ┌───┴──────┐
   │ vdd > 1.02 │           ┌────┴─────┐    │ rcal    ├───►│ preamp ├─►│ latch    ├─ cmp
   └──────┬─────┘           │ trim 5 b │    └─────────┘    └───▲────┘  └───▲──────┘
@@ -44,16 +44,20 @@ the extracted layout or the model.
   VREF (1.016 V at VREF 0.4 V), so that a search started early on a slow ramp waits for the
   supply; it watches the whole search, and ok falling during it restarts the search.
 - **trim**: R_core = R0 (0.75 + 0.5 code/31), binary rhigh segments shorted by NMOS switches.
-- **mirrors**: the PMOS sources, the calibration copy (switched by cal_en), the nref feed and
-  the four cascoded NMOS sinks, common centroid with dummies.
-- **rcal, preamp, latch**: the calibration resistor and the comparator (a PMOS-input
-  preamplifier and a StrongARM latch with an SR stage); off once cal_en = 0.
+- **mirrors**: the PMOS sources, the calibration copy (always on: nothing on pb switches with
+  cal_en), the nref feed and the four cascoded NMOS sinks, common centroid with dummies.
+- **rcal, preamp, latch**: the calibration resistor, which the copy feeds at all times, and the
+  comparator (a PMOS-input preamplifier and a StrongARM latch with an SR stage), off once
+  cal_en = 0.
+- **cbias** (not in the diagram): the calibration bias line pc, always on, an NMOS copy of the
+  core's nb into a PMOS diode; the preamp's and the supply monitor's switched tails mirror from
+  it, so that their edges do not reach pb or the sinks' lines.
 - **sar**: the search logic, synthesised to the kit's sg13g2 standard cells; it gates its own
   clock once done.
 
 Core, startup and mirrors are drawn and extracted (capacitance only); sign-off simulates their
-extraction in every bench that uses them. trim, rcal, supmon, preamp, latch and the logic are
-simulated from their schematics (the logic from its synthesised netlist).
+extraction in every bench that uses them. trim, rcal, cbias, supmon, preamp, latch and the logic
+are simulated from their schematics (the logic from its synthesised netlist).
 
 ## Pins
 

@@ -462,9 +462,29 @@ fast_hot, run on 2026-12-25/26.
 58. **ok came 3 us later at slow_cold**, and done at 71.0 us in place of 67.0 us (sim
     whole_cosim, schematic): the monitor's tail now waits for pc, which follows the core's nb
     through cbias's 0.09 uA at slow_cold; ok rose 4.2 us after en (1.04 us at fast_hot, 1.72 us
-    at tt). The brown-out bench's dip, timed over the 4th strobe at slow_cold, moved from
-    39.6 us to 43.6 us after the supply passes 1.08 V (sim brownout --corner slow_cold: code as
-    without the dip, 9 strobes, done at 115.0 us). The calibration row's limit is 100 us.
+    at tt), near a clock edge. The brown-out bench placed its dip at a fixed time over the 4th
+    strobe: with the extracted cells ok caught the edge before (the 4th strobe at 43.0 us, not
+    45.0 us) and the bench failed its own check (sign-off run of 4349369). Fix: the bench runs the
+    power-up without the dip first and places the dip 1.4 us before that run's 4th strobe; the
+    dipped run follows it. The calibration row's limit is 100 us.
 59. **The redrawn mirror bank's first GDS had 243 problems** (Magic: parent and child disagree)
     and a cascode 20.7 um tall running into the PMOS row: the kit generator's w is the width of
     a finger, and the total had been passed. Fix: 7 and 10 um a finger with nf 2 or 1.
+60. **The supply monitor let ok through at 0.896 V** (slow_cold, VREF 0.38 V, sign-off run of
+    4349369: supply_monitor_vref_low missed, 0.955 V at least). On the bench's ramp the core
+    started late, at 0.87 V; pc then fell and the monitor's tail turned on from fully off, and
+    d2, which carries only M5's gate where d1 carries M3's and M4's, outran the mirror: M5 pulled
+    pgb low for 0.5 us and ok rose (scratch run with the monitor's nodes written). With the tail
+    on pb, as before, the tail was already half on when the core started, and the same run read
+    0.9685 V. Tried in scratch copies of that run: cbias at twice the current, 0.884 V; 20 to
+    100 fF on d2, 0.970 to 0.973 V; an NMOS gate of 2 um2 on d2, 0.899 V; of 5 um2, 0.970 V. Kept:
+    MC, a 1/10 NMOS gate on d2 (10 um2, twice the least that worked), 0.9708 V there.
+61. **The extracted mirror bank kicked the outputs at cal_en's edges** (kick_rise 0.54 to 0.71 LSB
+    at every corner; the power-up's kick peak 43 %, 0.21 LSB filtered at slow_cold; sign-off run
+    of 4349369) where its schematic gave 0.02 to 0.04 LSB. Cause: the redrawn bank ran ical's
+    strap between isrc1's and nf's over the whole row, 27 fF to each in the extraction; vc moves
+    about 20 mV at an edge (the preamp's kickback), and nf moves nref and the sinks. Fix: ical
+    between a vdd shield strap (joined to vdd at every vdd column) and the copy's own mid-node
+    straps, and nf moved up beside pb: 6 fF to nf, 3 fF to pb, none to an output in the
+    extraction; kick bench, extracted: 0.020 / 0.042 / 0.028 LSB at cal_en rising, 0.014 / 0.020 /
+    0.015 LSB falling (sim kick at tt, slow_cold, fast_hot, before note 60's MC).

@@ -20,8 +20,10 @@ Power-up, as the logic and the whole-circuit benches run it:
 5. 2 cycles to synchronise ok, 4 cycles of settling at code 16, 5 bits of 4 cycles. ok falling
    at any time before the 5th decision is taken sends the search back to its wait (a supply
    dip), so that no decision is kept that was taken below the supply range.
-6. cal_en falls; 8 more cycles for the outputs to settle.
-7. done rises, and VREF and the clock may go.
+6. 4 cycles for the last code step to settle, the comparator still on; then cal_en falls,
+   which switches the comparator and the monitor off (the calibration copy stays on, and
+   nothing on pb or the sinks' lines switches with it).
+7. 4 cycles later done rises, and VREF and the clock may go.
 
 With a 1 us ramp done rises 67.0 us after the supply passes 1.08 V at every corner in the CI
 run; in the schematic run it rose one clock cycle later at slow_cold (69.0 us). Code 0 or 31
@@ -159,11 +161,13 @@ Earlier clean-clone runs:
 
 ## Files
 
-- `xschem/` the leaf cells: core, startup, supmon, mirrors, preamp and latch are wired xschem
-  schematics, the source of their netlists; the regular arrays trim and rcal are typed out by
+- `xschem/` the leaf cells: core, startup, cbias, supmon, mirrors, preamp and latch are wired
+  xschem schematics, the source of their netlists; the regular arrays trim and rcal are typed out by
   `scripts/spice2sch.py` from `xschem/src/`, which `scripts/gen_resistors.py` writes.
-- `spice/gannet_bias.spice` the hand-written top level.
-- `layout/` the Magic Tcl scripts of the drawn cells (core, startup, mirrors). `make` writes
+- `spice/gannet_bias.spice` the hand-written top level: gannet_bias, the analog cells
+  (gannet_analog, which the kick bench also places alone) and the logic.
+- `layout/` the Magic Tcl scripts of the drawn cells (core, startup, mirrors), which share their
+  drawing helpers (box, via, strap, tap, pin) in `layout/draw.tcl`. `make` writes
   their GDS into build/gds, and `scripts/rhigh_marks.py` then adds the nSD and EXTBlock layers
   that Magic leaves off the kit's rhigh resistors, by the kit's own Magic rules, without which
   LVS sees no resistor. `signoff/CELL.toml` signs each off, with the corners of
@@ -182,7 +186,8 @@ Earlier clean-clone runs:
 - `tests/` the tcltest cases, `tests/rules_test.py`, and in `tests/faults/` the planted faults:
   the supply monitor's tap, the start-up's tie strip, a trim segment a unit short (which the
   model bench's fit shows), the search's last decision ignoring cmp (which the logic's bench
-  around the model catches), and the unknown logic output of `make unknown-test`.
+  around the model catches), the search deaf to a supply dip (the brown-out bench), the
+  preamp's tail on pb (the kick bench), and the unknown logic output of `make unknown-test`.
 - `signoff/` the configurations, the locked limits, the crossings configuration and the pending
   list.
 - `doc/` the datasheet (datasheet.md) with its curves (curve_*.png), the design review table

@@ -1,0 +1,40 @@
+# gannet-bias: accuracy budget
+
+The budget of the outputs' accuracy after calibration (the specification's 4 %, stretch 3 %),
+redone for the calibration copy that stays on (design review DR-13, design notes 56), beside the
+architecture's budget for the switched copy, and the rows that show it with mismatch samples.
+
+The copy is eight core cells (4/10 PMOS, the sources' unit) as four series strings of two, so
+it carries two cells' current, 1 uA at tt, into rcal of 161 rhigh units (twice the old 80.5,
+0.40 MOhm at tt), and matches like eight cells. A source is two cells of 3.97/10 and the nref
+feed two more; the nref diode is two half units, one sink's size in all. The outputs are
+3.97/4 of the copy, which centres the search's one-sided quantization error.
+
+## By hand
+
+sigma_u is the relative sigma of one cell's current, sigma_n that of one sink's NMOS stack, both
+at slow_cold where gm/I is highest. The sign-off's matching rows give them: a source over a
+source is two cells against two, sigma = sigma_u; a sink over a sink is one stack against one,
+sigma = sqrt(2) sigma_n. With the architecture's aims, sigma_u = 0.4 % and sigma_n = 0.27 %
+(sigma(sink/nref) 0.33 % with two nref units):
+
+| term | switched four-cell copy (architecture) | eight-cell copy, always on | means |
+|---|---|---|---|
+| quantization (1 LSB = 1.6 % of R0, 2.1 % at code 0) | +-1.05 % | +-1.05 % | outputs 3.97/4 of the copy |
+| comparator offset, 3 sigma | 0.6 % | 0.6 % | preamp pair 80/2 each |
+| PMOS source against the copy, 3 sigma | 1.2 % (sqrt(1/2 + 1/4) sigma_u = 0.35 %: 1.04 %) | sqrt(1/2 + 1/8) sigma_u = 0.32 %: 0.95 % | eight cells against a source's two |
+| NMOS sink against the copy, 3 sigma | 1.5 % (feed 0.28 %, nref 0.33 %: 1.30 %) | feed against copy 0.32 %, sink against nref sqrt(2) sigma_n = 0.38 %: 0.50 %, 1.49 % | two feed cells; nref one sink's size (the feed halved for the quiescent current) |
+| rcal mismatch, 3 sigma | 0.45 % | 0.32 % | 161 units, twice the area |
+| VDS of the copy (vc 0.4 V) against the outputs (0.6 V) | 0.3 % | 0.3 % or less | a copy string is a 4/20 device |
+| injectors (weak: change only; strong: leakage) | 0.2 % | 0.2 % | |
+| settling at each decision; sleep entry | 0.3 % | 0.1 % | the copy no longer switches at sleep entry; the kick at cal_en falling is 0.01 to 0.02 LSB (whole bench) |
+| systematic + random (RSS) | about 1.9 % + 1.8 %: 3.7 % | sources 1.65 % + 1.17 %: 2.8 %; sinks 1.65 % + 1.64 %: 3.3 % | |
+
+The one-cell copy that the architecture first named (one cell into four times rcal) would have
+put the source against the copy at sqrt(1/2 + 1) sigma_u = 0.49 %, 1.47 % at 3 sigma, and the
+sink at 1.86 %; it was left for its settling (design notes 56), and the eight-cell copy is
+better matched than either.
+
+## With the samples
+
+SAMPLES_PLACEHOLDER
