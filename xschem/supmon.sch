@@ -90,19 +90,19 @@ C {lab_pin.sym} 540 -180 0 0 {name=l14 lab=cenb}
 C {lab_pin.sym} 580 -180 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 580 -150 0 1 {name=l16 lab=vss}
 T {MP: d2 to vss while off} 500 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -20 0 0 {name=MC l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -20 0 0 {name=MC l=5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -20 0 0 {name=l40 lab=d2}
 C {lab_pin.sym} 580 -50 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 580 -20 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} 580 10 0 1 {name=l43 lab=vss}
-T {MC: gate on d2 (a capacitor, 10 um2): d1 carries the
-gates of M3 and M4, d2 only M5's, so when the tail turns
-on d2 outran the mirror and M5 pulled pgb low for 0.5 us:
-ok rose at 0.896 V at slow_cold, VREF 0.38 V, when the
-core started late on the bench's ramp (design notes 60).
-5 um2 is the least that held d2 down there; that case then
-read 0.9708 V against 0.9685 V with the tail on pb
-(scratch runs of the supmon bench, extracted core).} 640 -60 0 0 0.2 0.2 {}
+T {MC: gate on d2 (a capacitor, 1/5, 5 um2): d1 carries
+the gates of M3 and M4, d2 only M5's, so when the tail
+turned on from fully off d2 outran the mirror and M5
+pulled pgb low for 0.5 us: ok rose at 0.896 V at
+slow_cold, VREF 0.38 V, where the core started late on
+the bench's ramp. 2 um2 did not hold d2 down; 10 um2
+slowed d2's fall in a dip past the 5th decision's edge
+(design notes 60).} 640 -60 0 0 0.2 0.2 {}
 N 580 -210 640 -210 {lab=d2}
 N 640 -210 640 -180 {lab=d2}
 N 640 -180 680 -180 {lab=d2}

@@ -477,8 +477,14 @@ fast_hot, run on 2026-12-25/26.
     pgb low for 0.5 us and ok rose (scratch run with the monitor's nodes written). With the tail
     on pb, as before, the tail was already half on when the core started, and the same run read
     0.9685 V. Tried in scratch copies of that run: cbias at twice the current, 0.884 V; 20 to
-    100 fF on d2, 0.970 to 0.973 V; an NMOS gate of 2 um2 on d2, 0.899 V; of 5 um2, 0.970 V. Kept:
-    MC, a 1/10 NMOS gate on d2 (10 um2, twice the least that worked), 0.9708 V there.
+    100 fF on d2, 0.970 to 0.973 V; an NMOS gate of 2 um2 on d2, 0.899 V; of 5 um2, 0.970 V. A
+    1/10 gate (10 um2) read 0.9708 V there, but slowed d2's fall in the brown-out bench's dip
+    (0.16 V/us at slow_cold): ok stayed high past the 4th decision, 5 strobes, code 2 off,
+    3.3 % (sim brownout --corner slow_cold). Kept: MC, a 1/5 NMOS gate on d2 (5 um2): brown-out
+    9 strobes, the code as without the dip (scratch copies with 2.5 and 5 um2 alike); supmon
+    bench at every corner and VREF, 10 samples at each end: 0.9610 to 1.0749 V, every row met
+    (sim supmon, extracted core and start-up). The window between the two bounds (2 and 10 um2)
+    is narrow; the drawn monitor (fifth stage) must keep d2's own capacitance as it is here.
 61. **The extracted mirror bank kicked the outputs at cal_en's edges** (kick_rise 0.54 to 0.71 LSB
     at every corner; the power-up's kick peak 43 %, 0.21 LSB filtered at slow_cold; sign-off run
     of 4349369) where its schematic gave 0.02 to 0.04 LSB. Cause: the redrawn bank ran ical's
