@@ -130,7 +130,10 @@ if upto = 0
   let tend = tsleep
   stop when v(done) > $&vh
 end
-tran 20n $&tend
+* uic: the supply starts at 0 V, so the run starts from every node at 0 V; the unpowered
+* circuit's DC operating point (all but VREF at 0 V) once took ngspice's transient fallback after
+* its three DC methods failed (design notes 62)
+tran 20n $&tend uic
 meas tran tdone when v(done)=$&vh rise=1
 let t_done_us = (tdone - tref)*1e6
 echo "t_done_us = $&t_done_us"

@@ -8,8 +8,10 @@ across a calibration resistor R_cal of the same rhigh unit, equals the chip's re
 (0.4 V). The code is then held in flip-flops: four NMOS sinks and two PMOS sources keep their
 current through sleep with VREF and the clock off.
 
-Each output is VREF / (2 R_cal), scaled by (1 - LSB/2), with R_cal the kit's value of the
-calibration resistor at the process corner and temperature: 1 uA at typical, about 0.70 uA at
+Each output is VREF / R_cal, scaled by (1 - LSB/2), with R_cal the kit's value of the
+calibration resistor (161 rhigh units, 0.40 MOhm at typical) at the process corner and
+temperature: the calibration copy, always on, carries VREF / R_cal, and each output is 3.97/4 of
+it. That is 1 uA at typical, about 0.70 uA at
 slow_cold and 1.5 uA at fast_hot. The outputs follow VREF over the resistor, not a fixed current;
 a system that needs a current independent of the resistor's process and temperature must scale
 for it (see Drift).
@@ -115,8 +117,10 @@ The sequence in words:
    before the 5th decision is taken (a supply dip), the search goes back to its wait and starts
    again once ok is back: no decision taken below the supply range is kept (Supply dips,
    below).
-4. cal_en falls after the last decision; 8 cycles later done rises. From then on VREF and the
-   clock may go: the code is held, and the outputs keep their current (accuracy in sleep with
+4. 4 cycles after the last decision cal_en falls: the comparator and the supply monitor turn
+   off, and nothing that feeds the outputs switches (the calibration copy stays on, and the
+   comparator's and the monitor's tails mirror from their own bias line); 4 cycles later done
+   rises. From then on VREF and the clock may go: the code is held, and the outputs keep their current (accuracy in sleep with
    VREF at 0 V and the clock stopped, within 1.2 % at every corner in the CI run).
 
 done rises with the 34th rising clock edge after ok: 66 to 68 us after ok at 500 kHz, as ok
@@ -158,7 +162,7 @@ extracted cells and the schematic run, same results):
   falling at any time before the 5th decision is taken (the monitor has the cycle between a
   strobe and its decision's edge, 2 us, to see a dip) sends the search back to its wait at
   code 16; it runs again once ok is back, and done comes 34 cycles after that. A dip after the
-  5th decision is not seen (cal_en has turned the monitor off) and cannot move the code. Brown-out
+  5th decision is ignored (no decision is left to take) and cannot move the code. Brown-out
   bench (whole circuit, logic through d_cosim, slow_cold, CI run of a65b533, extracted cells):
   the supply dipped to 0.9 V for 3 us over the 4th strobe; the search restarted (9 strobes
   before done), ended on the code it finds without the dip (6), 1.16 % off at done, and done
@@ -186,7 +190,7 @@ bcs) unless the row says samples; typ is tt. Outputs held at 0.6 V.
 
 | parameter | condition | limit | min | typ | max | run, view |
 |---|---|---|---|---|---|---|
-| sink current after calibration | 0.1 us after done | VREF / (2 R_cal) (1 - LSB/2) | 0.697 uA | 1.009 uA | 1.519 uA | CI whole, extracted |
+| sink current after calibration | 0.1 us after done | VREF / R_cal (1 - LSB/2) | 0.697 uA | 1.009 uA | 1.519 uA | CI whole, extracted |
 | source current after calibration | 0.1 us after done | as above | 0.697 uA | 1.006 uA | 1.508 uA | CI whole, extracted |
 | held code | | | 6 | 16 | 24 | CI whole, extracted |
 | accuracy, worst output | at done and in sleep (VREF 0 V, clock stopped) | 4 % (stretch 3 %) | 0.58 % | 0.95 % | 1.16 % | CI whole, extracted |

@@ -494,3 +494,10 @@ fast_hot, run on 2026-12-25/26.
     straps, and nf moved up beside pb: 6 fF to nf, 3 fF to pb, none to an output in the
     extraction; kick bench, extracted: 0.020 / 0.042 / 0.028 LSB at cal_en rising, 0.014 / 0.020 /
     0.015 LSB falling (sim kick at tt, slow_cold, fast_hot, before note 60's MC).
+62. **A powerup run at slow_cold with VREF 0.38 V was voided at its operating point** (sign-off
+    runs of 4349369 and of the commit after note 60's MC): with the supply at 0 V and VREF at
+    0.38 V, ngspice's dynamic and true gmin stepping and its source stepping all failed, and its
+    transient fallback found the point; the bench counts that as a failure (note 29). The run's
+    figures were whole: code 9, done at 69.0 us. Fix: the whole deck starts its transient from
+    every node at 0 V (uic), the state of an unpowered circuit, where the supply also starts:
+    the same deck then gave code 9 and done at 69.0073 us, as with the fallback (scratch copy).
