@@ -4,8 +4,8 @@ gannet-bias: design review table
 The one table of every review finding: the design review of the plan (DR-1 to DR-10), its second
 round (DR-11, DR-12), the second review's two cases, the review of the first whole circuit (RV-1
 to RV-6), the cases found at the crossings (XR-1 to XR-3), the review of the built specification
-(RV-7 to RV-9), and the third round on the plan's next stages (DR-13 to DR-17, open: they belong
-to the quiet calibration path and the re-calibration on wake, not built yet). Each row gives the
+(RV-7 to RV-9), and the third round on the plan's next stages (DR-13, the quiet calibration
+path, closed; DR-14 to DR-17, open: they belong to the re-calibration on wake, not built yet). Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 Runs: "CI" is ``signoff run signoff/gannet.toml`` inside ``.ci/run`` on a clean clone (its date and
@@ -234,12 +234,19 @@ their C-only extraction and the other cells from the schematic.
    * - DR-13
      - No listed means brings the cal_en kick on pb to 0.5 LSB inside the quiescent limit (about
        120 fC at each edge against 4 fC; 20 mV measured, design notes 22)
-     - high (open)
-     - the plan's fix: the calibration copy always on as one unit into an R_cal four times larger,
-       the preamp's tail and the monitor's bias not switched on pb, a charge budget on pb;
-       quiescent at most 5 uA at tt with it
-     - not built; its rows (the kick on every output at each cal_en edge, every corner; quiescent
-       at tt) come with the quiet calibration path
+     - high (closed)
+     - nothing on pb or the sinks' lines switches with cal_en: the calibration copy always on,
+       eight core cells as four series strings (two cells' current) into rcal of 161 units; the
+       preamp's and the monitor's tails on their own bias line pc (cbias); the nref feed halved
+       to 1 uA for the quiescent current; cal_en falls 4 cycles after the last decision. The
+       plan's one cell into four times rcal was tried first and missed the settling row (6.13
+       against 6 us); the charge budget stands beside the devices (about 0.1 fC an edge at tt).
+       Design notes 56 to 62, the budget in gannet-bias: accuracy budget
+     - rows cal_kick (whole bench, the power-up's cal_en fall, every corner: 0.016 / 0.011 /
+       0.020 LSB), kick_rise and kick_fall (kick bench, both edges, every corner: at most 0.042
+       and 0.020 LSB), cal_kick_peak (reported), quiescent at tt (4.41 uA) and quiescent_corners
+       (3.01 / 7.57 uA), CI; the planted fault preamp_tail_on_pb (the preamp's tail on pb) caught
+       by kick_rise; accuracy_mismatch, accuracy_slow_cold, matching and code_margin met
    * - DR-14
      - The tracking's end rule moves the code on the commonest wake (strobe 1, step up, strobe 0,
        step back: a 1.4-2.2 % dip for a step's time)

@@ -45,7 +45,7 @@ plot tab using 1:(lane(0) + h*$2/vs) with lines lc rgb "black", \
      tab using 1:(lane(8) + h*$9) with lines lc rgb "black", \
      marks using 1:(strcol(2) eq "ok" ? NaN : -0.3):(0):(strcol(2) eq "en" || strcol(2) eq "done" ? 9.55 : strcol(2) eq "sleep" ? 9.0 : 10.2) \
            with vectors nohead dt 2 lc rgb "#0050b0", \
-     marks using ($1+0.5):(strcol(2) eq "strobe1" || strcol(2) eq "calen" || strcol(2) eq "done" ? 10.1 : NaN):3 \
+     marks using ($1+0.5):(strcol(2) eq "strobe1" || strcol(2) eq "done" ? 10.1 : NaN):3 \
            with labels left font "sans,7" tc rgb "#0050b0", \
-     marks using ($1-0.5):(strcol(2) eq "sleep" ? lane(2)+0.5 : NaN):3 \
+     marks using ($1-0.5):(strcol(2) eq "sleep" ? lane(2)+0.5 : strcol(2) eq "calen" ? 10.1 : NaN):3 \
            with labels right font "sans,7" tc rgb "#0050b0"

@@ -11,10 +11,10 @@ held: four NMOS sinks and two PMOS sources keep their current through sleep with
 clock off.
 
 The outputs are 1 uA at typical and track VREF over R_cal, not a fixed current: each is
-VREF / (2 R_cal), scaled by (1 - LSB/2), with R_cal the kit's value of the calibration resistor
-at the corner and temperature. In the CI run below R_cal was 200, 290 and 132 kOhm and the sinks
-carried 1.009 uA at tt, 0.697 uA at slow_cold and 1.519 uA at fast_hot (extracted core, start-up
-and mirror bank). The core itself runs 1 uA a branch at tt. A system that needs a current
+VREF / R_cal, scaled by (1 - LSB/2), with R_cal the kit's value of the calibration resistor at
+the corner and temperature (the calibration copy, always on, carries VREF / R_cal). In the CI run
+below R_cal was 400, 580 and 264 kOhm and the sinks carried 0.993 uA at tt, 0.683 uA at
+slow_cold and 1.519 uA at fast_hot (extracted core, start-up and mirror bank). The core itself runs 1 uA a branch at tt. A system that needs a current
 independent of the resistor's process and temperature must scale for it.
 
 ```
@@ -51,88 +51,98 @@ sequence and the curves are in [gannet-bias: datasheet](doc/datasheet.md).
 ## Results
 
 Runs on this machine on 2026-12-26:
-- **CI**: `signoff run signoff/gannet.toml` inside `.ci/run` on a clean clone of commit a65b533
+- **CI**: `signoff run signoff/gannet.toml` inside `.ci/run` on a clean clone of commit CICOMMIT
   (empty HOME). Core, startup and mirrors are simulated from their C-only extraction (the layout
   keys in signoff/gannet.toml), the other cells from the schematic. signoff's own table labels
   these rows "met on the schematic"; the netlists in each run's folder (cells.spice) are the
   extracted ones.
-- **sim --schematic**: `signoff sim signoff/gannet.toml startup restart whole compliance match
-  stability supmon codestep injector modes ramp offset drift --schematic --samples 0 -j 8` on
-  commit 5da32c9 (its schematics are those of the CI run but for the supply monitor, redrawn
-  since; the rows of the monitor, the brown-out and VREF's tolerance were not in it): every cell
-  from its schematic, the decks of that commit, no mismatch samples. 18 min 50 s of wall time,
-  82 CPU-minutes.
-- **make yield**: the calibration yield on the Verilog-A model (sources of commit 55dbf86): the
-  model bench at each corner, 30 mismatch samples of the match and offset benches, 1000 draws
-  a corner (below, and the datasheet).
+- **make yield**: the calibration yield on the Verilog-A model (below, and the datasheet).
+
+The schematic column of earlier rounds (a `sim --schematic` run of 5da32c9) is left out: its
+cells are not those of this design. The schematic figures met while designing the quiet
+calibration path are in the design notes (56 to 62).
 
 Triplets are tt / slow_cold / fast_hot. Rows marked "project" are the project's own, in
 signoff/gannet.toml; the others are the specification's locked limits.
 
-| row (limit) | schematic (sim --schematic) | extracted (CI) | bench |
-|---|---|---|---|
-| calibration: done after the supply passes 1.08 V (100 us) | 67.0 / 69.0 / 67.0 us | 67.0 / 67.0 / 67.0 us | whole, logic on kit transistors (to done) |
-| held code (16 nominal) | 16 / 6 / 24 | 16 / 6 / 24 | whole |
-| sink current 0.1 us after done (absolute) | 1.009 / 0.697 / 1.519 uA | 1.009 / 0.697 / 1.519 uA | whole |
-| source current 0.1 us after done (absolute) | 1.006 / 0.697 / 1.508 uA | 1.006 / 0.697 / 1.508 uA | whole |
-| function_tt, function: worst output error 0.1 us after done (4%) | 0.95 / 1.16 / 0.58 % | 0.95 / 1.16 / 0.58 % | whole |
-| accuracy: worst error in sleep, VREF 0 V, clock stopped (4%) | 0.95 / 1.16 / 0.58 % | 0.95 / 1.16 / 0.58 % | whole, d_cosim deck (schematic column: kit transistors) |
-| accuracy_mismatch: worst of 10 samples at tt (4%; stretch 3%) | not run | 2.06 % (0.53 to 2.06) | whole, d_cosim |
-| accuracy_slow_cold: worst of 5 samples (4%, project) | not run | 2.72 % (0.74 to 2.72) | whole, d_cosim |
-| line: 1.08 to 1.32 V at the held code (2%) | 0.76 / 1.00 / 1.06 % | 0.76 / 1.00 / 1.06 % | whole, d_cosim deck (schematic column: kit transistors) |
-| quiescent, outputs excluded (5 uA, typical only) | 4.35 uA | 4.35 uA: 4.337 in sleep through d_cosim and the logic's 0.017 (3.00 and 7.35 uA at the other corners, not bound) | whole |
-| bridge_dev: d_cosim against kit transistors, any output (0.1%, project) | 0 / 1.4e-5 / 0 % (also in sleep and at the steps) | 0 / 0 / 0 % (at done) | whole |
-| bridge_code: held code, d_cosim against kit transistors (0, project) | 0 / 0 / 0 | 0 / 0 / 0 | whole |
-| modes at tt, through d_cosim (project): VREF absent: code, done | 31, 1 | 31, 1 | modes |
-| modes: en pulsed after sleep, VREF valid: code change, done | 0, 1 | 0, 1 | modes |
-| modes: override mid-search: code - trim_ovr, done | 0, 1 | 0, 1 | modes |
-| modes: override left: code, done (until en is cycled) | 16, 0 | 16, 0 | modes |
-| ramp_accuracy: 1 ms ramp at fast_hot, en tied to the supply (4%, project) | 0.87 %, code 23 (old monitor) | 0.77 %, code 23, first strobe at 1.039 V, done 18.8 us after 1.08 V | ramp case (the whole bench at fast_hot in CI), d_cosim |
-| supply_monitor: threshold at VREF 0.4 V (1.0 to 1.07 V, project) | not run | 1.019 / 1.020 / 1.015 V | supmon |
-| supply_monitor_vref_high: threshold at VREF 0.42 V (at most 1.08 V, project) | not run | 1.070 / 1.071 / 1.066 V; 10 samples at slow_cold 1.065 to 1.074 V | supmon |
-| supply_monitor_vref_low: threshold at VREF 0.38 V (at least 0.955 V, project) | not run | 0.968 / 0.969 / 0.964 V; 10 samples at fast_hot 0.9585 to 0.968 V | supmon |
-| vref_calibration, vref_accuracy: at 1.08 V, VREF 0.38 / 0.42 V, slow_cold and fast_hot (100 us, 4%, project) | not run | done 67.0 us each; 0.11 / 0.54 % (codes 9 / 4) at slow_cold, 0.49 / 1.20 % (codes 27 / 19) at fast_hot | powerup, d_cosim |
-| brownout_code, brownout_restart: 0.9 V for 3 us over the 4th strobe, slow_cold (code as without the dip; more than 5 strobes, project) | not run | code 6 (difference 0), 9 strobes | brownout, d_cosim |
-| brownout_accuracy (4%, project); brownout_done (reported) | not run | 1.16 %; done 111.0 us after 1.08 V (67.0 without the dip) | brownout, d_cosim |
-| startup_time, 1 us ramp; the 1 ms ramp gives 0 (20 us) | 2.66 / 4.00 / 1.19 us | 0.79 / 0.61 / 0.86 us | startup |
-| startup_zero (1000 us) | 1.18 / 2.63 / 0.90 us | 1.83 / 2.27 / 1.38 us | restart |
-| compliance, 0.35 to 0.8 V (2%) | 0.21 / 0.15 / 0.23 % | 0.21 / 0.16 / 0.23 % | compliance |
-| matching, sigma sink/sink, 30 samples at tt (1%) | not run | 0.41 % | match |
-| matching_sources, 30 samples at tt (1%) | not run | 0.42 % | match |
-| matching_slow_cold, sinks / sources, 30 samples (1%, project) | not run | 0.57 / 0.55 % | match |
-| code_margin: code over 30 samples at slow_cold and fast_hot (2 to 29, project) | not run | 5 to 25 | match |
-| stability: overshoot after a 2% step at rs (10%) | 0.0001 / 0.0002 / 0 % | 0.0001 / 0.0003 / 0 % | stability |
-| settling: 0.1 LSB after a 16-LSB code step, slow_cold (6 us, project) | 4.69 us (4.04 and 3.45 us at tt and fast_hot) | 4.87 us (4.20 and 3.56 us at tt and fast_hot) | codestep |
-| code_step_kick (0.25 LSB, project) | 0.129 / 0.143 / 0.123 LSB | 0.119 / 0.132 / 0.113 LSB | codestep |
-| weak injector at 1.32 V (50 nA, project) | 23.6 / 14.7 / 37.7 nA | 23.6 / 14.7 / 37.6 nA | injector |
-| weak injector's move, 1.08 to 1.32 V (10%, project) | 8.6 / 9.3 / 8.6 % | 8.6 / 9.3 / 8.6 % | injector |
-| strong injector, core off (1 uA, project) | 8.75 / 9.45 / 8.21 uA | 8.75 / 9.45 / 8.21 uA | injector |
-| strong injector's leakage, core running (1 nA, project) | 0.014 / 0.0034 / 0.058 nA | 0.014 / 0.0034 / 0.058 nA | injector |
-| comparator offset, sigma of 30 samples at tt (reported) | not run | 0.32 mV | offset |
-| drift -40 to 85 C at the held code (reported) | 28 / 77 / 45 % | 28 / 77 / 45 % | drift |
-| model_agreement: the model's calibrated outputs against the transistors' (3%) | - | 1.38 / 1.01 / 0.25 % (codes 17 / 6 / 23 against 16 / 6 / 24) | model (model and extracted transistors) |
-| trim_dnl: worst code step against the fitted law (0.5 LSB, project) | - | 0.07 / 0.14 / 0.13 LSB | model |
-| calibration yield, 1000 draws a corner over mismatch and -40..85 C (make yield, not in CI) | - | 100 % within 4 % and 3 % at each corner; worst 2.25 / 2.40 / 2.51 % | model |
-| logic_bench: failures of the logic's bench around the model (0) | - | 0 of 24 cases | logic (RTL through d_cosim, model) |
-| logic_reset: unknown outputs after reset (0) | - | 0 (RTL and netlist) | reset (Icarus) |
-| flow_setup, flow_hold: worst slack at slow and fast, 5% derate (0 ns) | - | 498.7 ns (slow), 0.139 ns (fast) | flow (routed, OpenRCX) |
-| flow_route: routing and DRC violations (0) | - | 0 (global density rules left out, below) | flow |
-| own rule script on the drawn cells: LU.b and wide-line spacing (0 each, project) | - | 0 violations in 18 counts | rules |
-| stray labels: labels other than the ports' on metal in the top cell (0 each, project) | - | 0 / 0 / 0 (core, startup, mirrors; 60 on the old start-up) | rules |
-| drawn cells: DRC, LVS, C-only extraction (signoff/core.toml, startup.toml, mirrors.toml) | - | SIGNOFF PASS each | - |
+| row (limit) | extracted (CI) | bench |
+|---|---|---|
+| calibration: done after the supply passes 1.08 V (100 us) | 67.0 / 69.0 / 67.0 us | whole, logic on kit transistors (to done) |
+| held code (16 nominal) | 17 / 7 / 24 | whole |
+| R_cal (the kit's value, mismatch off) | 400.2 / 580.2 / 263.7 kOhm | whole |
+| sink current 0.1 us after done (absolute) | 0.993 / 0.683 / 1.519 uA | whole |
+| source current 0.1 us after done (absolute) | 0.990 / 0.683 / 1.509 uA | whole |
+| function_tt, function: worst output error 0.1 us after done (4%) | 0.95 / 0.90 / 0.54 % | whole |
+| accuracy: worst error in sleep, VREF 0 V, clock stopped (4%) | 0.95 / 0.90 / 0.54 % | whole, d_cosim deck |
+| accuracy_mismatch: worst of 10 samples at tt (4%; stretch 3%) | 1.90 % (0.57 to 1.90) | whole, d_cosim |
+| accuracy_slow_cold: worst of 5 samples (4%, project) | 2.50 % (0.55 to 2.50) | whole, d_cosim |
+| line: 1.08 to 1.32 V at the held code (2%) | 0.74 / 0.95 / 1.06 % | whole, d_cosim deck |
+| quiescent, outputs excluded (5 uA, typical only) | 4.41 uA: 4.388 in sleep through d_cosim and the logic's 0.017 | whole |
+| quiescent_corners: the other corners (reported, project) | 3.01 uA at slow_cold, 7.57 uA at fast_hot | whole |
+| cal_kick: the outputs' largest move at cal_en falling after the search, 2 us, 20 ns filter (0.5 LSB, project) | 0.016 / 0.011 / 0.020 LSB | whole, logic on kit transistors |
+| cal_kick_peak: the same unfiltered, a spike some tens of ps wide (reported, project) | 3.2 / 3.1 / 2.9 % | whole |
+| kick_rise, kick_fall: the same at each cal_en edge, cal_en driven, code 16 (0.5 LSB, project) | 0.028 / 0.042 / 0.020 LSB; 0.015 / 0.020 / 0.014 LSB | kick |
+| bridge_dev: d_cosim against kit transistors, any output at done (0.1%, project) | 1.0e-5 / 0.0016 / 0 % | whole |
+| bridge_code: held code, d_cosim against kit transistors (0, project) | 0 / 0 / 0 | whole |
+| modes at tt, through d_cosim (project): VREF absent: code, done | 31, 1 | modes |
+| modes: en pulsed after sleep, VREF valid: code change, done | 0, 1 | modes |
+| modes: override mid-search: code - trim_ovr, done | 0, 1 | modes |
+| modes: override left: code, done (until en is cycled) | 16, 0 | modes |
+| ramp_accuracy: 1 ms ramp at fast_hot, en tied to the supply (4%, project) | 1.40 %, code 24, first strobe at 1.039 V, done 18.8 us after 1.08 V | ramp case (the whole bench at fast_hot), d_cosim |
+| supply_monitor: threshold at VREF 0.4 V (1.0 to 1.07 V, project) | 1.020 / 1.021 / 1.016 V | supmon |
+| supply_monitor_vref_high: threshold at VREF 0.42 V (at most 1.08 V, project) | 1.071 / 1.072 / 1.067 V; 10 samples at slow_cold 1.068 to 1.075 V | supmon |
+| supply_monitor_vref_low: threshold at VREF 0.38 V (at least 0.955 V, project) | 0.969 / 0.970 / 0.965 V; 10 samples at fast_hot 0.961 to 0.967 V | supmon |
+| vref_calibration, vref_accuracy: at 1.08 V, VREF 0.38 / 0.42 V, slow_cold and fast_hot (100 us, 4%, project) | done 69.0 us at slow_cold, 67.0 us at fast_hot; 0.12 / 0.53 % (codes 9 / 4) at slow_cold, 1.61 / 0.96 % (codes 28 / 20) at fast_hot | powerup, d_cosim |
+| brownout_code, brownout_restart: 0.9 V for 3 us over the 4th strobe, slow_cold (code as without the dip; more than 5 strobes, project) | code 7 (difference 0), 9 strobes | brownout, d_cosim |
+| brownout_accuracy (4%, project); brownout_done (reported) | 0.90 %; done 113.0 us after 1.08 V (69.0 without the dip) | brownout, d_cosim |
+| startup_time, 1 us ramp; the 1 ms ramp gives 0 (20 us) | 0.86 / 0.68 / 0.94 us | startup |
+| startup_zero (1000 us) | 1.87 / 2.37 / 1.38 us | restart |
+| compliance, 0.35 to 0.8 V (2%) | 0.21 / 0.17 / 0.23 % | compliance |
+| matching, sigma sink/sink, 30 samples at tt (1%) | 0.41 % | match |
+| matching_sources, 30 samples at tt (1%) | 0.35 % | match |
+| matching_slow_cold, sinks / sources, 30 samples (1%, project) | 0.57 / 0.46 % | match |
+| code_margin: code over 30 samples at slow_cold and fast_hot (2 to 29, project) | 6 to 25 | match |
+| stability: overshoot after a 2% step at rs (10%) | 0.000005 / 0 / 0 % | stability |
+| settling: 0.1 LSB after a 16-LSB code step, slow_cold (6 us, project) | 5.63 us | codestep |
+| code_step_kick (0.25 LSB, project) | 0.065 / 0.072 / 0.065 LSB | codestep |
+| weak injector at 1.32 V (50 nA, project) | 23.6 / 14.7 / 37.6 nA | injector |
+| weak injector's move, 1.08 to 1.32 V (10%, project) | 8.6 / 9.3 / 8.6 % | injector |
+| strong injector, core off (1 uA, project) | 8.75 / 9.45 / 8.21 uA | injector |
+| strong injector's leakage, core running (1 nA, project) | 0.014 / 0.0034 / 0.058 nA | injector |
+| comparator offset, sigma of 30 samples at tt (reported) | 0.32 mV | offset |
+| drift -40 to 85 C at the held code (reported) | 28 / 77 / 45 % | drift |
+| model_agreement: the model's calibrated outputs against the transistors' (3%) | 0.22 / 1.10 / 0.24 % | model (model and extracted transistors) |
+| trim_dnl: worst code step against the fitted law (0.5 LSB, project) | 0.07 / 0.14 / 0.13 LSB | model |
+| calibration yield, 1000 draws a corner over mismatch and -40..85 C (make yield, not in CI) | YIELDROW | model |
+| logic_bench: failures of the logic's bench around the model (0) | 0 of 24 cases | logic (RTL through d_cosim, model) |
+| logic_reset: unknown outputs after reset (0) | 0 (RTL and netlist) | reset (Icarus) |
+| flow_setup, flow_hold: worst slack at slow and fast, 5% derate (0 ns) | 498.8 ns (slow), 0.137 ns (fast) | flow (routed, OpenRCX) |
+| flow_route: routing and DRC violations (0) | 0 (global density rules left out, below) | flow |
+| own rule script on the drawn cells: LU.b and wide-line spacing (0 each, project) | 0 violations in 18 counts | rules |
+| stray labels: labels other than the ports' on metal in the top cell (0 each, project) | 0 / 0 / 0 (core, startup, mirrors) | rules |
+| drawn cells: DRC, LVS, C-only extraction (signoff/core.toml, startup.toml, mirrors.toml) | SIGNOFF PASS each | - |
 
 The CI run ends SIGNOFF PASS for gannet and for each drawn cell's configuration (core, startup,
-mirrors): every row is met, and the five planted faults are caught: supmon_tap (the divider's
-lengths swapped) by supply_monitor (0.671 V at fast_hot), trim_short_segment by trim_dnl
-(2.33 LSB at slow_cold), sar_lsb_ignores_cmp by logic_bench (14 failures), sar_restart_ignored
-(the search deaf to a dip) by brownout_restart (5 strobes) and, in signoff/startup.toml,
-startup_no_tie by the kit's DRC (LU.b). signoff/pending lists no row of the specification; it
-holds the design review's open findings on the next stages (DR-13 to DR-17) and the cells of the
-fifth stage, none built yet. The accuracy samples drew new values for every device once the
-supply monitor's devices changed (the draws follow the device list), so their worst moved
-from 2.01 to 2.06 % at tt and from 2.15 to 2.72 % at slow_cold. The drift row is reported, not bound: the trim is made
-once, at the temperature of power-up, so the outputs move by that much if the temperature moves
-afterwards; a system that needs less recalibrates by cycling en.
+mirrors): every row is met, and the six planted faults are caught: supmon_tap (the divider's
+lengths swapped) by supply_monitor, trim_short_segment by trim_dnl, sar_lsb_ignores_cmp by
+logic_bench, sar_restart_ignored (the search deaf to a dip) by brownout_restart,
+preamp_tail_on_pb (the preamp's tail mirrored from pb, so that cal_en's edges kick the outputs)
+by kick_rise and, in signoff/startup.toml, startup_no_tie by the kit's DRC (LU.b).
+signoff/pending lists no row of the specification; it holds the design review's open findings
+on the re-calibration on wake (DR-14 to DR-17) and the cells of the fifth stage, none built yet.
+The drift row is reported, not bound: the trim is made once, at the temperature of power-up, so
+the outputs move by that much if the temperature moves afterwards; a system that needs less
+recalibrates by cycling en.
+
+**The quiet calibration path** (design review DR-13, design notes 56 to 62): nothing on pb or
+the sinks' lines switches with cal_en. The calibration copy stays on: eight core cells as four
+series strings, two cells' current into rcal of 161 units (one cell into four times rcal, as
+first planned, left the search's settling at 6.13 us against 6). The preamp's and the supply
+monitor's tails mirror from their own bias line (cbias), and the nref feed carries 1 uA in
+place of 2 to keep the quiescent current within 5 uA at tt. cal_en falls 4 cycles after the last
+decision, when the last code step has settled, and done 4 cycles after it (8 were needed while
+the switched copy kicked pb). The accuracy budget for this copy, with the samples, is in
+[gannet-bias: accuracy budget](doc/accuracy.md).
 
 The model behind the model_agreement, trim_dnl and calibration yield rows, its fit at each
 corner and the yield record are in [gannet-bias: datasheet](doc/datasheet.md), sections The
@@ -177,7 +187,7 @@ using and running the project](doc/use.md), section Time of a CI run.
   post-processing; `tests/` the tests and, in `tests/faults/`, the planted faults.
 - `signoff/` the configurations, the locked limits, the crossings configuration and the pending
   list.
-- `doc/` the datasheet, the design notes, the design review table, the use of the project and the
-  pictures.
+- `doc/` the datasheet, the accuracy budget, the design notes, the design review table, the use of
+  the project and the pictures.
 
 Each folder in detail: [gannet-bias: using and running the project](doc/use.md), section Files.

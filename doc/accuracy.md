@@ -37,4 +37,22 @@ better matched than either.
 
 ## With the samples
 
-SAMPLES_PLACEHOLDER
+From the sign-off run (`signoff run signoff/gannet.toml`, core, start-up and mirror bank
+extracted, the other cells from their schematics; the README names the run), against the last
+run with the switched four-cell copy (the CI run of a65b533):
+
+| row (limit) | switched four-cell copy | eight-cell copy, always on |
+|---|---|---|
+| accuracy_mismatch: worst output of 10 samples at tt, in sleep (4 %; stretch 3 %) | 2.06 % (0.53 to 2.06) | 1.90 % (0.57 to 1.90) |
+| accuracy_slow_cold: worst of 5 samples at slow_cold (4 %, project) | 2.72 % (0.74 to 2.72) | 2.50 % (0.55 to 2.50) |
+| matching: sigma of sink over sink / source over source, 30 samples at tt (1 %) | 0.41 / 0.42 % | 0.41 / 0.35 % |
+| matching_slow_cold: the same at slow_cold (1 %, project) | 0.57 / 0.55 % | 0.57 / 0.46 % |
+| code_margin: calibrated code over 30 samples at slow_cold and fast_hot (2 to 29, project) | 5 to 25 | 6 to 25 |
+
+The samples draw new values for every device when the device list changes, so the two columns'
+samples are not the same draws. Read back into the budget, the measured sigmas at slow_cold give
+sigma_u = 0.46 % (source over source) and sigma_n = 0.57 / sqrt(2) = 0.40 % (sink over sink), a
+little above the aims: source against copy 0.36 % (1.09 % at 3 sigma), sink against copy
+sqrt(0.36^2 + (sqrt(2) 0.40)^2) = 0.67 % (2.02 % at 3 sigma), so a sink's worst case by the
+table's sum is 1.65 % + 2.13 % = 3.8 %, inside the 4 % limit and above the 3 % stretch; the
+samples' worst, 2.5 % at slow_cold, lies well inside it.

@@ -95,11 +95,11 @@ Times are from the supply passing 1.08 V (t_ref = 0.9 us); figures printed by
 | event | time | what it is |
 |---|---|---|
 | en rises | 0.01 us | the bench's en edge (10 ns through 1 kOhm) |
-| ok rises | 0.23 us | core running and vdd x 900/2292 above VREF (this run: the monitor of vdd x 5/13) |
+| ok rises | 0.88 us | core running and vdd x 900/2292 above VREF; the monitor's tail waits for its bias line, which follows the core |
 | first strobe | 17.01 us | with the 9th rising clock edge after ok (the bench's clock rises at 1, 3, 5 ... us): 2 synchroniser cycles, 4 settling cycles at code 16, then bit 4, strobed in its 4th cycle |
-| strobes | 5 | one a bit, bits 4 to 0; code 16, 24, 20, 18, 17, held 16 |
-| cal_en falls | 51.01 us | the 26th rising clock edge after ok: preamp, latch and calibration copy off; ok falls with it (the supply monitor runs while cal_en is high) |
-| done rises | 67.01 us | the 34th edge: 8 cycles after cal_en for the outputs to settle; the logic's clock is then gated |
+| strobes | 5 | one a bit, bits 4 to 0; code 16, 24, 20, 18, 17, held 17 |
+| cal_en falls | 59.01 us | the 30th rising clock edge after ok, 4 cycles after the 5th decision (the last code step settles with the comparator on): preamp, latch and supply monitor off, the calibration copy stays on; ok falls with it (the monitor runs while cal_en is high) |
+| done rises | 67.01 us | the 34th edge, 4 cycles after cal_en; the logic's clock is then gated |
 | VREF valid window | 67.0 us | en rising to done |
 | VREF falls (bench) | 80 us | the bench's sleep entry; the bench's last clock edge is at 77.01 us |
 
@@ -107,8 +107,8 @@ The sequence in words:
 
 1. The supply ramps. en may rise at any time during or after the ramp; it may be tied to the
    supply (the ramp case, benches/ramp.sp, which the whole bench runs at fast_hot in the
-   sign-off: 1 ms ramp, en tied to vdd, first strobe at 1.039 V, error 0.77 % 0.1 us after done
-   in the CI run of a65b533, extracted cells).
+   sign-off: 1 ms ramp, en tied to vdd, first strobe at 1.039 V, error 1.40 % 0.1 us after done
+   in the CI run of CICOMMIT, extracted cells).
 2. With en high the core starts (t95 within 1 us after the supply passes 1.08 V on a 1 us ramp,
    see Start-up), and the supply monitor raises ok once vdd has passed VREF x 2292/900
    (1.016 V at VREF 0.4 V).
@@ -121,11 +121,13 @@ The sequence in words:
    off, and nothing that feeds the outputs switches (the calibration copy stays on, and the
    comparator's and the monitor's tails mirror from their own bias line); 4 cycles later done
    rises. From then on VREF and the clock may go: the code is held, and the outputs keep their current (accuracy in sleep with
-   VREF at 0 V and the clock stopped, within 1.2 % at every corner in the CI run).
+   VREF at 0 V and the clock stopped, within 1.0 % at every corner in the CI run).
 
 done rises with the 34th rising clock edge after ok: 66 to 68 us after ok at 500 kHz, as ok
 rises between two edges. In the CI run with a 1 us ramp done rose 67.0 us after the supply
-passed 1.08 V at every corner (the specification's limit is 100 us).
+passed 1.08 V at tt and fast_hot and 69.0 us at slow_cold, where ok came 4 us after en and met a
+later clock edge: the supply monitor's tail waits for its bias line, which follows the core
+(design notes 58). The specification's limit is 100 us.
 
 ### What the system must honour
 
@@ -135,7 +137,7 @@ passed 1.08 V at every corner (the specification's limit is 100 us).
 | clk | 500 kHz, running from en rising until done rises; may stop once done = 1 |
 | en | high for the whole calibration; a low pulse restarts it (below) |
 | ovr_en | low for a calibration |
-| supply | 1.08-1.32 V once the search runs (the supply monitor holds the search below VREF x 2292/900: 0.964 to 1.071 V over VREF's tolerance and the corners, schematic) |
+| supply | 1.08-1.32 V once the search runs (the supply monitor holds the search below VREF x 2292/900: 0.965 to 1.072 V over VREF's tolerance and the corners, schematic) |
 
 ### When a requirement is not met, and the other modes
 
@@ -163,65 +165,67 @@ extracted cells and the schematic run, same results):
   strobe and its decision's edge, 2 us, to see a dip) sends the search back to its wait at
   code 16; it runs again once ok is back, and done comes 34 cycles after that. A dip after the
   5th decision is ignored (no decision is left to take) and cannot move the code. Brown-out
-  bench (whole circuit, logic through d_cosim, slow_cold, CI run of a65b533, extracted cells):
+  bench (whole circuit, logic through d_cosim, slow_cold, CI run of CICOMMIT, extracted cells):
   the supply dipped to 0.9 V for 3 us over the 4th strobe; the search restarted (9 strobes
-  before done), ended on the code it finds without the dip (6), 1.16 % off at done, and done
-  rose 111.0 us after the supply passed 1.08 V (67.0 us without the dip).
+  before done), ended on the code it finds without the dip (7), 0.90 % off at done, and done
+  rose 113.0 us after the supply passed 1.08 V (69.0 us without the dip). The bench places the
+  dip over the 4th strobe of the same power-up run first without it.
 - **VREF's tolerance**: 0.38 to 0.42 V. The monitor's threshold follows VREF (VREF x
   2292/900); over that range and the corners it lies between 0.955 V, the lowest supply at which
   the trim search still finds the code it finds at 1.08 V with VREF at 0.38 V, and the 1.08 V
   floor with VREF at 0.42 V, so the search starts at 1.08 V with any VREF in the range (CI
-  supmon, schematic monitor: 0.964 to 0.969 V and 1.066 to 1.071 V over the corners; 10 samples
-  at the binding corner of each end, 0.959 V and 1.074 V at worst). With the supply at 1.08 V
-  the whole circuit calibrated in 67.0 us with VREF at 0.38 and 0.42 V at slow_cold and
-  fast_hot, within 1.2 % of that VREF over R_cal (CI powerup, d_cosim, extracted cells). The outputs follow VREF: a VREF
+  supmon, schematic monitor: 0.965 to 0.970 V and 1.067 to 1.072 V over the corners; 10 samples
+  at the binding corner of each end, 0.961 V and 1.075 V at worst). With the supply at 1.08 V
+  the whole circuit calibrated in 67.0 us (fast_hot) and 69.0 us (slow_cold) with VREF at 0.38
+  and 0.42 V, within 1.7 % of that VREF over R_cal (CI powerup, d_cosim, extracted cells). The outputs follow VREF: a VREF
   5 % high gives outputs 5 % high.
 
 ## Electrical characteristics
 
-From the sign-off run inside `.ci/run` on a clean clone of commit a65b533 (2026-12-26): the
+From the sign-off run inside `.ci/run` on a clean clone of commit CICOMMIT (2026-12-26): the
 whole circuit and the block benches on transistors, core, start-up and mirror bank from their
 extracted layout (capacitance only), the other cells from their schematics; the values read
 from the run's spec/table.md and spec/values.csv. The whole bench's figures at done come from
 its run with the logic on kit-cell transistors; those in sleep and at the supply steps from its
-run with the logic through d_cosim (the same analog transistors). min and max are over the three corners (tt:
-tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, rhigh wcs; fast_hot: ff, 1.32 V, 85 C, rhigh
-bcs) unless the row says samples; typ is tt. Outputs held at 0.6 V.
+run with the logic through d_cosim (the same analog transistors). min and max are over the three
+corners (tt: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, rhigh wcs; fast_hot: ff, 1.32 V,
+85 C, rhigh bcs) unless the row says samples; typ is tt. Outputs held at 0.6 V.
 
 | parameter | condition | limit | min | typ | max | run, view |
 |---|---|---|---|---|---|---|
-| sink current after calibration | 0.1 us after done | VREF / R_cal (1 - LSB/2) | 0.697 uA | 1.009 uA | 1.519 uA | CI whole, extracted |
-| source current after calibration | 0.1 us after done | as above | 0.697 uA | 1.006 uA | 1.508 uA | CI whole, extracted |
-| held code | | | 6 | 16 | 24 | CI whole, extracted |
-| accuracy, worst output | at done and in sleep (VREF 0 V, clock stopped) | 4 % (stretch 3 %) | 0.58 % | 0.95 % | 1.16 % | CI whole, extracted |
-| accuracy, worst output, mismatch | 10 samples at tt, 5 at slow_cold | 4 % | 0.53 % | - | 2.72 % | CI whole samples, d_cosim, extracted |
-| calibration yield | 1000 draws a corner, mismatch and -40..85 C | 4 % (3 %) | - | 100 % (100 %) | - | make yield, model |
-| line | 1.08 to 1.32 V, held code | 2 % | 0.76 % | 0.76 % | 1.06 % | CI whole, extracted |
-| compliance, each sink | 0.35 to 0.8 V against 0.6 V | 2 % | 0.16 % | 0.21 % | 0.23 % | CI compliance, extracted |
+| sink current after calibration | 0.1 us after done | VREF / R_cal (1 - LSB/2) | 0.683 uA | 0.993 uA | 1.519 uA | CI whole, extracted |
+| source current after calibration | 0.1 us after done | as above | 0.683 uA | 0.990 uA | 1.509 uA | CI whole, extracted |
+| held code | | | 7 | 17 | 24 | CI whole, extracted |
+| accuracy, worst output | at done and in sleep (VREF 0 V, clock stopped) | 4 % (stretch 3 %) | 0.54 % | 0.95 % | 0.95 % | CI whole, extracted |
+| accuracy, worst output, mismatch | 10 samples at tt, 5 at slow_cold | 4 % | 0.55 % | - | 2.50 % | CI whole samples, d_cosim, extracted |
+| calibration yield | 1000 draws a corner, mismatch and -40..85 C | 4 % (3 %) | - | YIELDTYP | - | make yield, model |
+| line | 1.08 to 1.32 V, held code | 2 % | 0.74 % | 0.74 % | 1.06 % | CI whole, extracted |
+| compliance, each sink | 0.35 to 0.8 V against 0.6 V | 2 % | 0.17 % | 0.21 % | 0.23 % | CI compliance, extracted |
 | matching, sigma, sink over sink | 30 samples at tt and at slow_cold | 1 % | - | 0.41 % | 0.57 % | CI match, extracted |
-| matching, sigma, source over source | 30 samples at tt and at slow_cold | 1 % | - | 0.42 % | 0.55 % | CI match, extracted |
-| start-up, t95 after the supply passes 1.08 V | 1 us ramp (1 ms ramp: 0 at each corner) | 20 us | 0.61 us | 0.79 us | 0.86 us | CI startup, extracted |
-| start-up from the zero-current state | full supply | 1000 us | 1.38 us | 1.83 us | 2.27 us | CI restart, extracted |
-| calibration time, done after the supply passes 1.08 V | 1 us ramp, 500 kHz | 100 us | 67.0 us | 67.0 us | 67.0 us | CI whole, extracted |
+| matching, sigma, source over source | 30 samples at tt and at slow_cold | 1 % | - | 0.35 % | 0.46 % | CI match, extracted |
+| outputs' move at a cal_en edge | 2 us after the edge, 20 ns filter, in LSB at the held code; the power-up's fall and both edges at code 16 | 0.5 LSB | 0.011 LSB | 0.028 LSB | 0.042 LSB | CI whole and kick, extracted |
+| start-up, t95 after the supply passes 1.08 V | 1 us ramp (1 ms ramp: 0 at each corner) | 20 us | 0.68 us | 0.86 us | 0.94 us | CI startup, extracted |
+| start-up from the zero-current state | full supply | 1000 us | 1.38 us | 1.87 us | 2.37 us | CI restart, extracted |
+| calibration time, done after the supply passes 1.08 V | 1 us ramp, 500 kHz | 100 us | 67.0 us | 67.0 us | 69.0 us | CI whole, extracted |
 | calibration time, done after ok | 500 kHz | - | 66 us | 66.5 us | 68 us | 34 clock edges (logic bench, model) |
-| quiescent current, outputs excluded | after calibration: in sleep through d_cosim, plus the logic's own current at done | 5 uA at tt | 3.00 uA | 4.35 uA | 7.35 uA | CI whole, extracted (bound at tt only) |
-| supply monitor threshold | VREF 0.4 V, slow supply ramp | 1.0 to 1.07 V | 1.015 V | 1.019 V | 1.020 V | CI supmon, schematic |
-| supply monitor threshold | VREF 0.42 V | 1.08 V max | 1.066 V | 1.070 V | 1.071 V | CI supmon, schematic |
-| supply monitor threshold | VREF 0.42 V, 10 samples at slow_cold | 1.08 V max | 1.065 V | - | 1.074 V | CI supmon samples, schematic |
-| supply monitor threshold | VREF 0.38 V | 0.955 V min | 0.964 V | 0.968 V | 0.969 V | CI supmon, schematic |
-| supply monitor threshold | VREF 0.38 V, 10 samples at fast_hot | 0.955 V min | 0.959 V | - | 0.968 V | CI supmon samples, schematic |
-| calibration at the VREF tolerance's ends | 1.08 V, VREF 0.38 and 0.42 V, slow_cold and fast_hot | done 100 us, 4 % | 67.0 us, 0.11 % | - | 67.0 us, 1.20 % | CI powerup, d_cosim, extracted |
-| supply dip over the 4th strobe | 0.9 V for 3 us, slow_cold only | code as without the dip, 4 % | - | - | code 6 (as without), 1.16 %, done at 111.0 us | CI brownout, d_cosim, extracted |
-| search settling, 16-LSB step to 0.1 LSB | slow_cold | 6 us | - | - | 4.87 us | CI codestep, extracted |
-| code-step kick | | 0.25 LSB | 0.113 LSB | 0.119 LSB | 0.132 LSB | CI codestep, extracted |
+| quiescent current, outputs excluded | after calibration: in sleep through d_cosim, plus the logic's own current at done | 5 uA at tt | 3.01 uA | 4.41 uA | 7.57 uA | CI whole, extracted (bound at tt only) |
+| supply monitor threshold | VREF 0.4 V, slow supply ramp | 1.0 to 1.07 V | 1.016 V | 1.020 V | 1.021 V | CI supmon, schematic |
+| supply monitor threshold | VREF 0.42 V | 1.08 V max | 1.067 V | 1.071 V | 1.072 V | CI supmon, schematic |
+| supply monitor threshold | VREF 0.42 V, 10 samples at slow_cold | 1.08 V max | 1.068 V | - | 1.075 V | CI supmon samples, schematic |
+| supply monitor threshold | VREF 0.38 V | 0.955 V min | 0.965 V | 0.969 V | 0.970 V | CI supmon, schematic |
+| supply monitor threshold | VREF 0.38 V, 10 samples at fast_hot | 0.955 V min | 0.961 V | - | 0.967 V | CI supmon samples, schematic |
+| calibration at the VREF tolerance's ends | 1.08 V, VREF 0.38 and 0.42 V, slow_cold and fast_hot | done 100 us, 4 % | 67.0 us, 0.12 % | - | 69.0 us, 1.61 % | CI powerup, d_cosim, extracted |
+| supply dip over the 4th strobe | 0.9 V for 3 us, slow_cold only | code as without the dip, 4 % | - | - | code 7 (as without), 0.90 %, done at 113.0 us | CI brownout, d_cosim, extracted |
+| search settling, 16-LSB step to 0.1 LSB | slow_cold | 6 us | - | - | 5.63 us | CI codestep, extracted |
+| code-step kick | | 0.25 LSB | 0.065 LSB | 0.065 LSB | 0.072 LSB | CI codestep, extracted |
 | drift at the held code | -40 to 85 C, against the corner's temperature | reported | 28 % | 28 % | 77 % | CI drift, extracted |
 | comparator offset, sigma | untrimmed, 30 samples at tt | reported | - | 0.32 mV | - | CI offset, schematic |
-| model against transistors, calibrated outputs | | 3 % | 0.25 % | 1.38 % | 1.38 % | CI model, model and extracted |
+| model against transistors, calibrated outputs | | 3 % | 0.22 % | 0.22 % | 1.10 % | CI model, model and extracted |
 
 ## Curves
 
 The first five curves: runs of 2026-12-26 on this machine, one bench at a time with two cores,
-on the sources of commit 8a9484e (the benches as committed there). Each was made by `make
+on the sources of commit 12e50e8 (the benches as committed there). Each was made by `make
 curves` (one target a curve, below) and drawn by `make datasheet-plots`, which runs
 `scripts/curves.tcl` on the run's files (it prints the figures quoted here) and the gnuplot
 scripts in `scripts/plots/`. The output against code and the yield histogram come from `make
@@ -235,8 +239,8 @@ their schematics.
 The timing diagram above: `make curve-powerup`, that is `signoff sim signoff/gannet.toml
 whole_cosim --corner tt --samples 0 -j 2 --out build/curves/powerup` (benches/whole.sp through
 benches/whole.tcl, logic through d_cosim), tt. Whole circuit; extracted core, startup, mirrors.
-Its run also printed t_done_us = 67.0066, code = 16, err_pct = 0.948, line_pct = 0.757.
-3 min 20 s of wall time.
+Its run also printed t_done_us = 67.007, code = 17, err_pct = 0.952, line_pct = 0.737.
+1 min 21 s of wall time.
 
 ### Output against supply
 
@@ -245,17 +249,18 @@ Its run also printed t_done_us = 67.0066, code = 16, err_pct = 0.948, line_pct =
 `make curve-supply`: `signoff sim signoff/gannet.toml supply --corner tt,slow_cold,fast_hot
 --samples 0 -j 2 --out build/curves/supply` (benches/supply.sp): core, startup, trim, mirrors
 and rcal; the trim search finds the code at the corner's own supply and temperature (16 / 6 /
-24), then the supply is stepped from 1.08 to 1.32 V in 30 mV with the code held. cal_en is high
-in this bench (calibration copy on). Extracted core, startup, mirrors. 1 min 34 s of wall time.
+24), then the supply is stepped from 1.08 to 1.32 V in 30 mV with the code held (17 / 7 / 24 in
+this run). The calibration copy is on, as it always is. Extracted core, startup, mirrors. 1 min
+3 s of wall time.
 
 | corner | code | largest change over 1.08-1.32 V (supply_pct) | sinks | sources |
 |---|---|---|---|---|
-| tt | 16 | 0.757 % | +0.734 % | +0.757 % |
-| slow_cold | 6 | 1.001 % | +1.001 % | +0.903 % |
-| fast_hot | 24 | 1.060 % | +0.979 % | +1.060 % |
+| tt | 17 | 0.736 % | +0.692 % | +0.736 % |
+| slow_cold | 7 | 0.952 % | +0.952 % | +0.884 % |
+| fast_hot | 24 | 1.060 % | +0.962 % | +1.060 % |
 
-The outputs rise with the supply, almost linearly. The whole bench's line figure (in sleep, cal
-copy off) was 0.76 / 1.00 / 1.06 % in the CI run; the specification's limit is 2 %.
+The outputs rise with the supply, almost linearly. The whole bench's line figure (in sleep) was
+0.74 / 0.95 / 1.06 % in the CI run; the specification's limit is 2 %.
 
 ### Output against temperature (drift)
 
@@ -264,27 +269,27 @@ copy off) was 0.76 / 1.00 / 1.06 % in the CI run; the specification's limit is 2
 `make curve-drift`: `signoff sim signoff/gannet.toml drift --corner tt,slow_cold,fast_hot
 --samples 0 -j 2 --out build/curves/drift` (benches/drift.sp): the trim search finds the code at
 the corner (its own temperature: 27, -40 and 85 C), then the temperature is stepped from -40 to
-85 C with the code held. Extracted core, startup, mirrors. 1 min 32 s of wall time.
+85 C with the code held. Extracted core, startup, mirrors. 1 min 14 s of wall time.
 
 | corner | code | drift_pct (from the calibration temperature) | I(85 C) / I(-40 C) - 1 | isrc0 at 27 C |
 |---|---|---|---|---|
-| tt | 16 | 28.4 % | +79.1 % | 1.006 uA |
-| slow_cold | 6 | 77.0 % | +77.0 % | 0.969 uA |
-| fast_hot | 24 | 44.6 % | +80.5 % | 1.168 uA |
+| tt | 17 | 28.4 % | +79.5 % | 0.990 uA |
+| slow_cold | 7 | 77.4 % | +77.4 % | 0.950 uA |
+| fast_hot | 24 | 44.6 % | +80.5 % | 1.167 uA |
 
 Why it drifts: the calibration is made once, at the temperature of power-up, and the code is
 then held. The core's current is n U_T ln K over the trimmed rhigh resistor, and rhigh has a
 temperature coefficient of about -2300 ppm/K (the bench's replica unit: -2319 ppm/K from -40 to
 85 C). So with the code held the output follows T / R(T): it rises with temperature on both
 counts. The dashed lines are T/R(T) through each corner's 27 C value; the outputs depart from
-them by up to 7.3 % (tt), 7.8 % (slow_cold) and 7.3 % (fast_hot) at the ends of the range,
+them by up to 7.2 % (tt), 7.7 % (slow_cold) and 7.3 % (fast_hot) at the ends of the range,
 rising less than T/R(T) (tr_dev_pct; the core's V_R is not exactly proportional to T).
 
 What a system does about it: the drift is reported by the specification, not bound. A system
 that needs the output within its accuracy at another temperature recalibrates by cycling en when
 the temperature has moved (with VREF valid from en rising until done, and the clock running),
 for example on a temperature sensor's reading or on each wake-up. At the held code the outputs
-move by about 0.45 % per kelvin near 27 C (tt: 0.929 uA at 10 C, 1.067 uA at 40 C).
+move by about 0.45 % per kelvin near 27 C (tt: 0.914 uA at 10 C, 1.050 uA at 40 C).
 
 ### Sink current against its voltage (compliance)
 
@@ -293,13 +298,13 @@ move by about 0.45 % per kelvin near 27 C (tt: 0.929 uA at 10 C, 1.067 uA at 40 
 `make curve-compliance`: `signoff sim signoff/gannet.toml compliance --corner
 tt,slow_cold,fast_hot --samples 0 -j 2 --out build/curves/compliance` (benches/compliance.sp):
 the four sinks at the held code, their voltage held at 0.35 V and then ramped to 0.8 V in 50 us.
-Extracted core, startup, mirrors. 39 s of wall time.
+Extracted core, startup, mirrors. 29 s of wall time.
 
 | corner | isnk0 at 0.6 V | worst change over 0.35-0.8 V (dev_pct) | within 2 % |
 |---|---|---|---|
-| tt | 1.010 uA | 0.211 % | the whole ramp, 0.350-0.8 V |
-| slow_cold | 0.697 uA | 0.161 % | the whole ramp |
-| fast_hot | 1.520 uA | 0.231 % | the whole ramp |
+| tt | 0.993 uA | 0.214 % | the whole ramp, 0.350-0.8 V |
+| slow_cold | 0.683 uA | 0.170 % | the whole ramp |
+| fast_hot | 1.519 uA | 0.231 % | the whole ramp |
 
 The four sinks lie within 0.002 % of each other here (no mismatch in these runs). The hook in
 the first 10 mV of the ramp is the bench's ramp starting (the sink nodes' capacitance takes
@@ -315,14 +320,14 @@ specification's range is 0.35-0.8 V with a 2 % limit.
 --at tramp=1e-6,1e-3 --samples 0 -j 2 --out build/curves/startup` (benches/startup.sp): core,
 startup, trim at code 16 and mirrors; the supply ramps in 1 us or 1 ms, en with it. The current
 is the core's resistor branch, over the final current of a second copy started at full supply
-(the reference of the +-5 % band, dotted). Extracted core, startup, mirrors. 2 min 0 s of wall
+(the reference of the +-5 % band, dotted). Extracted core, startup, mirrors. 1 min 42 s of wall
 time.
 
 | corner | final core current | t95, 1 us ramp | t95, 1 ms ramp |
 |---|---|---|---|
-| tt | 1.015 uA | 0.79 us | 0 |
-| slow_cold | 0.581 uA | 0.61 us | 0 |
-| fast_hot | 1.746 uA | 0.86 us | 0 |
+| tt | 1.015 uA | 0.86 us | 0 |
+| slow_cold | 0.581 uA | 0.68 us | 0 |
+| fast_hot | 1.746 uA | 0.94 us | 0 |
 
 t95 is the last entry into the +-5 % band after the supply passes 1.08 V, 0 when the core is
 already in the band then: on the 1 ms ramp the core reaches half its final current at 0.48 V

@@ -1,9 +1,8 @@
 # gannet-bias: using and running the project
 
 The runs named here are those of the README's Results: "the CI run" is `signoff run
-signoff/gannet.toml` inside `.ci/run` on a clean clone of commit c503cc1 (core, startup and
-mirrors from their C-only extraction, the other cells from the schematic); "the schematic run"
-is its `sim --schematic` run on commit 5da32c9 (every cell from its schematic). The main job
+signoff/gannet.toml` inside `.ci/run` on a clean clone of commit CICOMMIT (core, startup and
+mirrors from their C-only extraction, the other cells from the schematic). The main job
 (`make sim`) and the tests (`make test`) are in the README; the pins, the timing diagram of the
 power-up and the curves are in gannet-bias: datasheet.
 
@@ -25,8 +24,9 @@ Power-up, as the logic and the whole-circuit benches run it:
    nothing on pb or the sinks' lines switches with it).
 7. 4 cycles later done rises, and VREF and the clock may go.
 
-With a 1 us ramp done rises 67.0 us after the supply passes 1.08 V at every corner in the CI
-run; in the schematic run it rose one clock cycle later at slow_cold (69.0 us). Code 0 or 31
+With a 1 us ramp done rises 67.0 us after the supply passes 1.08 V at tt and fast_hot in the CI
+run and 69.0 us at slow_cold, where ok comes about 4 us after en (the supply monitor's tail waits
+for its bias line, which follows the core) and meets the next clock edge. Code 0 or 31
 with done = 1 means the search ran out of range (VREF absent or out of specification); done = 0
 means no calibration has completed. en low powers down and clears; en high again recalibrates.
 The datasheet's Power-up sequence gives the timing diagram of one such run, its events and what
