@@ -21,12 +21,14 @@
 #   vos       normal, sigma offset_mv
 #   dm_snkK   normal, sigma sink_pct / sqrt(2) / 100 (one sink against the bank's mean)
 #   dm_srcK   normal, sigma source_pct / sqrt(2) / 100
-#   dm_cal    normal, sigma source_pct / 2 / 100 (the calibration copy: two source units)
+#   dm_cal    normal, sigma source_pct / (2 sqrt(2)) / 100 (the calibration copy: eight cells, as
+#             four source units)
 # and the deck calibrates the model at T with the search's rule (bit 4 down to 0: set it, keep
 # it while the comparator says too much current), then echoes one line a draw:
-#   draw K T CODE ERR     ERR = worst output's |I / (VREF / (2 R_cal(T))) - 1| in %
+#   draw K T CODE ERR     ERR = worst output's |I / (VREF / R_cal(T)) - 1| in % (the target is
+#                         the copy's current, as in the whole bench)
 # curve: the model at the card's corner (its t0c and vdd0), every code 0..31 applied in turn;
-# echoes "code K isnk0 I" (A) and "target I" (VREF / (2 R_cal)).
+# echoes "code K isnk0 I" (A) and "target I" (VREF / R_cal).
 # table: reads the curve run's log (LOG, ERR as for report) and the model bench's run folder
 # MODELDIR (core.log: isnk0 at codes 0 and 31; search.log: the transistors' calibrated code and
 # isnk0 there), and writes OUT: "code model_ua transistor_ua target_ua", transistor_ua "-" where
@@ -101,7 +103,7 @@ proc yield::draws {sig seed n} {
     set s_os [expr {[dict get $sig offset_mv] * 1e-3}]
     set s_snk [expr {[dict get $sig sink_pct] / sqrt(2.0) / 100.0}]
     set s_src [expr {[dict get $sig source_pct] / sqrt(2.0) / 100.0}]
-    set s_cal [expr {[dict get $sig source_pct] / 2.0 / 100.0}]
+    set s_cal [expr {[dict get $sig source_pct] / (2.0 * sqrt(2.0)) / 100.0}]
     set out {}
     for {set k 0} {$k < $n} {incr k} {
         set d [dict create T [expr {-40.0 + 125.0 * rand()}] vos [expr {$s_os * [normal]}]]
@@ -131,7 +133,7 @@ proc yield::deck {params sigfile seed n deckfile} {
     foreach d [draws $sig $seed $n] {
         set T [dict get $d T]
         set rc [expr {[dict get $p rcal] * (1.0 + [dict get $p tc_cal] * ($T - [dict get $p t0c]))}]
-        set it [expr {$vref / (2.0 * $rc)}]
+        set it [expr {$vref / $rc}]
         lappend l [format "option temp = %.4f" $T]
         set alters [list [format "vos=%.6g" [dict get $d vos]]]
         foreach o {snk0 snk1 snk2 snk3 src0 src1 cal} { lappend alters [format "dm_%s=%.6g" $o [dict get $d dm_$o]] }
@@ -270,7 +272,7 @@ proc yield::curve {params deckfile} {
         lappend l op "let a = abs(i(vk0))" "echo \"code $c isnk0 \$&a\""
     }
     set rc [dict get $p rcal]
-    lappend l [format "echo \"target %.8g\"" [expr {0.4 / (2.0 * $rc)}]] .endc .end
+    lappend l [format "echo \"target %.8g\"" [expr {0.4 / $rc}]] .endc .end
     set fh [open $deckfile w]
     puts $fh [join $l \n]
     close $fh

@@ -114,7 +114,7 @@ test draws-sigmas {draws have the sigmas asked for} -body {
     set sig [dict create offset_mv 2.0 sink_pct 0.5 source_pct 0.4]
     set ds [yield::draws $sig 7 4000]
     set out {}
-    foreach {k want} [list vos 2e-3 dm_snk0 [expr {0.005 / sqrt(2)}] dm_src1 [expr {0.004 / sqrt(2)}] dm_cal 0.002] {
+    foreach {k want} [list vos 2e-3 dm_snk0 [expr {0.005 / sqrt(2)}] dm_src1 [expr {0.004 / sqrt(2)}] dm_cal [expr {0.004 / (2 * sqrt(2))}]] {
         lassign [sd [lmap d $ds {dict get $d $k}]] m s
         lappend out [expr {abs($s / $want - 1) < 0.05 && abs($m) < 0.1 * $want}]
     }
