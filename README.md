@@ -56,7 +56,8 @@ Runs on this machine on 2026-12-26:
   keys in signoff/gannet.toml), the other cells from the schematic. signoff's own table labels
   these rows "met on the schematic"; the netlists in each run's folder (cells.spice) are the
   extracted ones.
-- **make yield**: the calibration yield on the Verilog-A model (below, and the datasheet).
+- **make yield**: the calibration yield on the Verilog-A model (sources of commit 582257f; below,
+  and the datasheet).
 
 The schematic column of earlier rounds (a `sim --schematic` run of 5da32c9) is left out: its
 cells are not those of this design. The schematic figures met while designing the quiet
@@ -113,7 +114,7 @@ signoff/gannet.toml; the others are the specification's locked limits.
 | drift -40 to 85 C at the held code (reported) | 28 / 77 / 45 % | drift |
 | model_agreement: the model's calibrated outputs against the transistors' (3%) | 0.22 / 1.10 / 0.24 % | model (model and extracted transistors) |
 | trim_dnl: worst code step against the fitted law (0.5 LSB, project) | 0.07 / 0.14 / 0.13 LSB | model |
-| calibration yield, 1000 draws a corner over mismatch and -40..85 C (make yield, not in CI) | YIELDROW | model |
+| calibration yield, 1000 draws a corner over mismatch and -40..85 C (make yield, not in CI) | 100 % within 4 % and 3 % at each corner; worst 1.98 / 2.56 / 2.14 % | model |
 | logic_bench: failures of the logic's bench around the model (0) | 0 of 24 cases | logic (RTL through d_cosim, model) |
 | logic_reset: unknown outputs after reset (0) | 0 (RTL and netlist) | reset (Icarus) |
 | flow_setup, flow_hold: worst slack at slow and fast, 5% derate (0 ns) | 498.8 ns (slow), 0.137 ns (fast) | flow (routed, OpenRCX) |

@@ -198,7 +198,7 @@ corners (tt: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, rhigh wcs; fast_hot:
 | held code | | | 7 | 17 | 24 | CI whole, extracted |
 | accuracy, worst output | at done and in sleep (VREF 0 V, clock stopped) | 4 % (stretch 3 %) | 0.54 % | 0.95 % | 0.95 % | CI whole, extracted |
 | accuracy, worst output, mismatch | 10 samples at tt, 5 at slow_cold | 4 % | 0.55 % | - | 2.50 % | CI whole samples, d_cosim, extracted |
-| calibration yield | 1000 draws a corner, mismatch and -40..85 C | 4 % (3 %) | - | YIELDTYP | - | make yield, model |
+| calibration yield | 1000 draws a corner, mismatch and -40..85 C | 4 % (3 %) | - | 100 % (100 %) | - | make yield, model |
 | line | 1.08 to 1.32 V, held code | 2 % | 0.74 % | 0.74 % | 1.06 % | CI whole, extracted |
 | compliance, each sink | 0.35 to 0.8 V against 0.6 V | 2 % | 0.17 % | 0.21 % | 0.23 % | CI compliance, extracted |
 | matching, sigma, sink over sink | 30 samples at tt and at slow_cold | 1 % | - | 0.41 % | 0.57 % | CI match, extracted |
@@ -344,38 +344,38 @@ is 20 us.
 (scripts/yield.tcl curve); `make yield-plots` draws the curve. Lines: isnk0 of the Verilog-A
 model with the card fitted at the corner; points: the transistors (extracted core, start-up and
 mirror bank; trim and rcal schematic) at codes 0 and 31, where the model bench fits the core, and
-at the code that their own calibration picks; dashed: the target VREF / (2 R_cal) at the corner.
+at the code that their own calibration picks; dashed: the target VREF / R_cal at the corner.
 A calibration ends where a curve crosses its target: at the corners' own temperatures the
-transistors' codes leave 6 codes to spare below at slow_cold and 7 above at fast_hot.
+transistors' codes leave 7 codes to spare below at slow_cold and 7 above at fast_hot.
 
 | corner | R_cal | target | code, transistors / model | isnk0 at code 0 / 31, transistors | agree_pct |
 |---|---|---|---|---|---|
-| tt | 200.1 kOhm | 0.999 uA | 16 / 17 | 1.365 / 0.812 uA | 1.38 % |
-| slow_cold | 290.1 kOhm | 0.689 uA | 6 / 6 | 0.797 / 0.457 uA | 1.01 % |
-| fast_hot | 131.8 kOhm | 1.517 uA | 24 / 23 | 2.229 / 1.392 uA | 0.25 % |
+| tt | 400.2 kOhm | 0.999 uA | 17 / 17 | 1.365 / 0.812 uA | 0.22 % |
+| slow_cold | 580.2 kOhm | 0.689 uA | 7 / 6 | 0.797 / 0.457 uA | 1.10 % |
+| fast_hot | 263.7 kOhm | 1.517 uA | 24 / 23 | 2.227 / 1.391 uA | 0.24 % |
 
 ### Calibration yield (model)
 
 ![Calibration yield](curve_yield.png)
 
-`make yield` on 2026-12-26, sources of commit 55dbf86, 36 min of wall time with three cores for
-the sample runs (other jobs sharing the machine). At each corner: the model bench fits the card
+`make yield` on 2026-12-26, sources of commit 582257f, 34 min of wall time with six cores for
+the sample runs (`make yield YIELD_JOBS=6`). At each corner: the model bench fits the card
 (block benches on transistors: extracted core, start-up and mirror bank), 30 fixed-seed
 mismatch samples of the match and offset benches give the sigmas (sample standard deviation),
 and 1000 draws, seed 1, each calibrate the model with the search's rule at a temperature drawn
 uniformly over -40 to 85 C, with the comparator's offset and each output's mismatch drawn from
 those sigmas (scripts/yield.tcl). The figure is the worst of the six outputs against
-VREF / (2 R_cal) at the draw's temperature.
+VREF / R_cal at the draw's temperature.
 
 | corner (card) | offset sigma | sink / source sigma | within 4 % | within 3 % | worst | codes |
 |---|---|---|---|---|---|---|
-| tt | 0.32 mV | 0.41 / 0.42 % | 100 % | 100 % | 2.25 % | 6-24 |
-| slow_cold | 0.29 mV | 0.57 / 0.55 % | 100 % | 100 % | 2.40 % | 6-25 |
-| fast_hot | 0.47 mV | 0.31 / 0.33 % | 100 % | 100 % | 2.51 % | 5-23 |
+| tt | 0.32 mV | 0.41 / 0.35 % | 100 % | 100 % | 1.98 % | 6-24 |
+| slow_cold | 0.29 mV | 0.57 / 0.46 % | 100 % | 100 % | 2.56 % | 6-25 |
+| fast_hot | 0.44 mV | 0.30 / 0.27 % | 100 % | 100 % | 2.14 % | 6-23 |
 
 No draw failed. The error is the code step (up to one LSB, about 1.6 % of the current), the
-output bank's ratio against the calibration copy (m_snk / m_cal is 0.4976 at tt against the
-ideal 0.5) and the mismatch; the comparator's offset, under 0.5 mV against 400 mV, adds little.
+output bank's ratio against the calibration copy (m_snk / m_cal is 0.989 at tt against the
+3.97/4 = 0.9925 meant) and the mismatch; the comparator's offset, under 0.5 mV against 400 mV, adds little.
 The record does not draw process (each corner's card is one process point) nor the trim's own
 mismatch beyond the code step, and its temperature enters only through the card's coefficients
 and U_T.
@@ -391,8 +391,9 @@ temperature:
     I_snk  = m_snk I_core (1 + kline (V(vdd) - vdd0)),   I_src and I_cal alike with m_src, m_cal
     V(vc)  = I_cal R_cal,  R_cal = rcal (1 + tc_cal (T - T0));   cmp = 1 when V(vc) > VREF + vos
 
-with T0 the corner's temperature. Its ports are those of the top level less the logic (the code
-bits in, vc, cmp and ok out), continuous-time only. The model bench (`benches/model.tcl`, row
+with T0 the corner's temperature; the copy I_cal flows whenever en = 1, the comparator answers
+only while cal_en = 1. Its ports are those of the top level less the logic (the code bits in,
+vc, cmp and ok out), continuous-time only. The model bench (`benches/model.tcl`, row
 model_agreement) fits it at each corner from block benches that it runs itself: the trim alone
 at all 32 codes and rcal alone (R0 by least squares, the law's worst residual and step error,
 the coefficients from a second point 10 C warmer), and core, start-up, trim, output bank and
@@ -403,9 +404,9 @@ calibrated codes (limit 3 %). The cards of `make yield`'s runs:
 
 | corner | n ln K | R0 | tc_core | R_cal | tc_cal | m_snk | m_src | m_cal | kline | law residual / step error |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.080 | 77.9 kOhm | -1243 ppm/K | 200.1 kOhm | -2279 ppm/K | 0.997 | 0.994 | 2.003 | 3.40 %/V | 0.26 / 0.07 LSB |
-| slow_cold | 3.078 | 104.9 kOhm | -1418 ppm/K | 290.1 kOhm | -2201 ppm/K | 0.991 | 0.991 | 1.997 | 4.30 %/V | 1.03 / 0.14 LSB |
-| fast_hot | 3.133 | 56.7 kOhm | -1006 ppm/K | 131.8 kOhm | -2330 ppm/K | 1.000 | 0.994 | 2.003 | 4.35 %/V | 1.85 / 0.13 LSB |
+| tt | 3.080 | 77.9 kOhm | -1243 ppm/K | 400.2 kOhm | -2279 ppm/K | 0.997 | 0.994 | 1.008 | 3.34 %/V | 0.26 / 0.07 LSB |
+| slow_cold | 3.078 | 104.9 kOhm | -1418 ppm/K | 580.2 kOhm | -2201 ppm/K | 0.992 | 0.991 | 1.005 | 4.21 %/V | 1.03 / 0.14 LSB |
+| fast_hot | 3.132 | 56.7 kOhm | -1006 ppm/K | 263.7 kOhm | -2330 ppm/K | 0.999 | 0.994 | 1.008 | 4.27 %/V | 1.85 / 0.13 LSB |
 
 n ln K of 3.08 is n = 1.11 with K = 16. The trim's law holds to within 2 LSB at the corners: its
 fixed part holds rsil (+3100 ppm/K) beside rhigh, so the fixed fraction is not exactly 0.75 away
