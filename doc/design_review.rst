@@ -245,7 +245,7 @@ their C-only extraction and the other cells from the schematic.
      - rows cal_kick (whole bench, the power-up's cal_en fall, every corner: 0.016 / 0.011 /
        0.020 LSB), kick_rise and kick_fall (kick bench, both edges, every corner: at most 0.042
        and 0.020 LSB), cal_kick_peak (reported), quiescent at tt (4.41 uA) and quiescent_corners
-       (3.01 / 7.57 uA), CI; the planted fault preamp_tail_on_pb (the preamp's tail on pb) caught
+       (3.00 / 7.57 uA), CI of b5d4777; the planted fault preamp_tail_on_pb (the preamp's tail on pb) caught
        by kick_rise; accuracy_mismatch, accuracy_slow_cold, matching and code_margin met
    * - DR-14
      - The tracking's end rule moves the code on the commonest wake (strobe 1, step up, strobe 0,

@@ -37,8 +37,8 @@ independent of the resistor's process and temperature must scale for it.
 
 - `make sim` runs the main job: the whole circuit at typical on transistors, with the logic
   event-driven through ngspice's d_cosim (kit buffers on transistors at every crossing), and
-  prints the done time, the held code and each output's error 0.1 us after done (77 s on this
-  machine, nothing else running, 2026-12-26).
+  prints the done time, the held code and each output's error 0.1 us after done (76 s on this
+  machine, nothing else running, 2026-12-26, commit b5d4777 plus docs).
 - `make test` is what CI runs: it builds everything from source (netlists, the logic, the GDS of
   the drawn cells), checks the typed-out files against their generators, runs the Tcl tests, the
   rule script's drawn cases, the logic's Icarus benches and the d_cosim unknown-output test, then
@@ -51,7 +51,7 @@ sequence and the curves are in [gannet-bias: datasheet](doc/datasheet.md).
 ## Results
 
 Runs on this machine on 2026-12-26:
-- **CI**: `signoff run signoff/gannet.toml` inside `.ci/run` on a clean clone of commit CICOMMIT
+- **CI**: `signoff run signoff/gannet.toml` inside `.ci/run` on a clean clone of commit b5d4777
   (empty HOME). Core, startup and mirrors are simulated from their C-only extraction (the layout
   keys in signoff/gannet.toml), the other cells from the schematic. signoff's own table labels
   these rows "met on the schematic"; the netlists in each run's folder (cells.spice) are the
@@ -79,11 +79,11 @@ signoff/gannet.toml; the others are the specification's locked limits.
 | accuracy_slow_cold: worst of 5 samples (4%, project) | 2.50 % (0.55 to 2.50) | whole, d_cosim |
 | line: 1.08 to 1.32 V at the held code (2%) | 0.74 / 0.95 / 1.06 % | whole, d_cosim deck |
 | quiescent, outputs excluded (5 uA, typical only) | 4.41 uA: 4.388 in sleep through d_cosim and the logic's 0.017 | whole |
-| quiescent_corners: the other corners (reported, project) | 3.01 uA at slow_cold, 7.57 uA at fast_hot | whole |
+| quiescent_corners: the other corners (reported, project) | 3.00 uA at slow_cold, 7.57 uA at fast_hot (the logic's kit cells add 0.65 uA at fast_hot) | whole |
 | cal_kick: the outputs' largest move at cal_en falling after the search, 2 us, 20 ns filter (0.5 LSB, project) | 0.016 / 0.011 / 0.020 LSB | whole, logic on kit transistors |
 | cal_kick_peak: the same unfiltered, a spike some tens of ps wide (reported, project) | 3.2 / 3.1 / 2.9 % | whole |
 | kick_rise, kick_fall: the same at each cal_en edge, cal_en driven, code 16 (0.5 LSB, project) | 0.028 / 0.042 / 0.020 LSB; 0.015 / 0.020 / 0.014 LSB | kick |
-| bridge_dev: d_cosim against kit transistors, any output at done (0.1%, project) | 1.0e-5 / 0.0016 / 0 % | whole |
+| bridge_dev: d_cosim against kit transistors, any output at done (0.1%, project) | 0 / 1.5e-5 / 0 % | whole |
 | bridge_code: held code, d_cosim against kit transistors (0, project) | 0 / 0 / 0 | whole |
 | modes at tt, through d_cosim (project): VREF absent: code, done | 31, 1 | modes |
 | modes: en pulsed after sleep, VREF valid: code change, done | 0, 1 | modes |
@@ -165,15 +165,16 @@ pending list.
 
 Time of CI, `.ci/run` on a clean clone with an empty HOME on this machine's 8 processors
 (`/usr/bin/time -v`, user and system time added), on 2026-12-26:
-- after the changes of this round (a65b533): 21 min 51 s of wall time and 151 CPU-minutes
-  (8979 s user, 63 s system); a second run, of a867d6a (the same benches with the brown-out's
-  figures moved into the post-processing, and docs), 22 min 28 s and 156 CPU-minutes (9283 s
-  user, 63 s system), SIGNOFF PASS on every configuration too;
-- before them (8873583): 23 min 9 s and 167 CPU-minutes (9966 s user, 71 s system). The same
-  commit took 32 min 32 s and 222 CPU-minutes in a run on another machine.
+- with the quiet calibration path (b5d4777): 23 min 44 s of wall time and 161 CPU-minutes
+  (9575 s user, 68 s system), `make test` 1422 s, SIGNOFF PASS on every configuration;
+- the round before (a65b533): 21 min 51 s and 151 CPU-minutes (8979 s user, 63 s system); its
+  own before-run (8873583): 23 min 9 s and 167 CPU-minutes.
 
 That is inside the CI budget of 180 CPU-minutes and near the 30-minute aim, above the 100
-CPU-minute aim; on 2 processors the CPU time alone is about 76 min of CI's 120-minute stop. The
+CPU-minute aim; on 2 processors the CPU time alone is about 81 min of CI's 120-minute stop. New
+in b5d4777's run: the kick bench at three corners, the brown-out's second run after its first,
+and the sixth planted fault; the kit-transistor decks (1072 to 1169 s each) still set the wall
+time. The
 time of each part and of each deck, and the earlier clean-clone runs, are in [gannet-bias:
 using and running the project](doc/use.md), section Time of a CI run.
 

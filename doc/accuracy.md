@@ -37,9 +37,9 @@ better matched than either.
 
 ## With the samples
 
-From the sign-off run (`signoff run signoff/gannet.toml`, core, start-up and mirror bank
-extracted, the other cells from their schematics; the README names the run), against the last
-run with the switched four-cell copy (the CI run of a65b533):
+From the CI run of b5d4777 (`signoff run signoff/gannet.toml` inside `.ci/run` on a clean clone;
+core, start-up and mirror bank extracted, the other cells from their schematics), against the
+last run with the switched four-cell copy (the CI run of a65b533):
 
 | row (limit) | switched four-cell copy | eight-cell copy, always on |
 |---|---|---|

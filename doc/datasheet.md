@@ -108,7 +108,7 @@ The sequence in words:
 1. The supply ramps. en may rise at any time during or after the ramp; it may be tied to the
    supply (the ramp case, benches/ramp.sp, which the whole bench runs at fast_hot in the
    sign-off: 1 ms ramp, en tied to vdd, first strobe at 1.039 V, error 1.40 % 0.1 us after done
-   in the CI run of CICOMMIT, extracted cells).
+   in the CI run of b5d4777, extracted cells).
 2. With en high the core starts (t95 within 1 us after the supply passes 1.08 V on a 1 us ramp,
    see Start-up), and the supply monitor raises ok once vdd has passed VREF x 2292/900
    (1.016 V at VREF 0.4 V).
@@ -165,7 +165,7 @@ extracted cells and the schematic run, same results):
   strobe and its decision's edge, 2 us, to see a dip) sends the search back to its wait at
   code 16; it runs again once ok is back, and done comes 34 cycles after that. A dip after the
   5th decision is ignored (no decision is left to take) and cannot move the code. Brown-out
-  bench (whole circuit, logic through d_cosim, slow_cold, CI run of CICOMMIT, extracted cells):
+  bench (whole circuit, logic through d_cosim, slow_cold, CI run of b5d4777, extracted cells):
   the supply dipped to 0.9 V for 3 us over the 4th strobe; the search restarted (9 strobes
   before done), ended on the code it finds without the dip (7), 0.90 % off at done, and done
   rose 113.0 us after the supply passed 1.08 V (69.0 us without the dip). The bench places the
@@ -182,7 +182,7 @@ extracted cells and the schematic run, same results):
 
 ## Electrical characteristics
 
-From the sign-off run inside `.ci/run` on a clean clone of commit CICOMMIT (2026-12-26): the
+From the sign-off run inside `.ci/run` on a clean clone of commit b5d4777 (2026-12-26): the
 whole circuit and the block benches on transistors, core, start-up and mirror bank from their
 extracted layout (capacitance only), the other cells from their schematics; the values read
 from the run's spec/table.md and spec/values.csv. The whole bench's figures at done come from
@@ -208,7 +208,7 @@ corners (tt: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, rhigh wcs; fast_hot:
 | start-up from the zero-current state | full supply | 1000 us | 1.38 us | 1.87 us | 2.37 us | CI restart, extracted |
 | calibration time, done after the supply passes 1.08 V | 1 us ramp, 500 kHz | 100 us | 67.0 us | 67.0 us | 69.0 us | CI whole, extracted |
 | calibration time, done after ok | 500 kHz | - | 66 us | 66.5 us | 68 us | 34 clock edges (logic bench, model) |
-| quiescent current, outputs excluded | after calibration: in sleep through d_cosim, plus the logic's own current at done | 5 uA at tt | 3.01 uA | 4.41 uA | 7.57 uA | CI whole, extracted (bound at tt only) |
+| quiescent current, outputs excluded | after calibration: in sleep through d_cosim, plus the logic's own current at done | 5 uA at tt | 3.00 uA | 4.41 uA | 7.57 uA | CI whole, extracted (bound at tt only) |
 | supply monitor threshold | VREF 0.4 V, slow supply ramp | 1.0 to 1.07 V | 1.016 V | 1.020 V | 1.021 V | CI supmon, schematic |
 | supply monitor threshold | VREF 0.42 V | 1.08 V max | 1.067 V | 1.071 V | 1.072 V | CI supmon, schematic |
 | supply monitor threshold | VREF 0.42 V, 10 samples at slow_cold | 1.08 V max | 1.068 V | - | 1.075 V | CI supmon samples, schematic |

@@ -1,7 +1,7 @@
 # gannet-bias: using and running the project
 
 The runs named here are those of the README's Results: "the CI run" is `signoff run
-signoff/gannet.toml` inside `.ci/run` on a clean clone of commit CICOMMIT (core, startup and
+signoff/gannet.toml` inside `.ci/run` on a clean clone of commit b5d4777 (core, startup and
 mirrors from their C-only extraction, the other cells from the schematic). The main job
 (`make sim`) and the tests (`make test`) are in the README; the pins, the timing diagram of the
 power-up and the curves are in gannet-bias: datasheet.
@@ -125,27 +125,28 @@ system time added), on 2026-12-26:
 
 | commit | wall time | CPU | make test | gannet sign-off |
 |---|---|---|---|---|
-| a65b533 (this round: the kit-transistor deck to done, the d_cosim decks at the default charge tolerance, samples to their sleep reading; brown-out, powerup and monitor rows added) | 21 min 51 s | 151 CPU-min (8979 s user, 63 s system) | 1309 s | 1280 s (spec 1200 s, faults 79 s) |
+| b5d4777 (the quiet calibration path: the kick bench, the brown-out's runs one after the other, the sixth planted fault) | 23 min 44 s | 161 CPU-min (9575 s user, 68 s system) | 1422 s | 1391 s (spec 1199 s, faults 192 s) |
+| a65b533 (the brown-out round: the kit-transistor deck to done, the d_cosim decks at the default charge tolerance, samples to their sleep reading; brown-out, powerup and monitor rows added) | 21 min 51 s | 151 CPU-min (8979 s user, 63 s system) | 1309 s | 1280 s (spec 1200 s, faults 79 s) |
 | a867d6a (the same benches; the brown-out's figures moved into scripts/whole_post.tcl, and docs) | 22 min 28 s | 156 CPU-min (9283 s user, 63 s system) | 1345 s | 1315 s (spec 1232 s, faults 82 s) |
 | 8873583 (before it) | 23 min 9 s | 167 CPU-min (9966 s user, 71 s system) | 1386 s | 1361 s (spec 1298 s, faults 62 s) |
 
-core, startup and mirrors sign off beside gannet in 16 to 23 s each. The same commit 8873583
+core, startup and mirrors sign off beside gannet in 16 to 30 s each. The same commit 8873583
 took 32 min 32 s and 222 CPU-minutes in a run on another machine, so the figures here depend on
-the machine: on 2 processors the CPU time alone of a65b533 is about 76 min, inside CI's 120-min
+the machine: on 2 processors the CPU time alone of b5d4777 is about 81 min, inside CI's 120-min
 stop.
 
-In the run of a65b533 (benches/whole.tcl times each deck; the decks of one corner run side by
-side), against the run of 8873583:
+In the runs of b5d4777 and a65b533 (benches/whole.tcl times each deck; the decks of one corner
+run side by side), against the run of 8873583:
 
-| deck | a65b533 | 8873583 |
-|---|---|---|
-| logic on kit-cell transistors, tt / slow_cold / fast_hot (wall) | 1134 / 1178 / 1058 s, to 0.2 us after done | 1224 / 1233 / 1138 s, to the end of the deck |
-| logic through d_cosim at a corner, tt / slow_cold / fast_hot (wall) | 120 / 123 / 114 s | 243 / 255 / 220 s |
-| the 1 ms ramp case at fast_hot (wall) | 745 s | 1248 s |
-| the mode changes (CPU) | 277 s | about 585 s (wall) |
-| a mismatch sample, the d_cosim deck alone (CPU) | 59 to 82 s, to its sleep reading | 134 to 171 s |
-| the powerup deck, four runs (CPU) | 69 to 74 s each | - |
-| the brown-out case and its twin without the dip (CPU) | 200 s | - |
+| deck | b5d4777 | a65b533 | 8873583 |
+|---|---|---|---|
+| logic on kit-cell transistors, tt / slow_cold / fast_hot (wall) | 1155 / 1169 / 1072 s, to 0.2 us after done | 1134 / 1178 / 1058 s, to 0.2 us after done | 1224 / 1233 / 1138 s, to the end of the deck |
+| logic through d_cosim at a corner, tt / slow_cold / fast_hot (wall) | 160 / 144 / 156 s | 120 / 123 / 114 s | 243 / 255 / 220 s |
+| the 1 ms ramp case at fast_hot (wall) | 722 s | 745 s | 1248 s |
+| the mode changes (CPU) | 286 s | 277 s | about 585 s (wall) |
+| a mismatch sample, the d_cosim deck alone (CPU) | 72 to 93 s, to its sleep reading | 59 to 82 s, to its sleep reading | 134 to 171 s |
+| the powerup deck, four runs (CPU) | 57 to 69 s each | 69 to 74 s each | - |
+| the brown-out case and its twin without the dip (CPU) | 170 s, one after the other (76 and 117 s of wall time) | 200 s, side by side | - |
 
 The kit-transistor decks are now the long poles: their cost is the power-up itself (design
 notes 51). signoff starts its runs in the order of the rows, so the whole bench runs the ramp
