@@ -25,8 +25,9 @@ N 220 170 400 170 {}
 T {Mpc: pc's diode, 1/10, a quarter of the core's 4/10 unit:
 0.125 uA gives pc the current density of pb, so the tails
 keep their sizes and currents (preamp 1 uA, monitor 0.12
-and 0.12 uA at tt). Long L: 10 um2 of gate, and a slow
-edge on pc is harmless (tau about 0.2 us at tt).} 460 40 0 0 0.2 0.2 {}
+and 0.12 uA at tt). Long L: 10 um2 of gate; a kick on pc
+only slows the tails for a moment (pc back within 1 mV
+about 2 us after a cal_en edge at tt, scratch run).} 460 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=Mnb l=3u w=3.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 60 260 180 260 {}
 N 220 290 220 360 {}
