@@ -166,7 +166,9 @@ pending list.
 Time of CI, `.ci/run` on a clean clone with an empty HOME on this machine's 8 processors
 (`/usr/bin/time -v`, user and system time added), on 2026-12-26:
 - with the quiet calibration path (b5d4777): 23 min 44 s of wall time and 161 CPU-minutes
-  (9575 s user, 68 s system), `make test` 1422 s, SIGNOFF PASS on every configuration;
+  (9575 s user, 68 s system), `make test` 1422 s, SIGNOFF PASS on every configuration; a second
+  run, of 00b651a (docs and a schematic comment since), 25 min 46 s and 170 CPU-minutes (10149 s
+  user, 67 s system), SIGNOFF PASS on every configuration too;
 - the round before (a65b533): 21 min 51 s and 151 CPU-minutes (8979 s user, 63 s system); its
   own before-run (8873583): 23 min 9 s and 167 CPU-minutes.
 
