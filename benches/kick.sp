@@ -8,11 +8,9 @@
 * wait before its first decision) after cal_en rises, the last 6 us before it falls. Outputs held at 0.6 V with 1 pF.
 * Each output's largest move over the 2 us after an edge, against its value 20 ns before it,
 * relative; the worst of the six, in % and in LSB at code 16 (1 LSB = 1/(46.5 + code) of the
-* current, the trim's step). The output currents are read through a first-order filter of 20 ns
-* (a current-controlled source into 1 MOhm and 20 fF, 1 V a uA): at an edge the outputs carry
-* displacement spikes some tens of ps wide, the charge that their gates' channel moves as pb
-* shifts by microvolts (under 0.001 fC), which the filter takes out; a move over 0.1 us, like the
-* kick of the switched copy (design notes 22), passes it whole. The unfiltered peak is printed too.
+* current, the trim's step). The output currents are read through the 20 ns filters of
+* benches/outfilter.inc, which take out displacement spikes some tens of ps wide at the edges and
+* pass any move over 0.1 us whole. The unfiltered peak is printed too.
 *   kick_rise_pct, kick_rise_lsb   at cal_en rising (filtered)
 *   kick_fall_pct, kick_fall_lsb   at cal_en falling (filtered)
 *   kick_peak_pct                  the largest unfiltered move at either edge
@@ -61,26 +59,7 @@ vk2 k2 0 0.6
 vk3 k3 0 0.6
 vs0 s0 0 0.6
 vs1 s1 0 0.6
-* the filters: each output's current, 1 V a uA, through 20 ns
-fk0 0 kf0 vk0 1
-fk1 0 kf1 vk1 1
-fk2 0 kf2 vk2 1
-fk3 0 kf3 vk3 1
-fs0 0 sf0 vs0 1
-fs1 0 sf1 vs1 1
-rkf0 kf0 0 1meg
-rkf1 kf1 0 1meg
-rkf2 kf2 0 1meg
-rkf3 kf3 0 1meg
-rsf0 sf0 0 1meg
-rsf1 sf1 0 1meg
-ckf0 kf0 0 20f
-ckf1 kf1 0 20f
-ckf2 kf2 0 20f
-ckf3 kf3 0 20f
-csf0 sf0 0 20f
-csf1 sf1 0 20f
-.save v(kf0) v(kf1) v(kf2) v(kf3) v(sf0) v(sf1)
+.include $ROOT/benches/outfilter.inc
 .save v(cal_en) v(cmp) i(vk0) i(vk1) i(vk2) i(vk3) i(vs0) i(vs1)
 .options method=gear reltol=1e-4 chgtol=1e-16
 .control
@@ -112,6 +91,9 @@ foreach e 1 2
     meas tran kb_$o find i(v$o) at=$&tkb
     meas tran kx_$o max i(v$o) from=$&te to=$&tka
     meas tran kn_$o min i(v$o) from=$&te to=$&tka
+    meas tran fb_$o find v(f_$o) at=$&tkb
+    meas tran fx_$o max v(f_$o) from=$&te to=$&tka
+    meas tran fn_$o min v(f_$o) from=$&te to=$&tka
     let km = 100*abs(kx_$o - kb_$o)/abs(kb_$o)
     let kmn = 100*abs(kn_$o - kb_$o)/abs(kb_$o)
     if kmn > km
@@ -120,11 +102,6 @@ foreach e 1 2
     if km > kick_peak_pct
       let kick_peak_pct = km
     end
-  end
-  foreach o kf0 kf1 kf2 kf3 sf0 sf1
-    meas tran fb_$o find v($o) at=$&tkb
-    meas tran fx_$o max v($o) from=$&te to=$&tka
-    meas tran fn_$o min v($o) from=$&te to=$&tka
     let km = 100*abs(fx_$o - fb_$o)/abs(fb_$o)
     let kmn = 100*abs(fn_$o - fb_$o)/abs(fb_$o)
     if kmn > km

@@ -69,28 +69,8 @@ vk2 k2 0 0.6
 vk3 k3 0 0.6
 vs0 s0 0 0.6
 vs1 s1 0 0.6
-* each output's current through a first-order filter of 20 ns, 1 V a uA, for the kick figure: at
-* the cal_en edge the outputs carry displacement spikes some tens of ps wide (their gates' channel
-* charge as pb shifts by microvolts, under 0.001 fC), which it takes out; a move over 0.1 us, like
-* the kick of the switched copy (design notes 22), passes it whole
-fk0 0 kf0 vk0 1
-fk1 0 kf1 vk1 1
-fk2 0 kf2 vk2 1
-fk3 0 kf3 vk3 1
-fs0 0 sf0 vs0 1
-fs1 0 sf1 vs1 1
-rkf0 kf0 0 1meg
-rkf1 kf1 0 1meg
-rkf2 kf2 0 1meg
-rkf3 kf3 0 1meg
-rsf0 sf0 0 1meg
-rsf1 sf1 0 1meg
-ckf0 kf0 0 20f
-ckf1 kf1 0 20f
-ckf2 kf2 0 20f
-ckf3 kf3 0 20f
-csf0 sf0 0 20f
-csf1 sf1 0 20f
+* each output's current through a 20 ns filter, for the kick figure: benches/outfilter.inc, which
+* whole.tcl includes with the deck's settings
 * code and done each load a kit buffer input (bench supply, not counted in iq)
 vddl vddl 0 pwl(0 0 {tramp} {vdd} {tdip} {vdd} {tdip+0.2u} {vdip} {tdip+3.2u} {vdip} {tdip+3.4u} {vdd}
 + {tq+94u} {vdd} {tq+96u} 1.08 {tq+107u} 1.08 {tq+109u} 1.32 {tstop} 1.32)
@@ -105,7 +85,6 @@ xru ru 0 0 rhigh w=4u l=7.05u m=1 b=0 mm_ok=0
 vru ru 0 5m
 .save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(vdd) v(en) v(xdut.ok) v(xdut.xan.vc)
 + i(vk0) i(vk1) i(vk2) i(vk3) i(vs0) i(vs1) i(vsup) i(vru)
-+ v(kf0) v(kf1) v(kf2) v(kf3) v(sf0) v(sf1)
 * for the timing diagram only
 .save v(clk) v(vref) v(xdut.strobe) v(xdut.cal_en)
 * The logic on kit stdcells needs chgtol=1e-16 (a cell node's charge swing is about 1 fC: at the
@@ -176,10 +155,14 @@ if tka > tdone_m
   quit 1
 end
 let kick_peak_pct = 0
+let kick_pct = 0
 foreach o k0 k1 k2 k3 s0 s1
   meas tran kb_$o find i(v$o) at=$&tkb
   meas tran kx_$o max i(v$o) from=$&tcal to=$&tka
   meas tran kn_$o min i(v$o) from=$&tcal to=$&tka
+  meas tran fb_$o find v(f_$o) at=$&tkb
+  meas tran fx_$o max v(f_$o) from=$&tcal to=$&tka
+  meas tran fn_$o min v(f_$o) from=$&tcal to=$&tka
   let km = 100*abs(kx_$o - kb_$o)/abs(kb_$o)
   let kmn = 100*abs(kn_$o - kb_$o)/abs(kb_$o)
   if kmn > km
@@ -188,12 +171,6 @@ foreach o k0 k1 k2 k3 s0 s1
   if km > kick_peak_pct
     let kick_peak_pct = km
   end
-end
-let kick_pct = 0
-foreach o kf0 kf1 kf2 kf3 sf0 sf1
-  meas tran fb_$o find v($o) at=$&tkb
-  meas tran fx_$o max v($o) from=$&tcal to=$&tka
-  meas tran fn_$o min v($o) from=$&tcal to=$&tka
   let km = 100*abs(fx_$o - fb_$o)/abs(fb_$o)
   let kmn = 100*abs(fn_$o - fb_$o)/abs(fb_$o)
   if kmn > km

@@ -238,13 +238,15 @@ set ramp_body [need_file [file join $root benches ramp.sp]]
 check_cells $netlist [concat [expr {$kit_run ? [list $kit_logic] : {}}] [list $cosim_logic $body] \
     [expr {$ramp_run ? [list $ramp_body] : {}}]]
 
-# benches/whole.sp's settings: how far it runs, and the supply dip (none: vdip = vdd). The
+# benches/whole.sp's settings: how far it runs, the supply dip (none: vdip = vdd), and the
+# outputs' 20 ns filters of its kick figure (benches/outfilter.inc). The
 # brown-out case dips the supply to 0.9 V for 3 us from 1.4 us before the 4th strobe of the run
 # without the dip, whose decision (the search's 4th) is then taken below the supply range; its
 # sleep entry comes 40 us later, after the restarted search's done. The strobes follow ok, which
 # is asynchronous to the clock, so the first run places the dip (design notes 58)
 proc whole_settings {upto {vdip vdd} {tdip tref+20u} {tlate 0}} {
-    return [list ".csparam upto=$upto" ".param vdip='$vdip' tdip='$tdip' tlate='$tlate'"]
+    return [list ".csparam upto=$upto" ".param vdip='$vdip' tdip='$tdip' tlate='$tlate'" \
+        ".include \"[file join $::root benches outfilter.inc]\""]
 }
 set brownout_vdip 0.9
 set brownout_lead_us 1.4
