@@ -168,7 +168,14 @@ Time of CI, `.ci/run` on a clean clone with an empty HOME on this machine's 8 pr
 - with the quiet calibration path (b5d4777): 23 min 44 s of wall time and 161 CPU-minutes
   (9575 s user, 68 s system), `make test` 1422 s, SIGNOFF PASS on every configuration; a second
   run, of 00b651a (docs and a schematic comment since), 25 min 46 s and 170 CPU-minutes (10149 s
-  user, 67 s system), SIGNOFF PASS on every configuration too;
+  user, 67 s system), SIGNOFF PASS on every configuration too; a third, of 298fe81 (the kick
+  figures' filters moved into one include, the same figures), 29 min 11 s and 197 CPU-minutes
+  (11743 s user, 74 s system), SIGNOFF PASS on every configuration, over the 180 CPU-minute
+  budget: the machine ran slower, the same powerup decks taking 85 to 92 s of CPU against 57 to
+  69 s in the run of b5d4777 and the kit-transistor decks 1290 to 1456 s against 1072 to 1169 s;
+  run again on the same commit right after, 23 min 58 s and 160 CPU-minutes (9537 s user, 63 s
+  system), SIGNOFF PASS on every configuration (powerup decks 65 to 75 s of CPU, kit-transistor
+  decks 1085 to 1179 s);
 - the round before (a65b533): 21 min 51 s and 151 CPU-minutes (8979 s user, 63 s system); its
   own before-run (8873583): 23 min 9 s and 167 CPU-minutes.
 

@@ -127,6 +127,8 @@ system time added), on 2026-12-26:
 |---|---|---|---|---|
 | b5d4777 (the quiet calibration path: the kick bench, the brown-out's runs one after the other, the sixth planted fault) | 23 min 44 s | 161 CPU-min (9575 s user, 68 s system) | 1422 s | 1391 s (spec 1199 s, faults 192 s) |
 | 00b651a (the same benches; docs and a schematic comment) | 25 min 46 s | 170 CPU-min (10149 s user, 67 s system) | 1544 s | 1511 s (spec 1284 s, faults 226 s) |
+| 298fe81 (the kick figures' filters in one include, the same figures; the machine slower: the same powerup decks took 85 to 92 s of CPU, 57 to 69 s in the run of b5d4777) | 29 min 11 s | 197 CPU-min (11743 s user, 74 s system) | 1749 s | 1721 s (spec 1481 s, faults 240 s) |
+| 298fe81 again, right after | 23 min 58 s | 160 CPU-min (9537 s user, 63 s system) | 1436 s | 1406 s (spec 1203 s, faults 202 s) |
 | a65b533 (the brown-out round: the kit-transistor deck to done, the d_cosim decks at the default charge tolerance, samples to their sleep reading; brown-out, powerup and monitor rows added) | 21 min 51 s | 151 CPU-min (8979 s user, 63 s system) | 1309 s | 1280 s (spec 1200 s, faults 79 s) |
 | a867d6a (the same benches; the brown-out's figures moved into scripts/whole_post.tcl, and docs) | 22 min 28 s | 156 CPU-min (9283 s user, 63 s system) | 1345 s | 1315 s (spec 1232 s, faults 82 s) |
 | 8873583 (before it) | 23 min 9 s | 167 CPU-min (9966 s user, 71 s system) | 1386 s | 1361 s (spec 1298 s, faults 62 s) |
