@@ -30,15 +30,16 @@ let isl = vector(9)
 let ikl = vector(9)
 let rul = vector(9)
 let n = 0
-* at the corner's temperature (reset in held.inc restored .temp)
-tran 50n $&tset
+* at the corner's temperature (reset in held.inc restored .temp); each run starts from its operating
+* point, where the circuit rests: 1 us step limit (held.inc)
+tran 50n $&tset 0 1u
 meas tran tcorner find v(tcn) at=$&tmeas
 meas tran icorner find i(vs0) at=$&tmeas
 let iref = icorner
 echo "at the corner, $&tcorner C: isrc0 $&iref A"
 foreach t -40 -20 0 10 27 40 55 70 85
   option temp = $t
-  tran 50n $&tset
+  tran 50n $&tset 0 1u
   meas tran tnow find v(tcn) at=$&tmeas
   meas tran it find i(vs0) at=$&tmeas
   meas tran ik find i(vk0) at=$&tmeas

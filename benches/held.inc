@@ -14,6 +14,7 @@
 .param tk0=1 tk1=2 tk2=3 tk3=4 vklo=0.6 vkhi=0.6
 .param tsrch=20u
 .csparam vrefv='vref'
+.csparam vddv='vdd'
 .csparam tsrch='tsrch'
 .csparam tsrchm='tsrch-0.2u'
 .csparam tsrchc='tsrch-5u'
@@ -46,10 +47,19 @@ vk3 k3 0 pwl(0 0.6 {tk0} 0.6 {tk1} {vklo} {tk2} {vklo} {tk3} {vkhi})
 vs0 s0 0 0.6
 vs1 s1 0 0.6
 .save v(ical) v(k0) i(vk0) i(vk1) i(vk2) i(vk3) i(vs0) i(vs1)
+* Every operating point here starts with gmin stepping (noopiter): the plain Newton iteration
+* that ngspice tries first converged at none of the 540 operating points of the 90 match runs
+* in a sign-off run, and spent its 100 iterations on each before the gmin stepping that found
+* the point (design notes 63)
+.options noopiter
 .control
 option noinit
 * trim search: each step restarts from the operating point at full supply and settles in tsrch;
-* the code and the bit weight live in the const plot, seen from every run's plot
+* the code and the bit weight live in the const plot, seen from every run's plot. Each bit is
+* set on its source by alter, which needs no re-parse of the deck, and on its parameter too, so
+* that the code holds across the reset after the search and a bench's own. From its operating
+* point the held circuit rests, so a 1 us step limit serves: the 50 ns default limit took twice
+* the CPU time for the same v(ical) to 6 digits (design notes 63)
 setplot const
 let code = 0
 let w = 32
@@ -57,8 +67,8 @@ let settled = 1
 foreach b 4 3 2 1 0
   let w = w/2
   alterparam b$b = 1
-  reset
-  tran 50n $&tsrch
+  alter vb$b dc = $&vddv
+  tran 50n $&tsrch 0 1u
   meas tran vc find v(ical) at=$&tsrchm
   meas tran vc5 find v(ical) at=$&tsrchc
   let dvc_mv = (vc - vc5)*1e3
@@ -69,6 +79,7 @@ foreach b 4 3 2 1 0
     let code = code + w
   else
     alterparam b$b = 0
+    alter vb$b dc = 0
   end
   echo "search bit $b: v(ical) $&vc V (moved $&dvc_mv mV in the last 5 us), code $&code"
 end

@@ -9,7 +9,8 @@
 .csparam tmeas='tset-0.2u'
 .csparam tchk='tset-5.2u'
 .control
-tran 50n $&tset
+* from the operating point at the held code the circuit rests: 1 us step limit (held.inc)
+tran 50n $&tset 0 1u
 meas tran ik0 find i(vk0) at=$&tmeas
 meas tran ik1 find i(vk1) at=$&tmeas
 meas tran is0 find i(vs0) at=$&tmeas

@@ -153,7 +153,8 @@ set lines [concat $includes {
 }]
 foreach {tag code v} [list c0 0 $vdd c31 31 $vdd lo 0 1.08 hi 0 1.32] {
     for {set b 0} {$b < 5} {incr b} { lappend lines "alterparam b$b = [expr {($code >> $b) & 1}]" }
-    lappend lines "alterparam vdd = $v" reset "tran 50n 40u"
+    # from the operating point the core rests: a 1 us step limit (benches/held.inc)
+    lappend lines "alterparam vdd = $v" reset "tran 50n 40u 0 1u"
     foreach {n node} {ib vrs icl vcs isnk0 vk0 isnk1 vk1 isnk2 vk2 isnk3 vk3 isrc0 vs0 isrc1 vs1} {
         lappend lines "meas tran m_$n find i($node) at=39.8u" "meas tran p_$n find i($node) at=34.8u" \
             "let a = abs(m_$n)" "let moved = abs(m_$n/p_$n - 1)" \
@@ -168,7 +169,7 @@ foreach k [dict keys $cp moved_*] {
 if {[catch {modelfit::core $cp [dict get $law r0] $temp} fit]} { fail "core: $fit" }
 
 # ---- the transistors calibrated with the search's rule (benches/held.inc) ----
-set lines [concat $includes [list ".include \"$held\"" ".control" "tran 50n 20u"]]
+set lines [concat $includes [list ".include \"$held\"" ".control" "tran 50n 20u 0 1u"]]
 foreach {n node} {isnk0 vk0 isnk1 vk1 isnk2 vk2 isnk3 vk3 isrc0 vs0 isrc1 vs1} {
     lappend lines "meas tran m_$n find i($node) at=19.8u" "meas tran p_$n find i($node) at=14.8u" \
         "let a = abs(m_$n)" "let moved = abs(m_$n/p_$n - 1)" \

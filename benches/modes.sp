@@ -73,7 +73,8 @@ xbd nbd done vddl 0 sg13g2_buf_1
 * the default chgtol: through d_cosim the only kit cells are the crossings' buffers (design notes 52)
 .options method=gear reltol=1e-4 trtol=1 klu
 .control
-tran 20n $&tstop
+* step limit 100 ns, as in benches/whole.sp: between the edges the circuit rests (design notes 63)
+tran 20n $&tstop 0 100n
 * each reading: the five code bits and done, in volts
 let tr = ta
 meas tran a_c0 find v(code0) at=$&tr

@@ -58,7 +58,10 @@ vru ru 0 5m
 * the default chgtol: through d_cosim the only kit cells are the crossings' buffers (design notes 52)
 .options method=gear reltol=1e-4 trtol=1 klu
 .control
-tran 20n $&tstop
+* step limit 200 ns: for most of the millisecond only the clock switches, and its edges and the
+* search are stepped by the truncation error; the 20 ns default took 1.5 times the CPU time for
+* the same figures to 6 digits (design notes 63)
+tran 20n $&tstop 0 200n
 * done and the first strobe: rising through half the supply (plus 50 mV, so a dead supply never counts)
 let dd = v(done) - 0.5*v(vdd) - 0.05
 let sd = v(xdut.strobe) - 0.5*v(vdd) - 0.05

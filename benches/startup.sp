@@ -10,6 +10,7 @@
 .csparam tstop='tstop'
 .csparam tmeas='tstop-0.5u'
 .csparam tstep='tramp/200'
+.csparam tmax='max(100n, tramp/2000)'
 vsup vs 0 pwl(0 0 {tramp} {vdd})
 rsup vs vdd 1
 cdec vdd 0 10p
@@ -58,9 +59,11 @@ vs1b s1b 0 0.6
 .save v(vdd) v(ok) v(pb) i(vtv) i(vtvb) i(vinj)
 .options method=gear reltol=1e-4
 .control
-* a 100 ns step limit: on a 1 ms ramp the default limit (20 us) steps across the core's start-up
-* event at about 0.45 V, and at ss, -40 C Newton then fails ('timestep too small', node vdd)
-tran $&tstep $&tstop 0 100n
+* a step limit of a 2000th of the ramp, and at least 100 ns: on a 1 ms ramp the default limit
+* (5 us, the print step) steps across the core's start-up event at about 0.45 V, and at ss, -40 C
+* Newton then fails ('timestep too small', node vdd); 500 ns there gives the same figures as the
+* 100 ns once used, in a quarter of the CPU time (design notes 63)
+tran $&tstep $&tstop 0 $&tmax
 let ia = i(vtv)
 let ib = i(vtvb)
 meas tran ifin find ib at=$&tmeas

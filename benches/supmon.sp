@@ -36,7 +36,10 @@ xbl nbl ok vdd 0 sg13g2_buf_1
 .save v(vdd) v(ok) v(okc) i(vsm)
 .options method=gear reltol=1e-4 chgtol=1e-16
 .control
-tran 50n $&tstop
+* step limit 200 ns: the ramp moves the supply 1 mV a microsecond, and ok's rise is stepped by
+* the truncation error; the 50 ns default took three times the CPU time for a threshold within
+* 3 uV (design notes 63)
+tran 50n $&tstop 0 200n
 meas tran tok when v(ok)=$&vh rise=1
 meas tran vth_v find v(vdd) at=$&tok
 meas tran ion find i(vsm) at=$&tonm

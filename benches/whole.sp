@@ -87,9 +87,11 @@ vru ru 0 5m
 + i(vk0) i(vk1) i(vk2) i(vk3) i(vs0) i(vs1) i(vsup) i(vru)
 * for the timing diagram only
 .save v(clk) v(vref) v(xdut.strobe) v(xdut.cal_en)
-* The logic on kit stdcells needs chgtol=1e-16 (a cell node's charge swing is about 1 fC: at the
-* default 1e-14 C, steps where a latch flips are accepted wrongly): whole.tcl adds it to the run
-* with the logic on kit-cell transistors. The d_cosim runs keep the default: their only kit cells
+* The logic on kit stdcells needs a tight charge tolerance (a cell node's charge swing is about
+* 1 fC: at the default 1e-14 C, steps where a latch flips are accepted wrongly): whole.tcl adds
+* chgtol=1e-15 to the run with the logic on kit-cell transistors (1e-16 gave the same code, done
+* time and outputs at every corner in 1.6 times the CPU time, design notes 63). The d_cosim runs
+* keep the default: their only kit cells
 * are the crossings' buffers, and the same deck gave the same figures to 7 digits with either, in
 * half the time (design notes 52); reltol 1e-3 gives wrong logic. trtol=1 (default 7): at
 * slow_cold the run stopped 3-4 ns into a falling clock edge ('timestep too small', node en);
@@ -111,8 +113,10 @@ if upto = 0
 end
 * uic: the supply starts at 0 V, so the run starts from every node at 0 V; the unpowered
 * circuit's DC operating point (all but VREF at 0 V) once took ngspice's transient fallback after
-* its three DC methods failed (design notes 62)
-tran 20n $&tend uic
+* its three DC methods failed (design notes 62). Step limit 100 ns: at the edges the truncation
+* error sets the steps; between them, where the circuit rests, the 20 ns default limit only added
+* steps (15 % of the d_cosim deck's CPU time, every output the same to 6 digits, design notes 63)
+tran 20n $&tend 0 100n uic
 meas tran tdone when v(done)=$&vh rise=1
 let t_done_us = (tdone - tref)*1e6
 echo "t_done_us = $&t_done_us"

@@ -280,9 +280,9 @@ if {$ramp_run} {
         $ramp_body {} [list $cosim_check]]
 }
 if {$kit_run} {
-    # the logic's kit cells need the tight charge tolerance (benches/whole.sp, .options)
+    # the logic's kit cells need a tight charge tolerance (benches/whole.sp, .options)
     lappend jobs [start_deck $root [file join $dir kit] "$bench, logic on kit-cell transistors" \
-        $kit_logic $body [concat [whole_settings 0] [list ".options chgtol=1e-16"]]]
+        $kit_logic $body [concat [whole_settings 0] [list ".options chgtol=1e-15"]]]
 }
 foreach j $jobs { finish_deck $j }
 if {$bench eq "brownout"} {
