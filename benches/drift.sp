@@ -30,8 +30,8 @@ let isl = vector(9)
 let ikl = vector(9)
 let rul = vector(9)
 let n = 0
-* at the corner's temperature (reset in held.inc restored .temp); each run starts from its operating
-* point, where the circuit rests: 1 us step limit (held.inc)
+* at the corner's temperature (.temp, which the search in held.inc leaves as it is); each run
+* starts from its operating point, where the circuit rests: 1 us step limit (held.inc)
 tran 50n $&tset 0 1u
 meas tran tcorner find v(tcn) at=$&tmeas
 meas tran icorner find i(vs0) at=$&tmeas

@@ -57,7 +57,7 @@ option noinit
 * trim search: each step restarts from the operating point at full supply and settles in tsrch;
 * the code and the bit weight live in the const plot, seen from every run's plot. Each bit is
 * set on its source by alter, which needs no re-parse of the deck, and on its parameter too, so
-* that the code holds across the reset after the search and a bench's own. From its operating
+* that the code holds across a bench's own reset after the search. From its operating
 * point the held circuit rests, so a 1 us step limit serves: the 50 ns default limit took twice
 * the CPU time for the same v(ical) to 6 digits (design notes 63)
 setplot const
@@ -83,7 +83,8 @@ foreach b 4 3 2 1 0
   end
   echo "search bit $b: v(ical) $&vc V (moved $&dvc_mv mV in the last 5 us), code $&code"
 end
-reset
+* the sources and parameters now hold the code; a bench's next analysis starts from its own
+* operating point
 if settled
   echo "code = $&code"
 else
