@@ -204,16 +204,12 @@ unknown-test: build/sar/sar_syn.v
 	@echo "unknown-test: the product's netlist passes; the planted unknown fails the run, as it must"
 
 # every configuration at once (the drawn cells' runs are short beside gannet's), each to its own
-# log; then each log in turn, and a run that ends other than PASS or OPEN fails the target.
-# SIGNOFF_JOBS: signoff's cores, at most 6, since the whole bench starts two or three ngspice runs
-# a job: a deck's CPU time grows by a third with eight runs at once on 8 processors, against an
-# eighth with four (the same match run, design notes 63)
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
+# log; then each log in turn, and a run that ends other than PASS or OPEN fails the target
 signoff: all
 	@test -n "$(CONFIGS)" || { echo "make: no configuration in signoff/"; exit 1; }
 	@pids=""; for c in $(CONFIGS); do \
 	  n=$$(basename $$c .toml); \
-	  ( start=$$(date +%s); signoff run -j $(SIGNOFF_JOBS) $$c > build/signoff-$$n.log 2>&1; rc=$$?; \
+	  ( start=$$(date +%s); signoff run $$c > build/signoff-$$n.log 2>&1; rc=$$?; \
 	    echo "make: signoff run $$c took $$(( $$(date +%s) - start )) s, exit $$rc" > build/signoff-$$n.time ) & pids="$$pids $$!"; \
 	done; wait $$pids
 	@rc=0; for c in $(CONFIGS); do \
