@@ -55,7 +55,11 @@ Runs on this machine on 2026-12-26:
   (empty HOME). Core, startup and mirrors are simulated from their C-only extraction (the layout
   keys in signoff/gannet.toml), the other cells from the schematic. signoff's own table labels
   these rows "met on the schematic"; the netlists in each run's folder (cells.spice) are the
-  extracted ones.
+  extracted ones. The clean-clone runs of 8fd97da (2026-12-27; the benches' step limits and the
+  kit-cell logic's charge tolerance, design notes 63) print the same figures at the digits
+  quoted in this table, but bridge_dev, which they give as 1.0e-5 % at tt and 0 at the other
+  corners (1.5e-5 % at slow_cold in the run of b5d4777); signoff's own table of 5 digits moved
+  in the figures that design notes 63 lists, each row still met.
 - **make yield**: the calibration yield on the Verilog-A model (sources of commit 582257f; below,
   and the datasheet).
 
@@ -164,28 +168,35 @@ line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fail
 pending list.
 
 Time of CI, `.ci/run` on a clean clone with an empty HOME on this machine's 8 processors
-(`/usr/bin/time -v`, user and system time added), on 2026-12-26:
-- with the quiet calibration path (b5d4777): 23 min 44 s of wall time and 161 CPU-minutes
-  (9575 s user, 68 s system), `make test` 1422 s, SIGNOFF PASS on every configuration; a second
-  run, of 00b651a (docs and a schematic comment since), 25 min 46 s and 170 CPU-minutes (10149 s
-  user, 67 s system), SIGNOFF PASS on every configuration too; a third, of 298fe81 (the kick
-  figures' filters moved into one include, the same figures), 29 min 11 s and 197 CPU-minutes
-  (11743 s user, 74 s system), SIGNOFF PASS on every configuration, over the 180 CPU-minute
-  budget: the machine ran slower, the same powerup decks taking 85 to 92 s of CPU against 57 to
-  69 s in the run of b5d4777 and the kit-transistor decks 1290 to 1456 s against 1072 to 1169 s;
-  run again on the same commit right after, 23 min 58 s and 160 CPU-minutes (9537 s user, 63 s
-  system), SIGNOFF PASS on every configuration (powerup decks 65 to 75 s of CPU, kit-transistor
-  decks 1085 to 1179 s);
-- the round before (a65b533): 21 min 51 s and 151 CPU-minutes (8979 s user, 63 s system); its
-  own before-run (8873583): 23 min 9 s and 167 CPU-minutes.
+(`/usr/bin/time -v`, user and system time added), nothing else running:
+- **8fd97da** (this round's benches): 28 min 50 s and 160.8 CPU-minutes (9569 s user, 79 s
+  system), then 27 min 40 s and 158.6 CPU-minutes (9444 s user, 75 s system); SIGNOFF PASS on
+  every configuration in each, spec 77 of 77, faults 5 of 5. The same benches in two runs a
+  little earlier (191e28f, b1b2a3c: the held-code search's last reset and signoff's cores
+  apart): 24 min 13 s and 147.2 CPU-minutes, 26 min 49 s and 147.5 CPU-minutes.
+- **Where the time goes** (process accounting by `scripts/cputime.py`, run of 8fd97da at 02:00):
+  the three decks with the logic on kit-cell transistors 2627 s, the 15 mismatch samples of the
+  whole bench 1469 s, the 90 match runs 948 s, the planted faults' reruns 790 s, the 1 ms ramp
+  637 s, offset 450 s, the kick bench 415 s, modes 406 s, powerup 355 s; the kit-cell decks (16
+  to 17 min each) set the wall time.
+- **What was cut** (design notes 63), against 2ae080f's run beside this round's scratch runs
+  (229 CPU-minutes): step limits where the circuit rests (the held-code benches 1 us, the supply
+  monitor 200 ns, the 1 ms ramps 200 and 500 ns, the whole and mode decks 100 ns): match 2063 to
+  948 s, supply monitor 603 to 253 s, start-up 335 to 113 s, ramp 909 to 637 s; the held-code
+  search sets its bits by alter, without a re-parse, and starts its operating points with gmin
+  stepping (noopiter); the kit-cell logic at chgtol=1e-15 in place of 1e-16: 4115 to 2627 s.
+  Every row, corner and sample count is as it was; the figures that moved in signoff's table (5
+  digits) are listed in design notes 63.
+- **Not met: the 150 CPU-minute target.** The two runs of 8fd97da took 160.8 and 158.6 CPU-
+  minutes; the same benches took 147.2 and 147.5 an hour earlier (191e28f, b1b2a3c), most parts
+  5 to 15 % shorter then. Each run is inside the CI budget of 180 CPU-minutes and the 30-minute
+  aim, above the 100 CPU-minute aim; on 2 processors the CPU time alone is about 80 min of CI's
+  120-minute stop.
+- Before (2ae080f, the runs of its sources on 2026-12-26): 23 min 44 s to 29 min 11 s and 160 to
+  197 CPU-minutes; the round before (a65b533) 21 min 51 s and 151 CPU-minutes.
 
-That is inside the CI budget of 180 CPU-minutes and near the 30-minute aim, above the 100
-CPU-minute aim; on 2 processors the CPU time alone is about 81 min of CI's 120-minute stop. New
-in b5d4777's run: the kick bench at three corners, the brown-out's second run after its first,
-and the sixth planted fault; the kit-transistor decks (1072 to 1169 s each) still set the wall
-time. The
-time of each part and of each deck, and the earlier clean-clone runs, are in [gannet-bias:
-using and running the project](doc/use.md), section Time of a CI run.
+The time of each part and each deck, the method, and the earlier clean-clone runs are in
+[gannet-bias: using and running the project](doc/use.md), section Time of a CI run.
 
 ## Files
 
@@ -194,8 +205,8 @@ using and running the project](doc/use.md), section Time of a CI run.
   drawn cells (core, startup, mirrors).
 - `rtl/sar.sv` the logic; `tb/` its Icarus benches and d_cosim wrapper; `flow/` its OpenROAD flow.
 - `model/gannet_bias.va` the Verilog-A model (OpenVAF).
-- `benches/` the ngspice decks and the command benches; `scripts/` the generators and the Tcl
-  post-processing; `tests/` the tests and, in `tests/faults/`, the planted faults.
+- `benches/` the ngspice decks and the command benches; `scripts/` the generators, the Tcl
+  post-processing and `scripts/cputime.py` (a CI run's CPU time by part); `tests/` the tests and, in `tests/faults/`, the planted faults.
 - `signoff/` the configurations, the locked limits, the crossings configuration and the pending
   list.
 - `doc/` the datasheet, the accuracy budget, the design notes, the design review table, the use of

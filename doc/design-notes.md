@@ -501,3 +501,88 @@ fast_hot, run on 2026-12-25/26.
     figures were whole: code 9, done at 69.0 us. Fix: the whole deck starts its transient from
     every node at 0 V (uic), the state of an unpowered circuit, where the supply also starts:
     the same deck then gave code 9 and done at 69.0073 us, as with the fallback (scratch copy).
+
+## CI's cost, second round
+
+63. **CI took 214 CPU-minutes on a clean clone** of 2ae080f (the README's runs of the same
+    sources read 160 to 197), over the 180-minute bound and near CI's 120-minute stop on 2
+    processors. Where the time went (scripts/cputime.py over process accounting of a clean-clone
+    `.ci/run` of 2ae080f, 229 CPU-minutes with scratch runs beside it): the three kit-cell decks
+    4115 s, the 90 match runs 2063 s, the 15 mismatch samples 1892 s, the 1 ms ramp case 909 s,
+    the supply monitor's 29 runs and its fault 669 s, offset 473 s, the powerup, mode and
+    brown-out decks with the brown-out fault 1334 s, the start-up's 1 ms ramps 297 s. Causes,
+    from ngspice's own counts (`rusage all` in scratch copies of the decks, several at once):
+    - **Step limits where the circuit rests.** A transient's step limit defaults to its print
+      step. The held-code benches (match, compliance, drift, the model's transistor runs) start
+      each transient from an operating point at constant sources and stay there, yet took a
+      step every 50 ns: a match run at tt took 20.8 s, and 10.7 s with a 1 us limit, with
+      v(ical) at every search step and the figures the same to 6 digits; 5 us gained nothing
+      more. The supply monitor's 490 us ramp, a step every 50 ns: 21 to 22 s a run; 7 to 8.5 s
+      with a 200 ns limit, the threshold within 3 uV (slow_cold at VREF 0.42 V, sample 3;
+      fast_hot at 0.38 V); 500 ns moved it by 1 to 2 uV and took 4 to 5.5 s, but leaves a coarser
+      grid on a ramp of 1 mV a microsecond, so 200 ns is kept. The 1 ms ramp case: its first
+      100 us took 8130 steps at the 20 ns limit and 3914 at 200 ns (trtol=7 changed nothing:
+      the limit set them, not the truncation error); the whole case took 586 s of CPU against
+      909 s for the CI run's beside it, with done's time, the code, the supply at the first
+      strobe and every output the same to 6 digits; 1 us gave 54292 steps against 57509, the
+      clock's edges setting the rest. The whole deck through d_cosim (tt, to the sleep
+      reading): 12037 steps and 141 s at 20 ns, 8597 steps and 119 s at 100 ns, 8212 steps and
+      117 s at 200 ns, every output the same to 6 digits at done and in sleep. The rest of its
+      steps come with the clock: about 60 at each edge (10 at the edge's start, 35 while the
+      crossing switches, 15 at its end), 109 a microsecond while the clock runs, 50 after it
+      stops (a scratch run with the times written); edges of 1 ns in place of 10 ns took 8410
+      steps against 8597, so the edge's length does not set them. The start-up's 1 ms ramp ran
+      at the 100 ns limit that a failure at ss, -40 C had set (note 21): 500 ns gave t95 = 0,
+      the same currents to 6 digits at every corner, and a quarter of the CPU time.
+    - **The held-code search re-parsed its deck at every bit** (`reset` after alterparam), and
+      every operating point first tried ngspice's plain Newton iteration, which converged at
+      none of the 540 operating points of the 90 match runs of a sign-off run, before the gmin
+      stepping that found each. Each bit now set on its source by `alter` (and on its
+      parameter, for the resets that benches make after the search), no reset after the last
+      bit, and `.options noopiter`: match runs of samples at fast_hot, slow_cold and tt that
+      took 12.7, 14.5 and 9.3 s at the 1 us limit took 5.7, 9.3 and 4.5 s, with the same code,
+      v(ical) at each step within 10 uV and the same sink and source figures.
+    - **The kit-cell logic's charge tolerance.** At chgtol=1e-16 (note 6) the kit-cell deck
+      cut at 12.9 us at tt took 7205 steps and 262 s; at 1e-15, 4427 steps and 169 s; at the
+      default 1e-14, 2605 steps and 121 s. Whole decks at 1e-15 (three corners, beside the CI
+      run of 2ae080f): 870, 909 and 832 s (tt, slow_cold, fast_hot) against 1374, 1443 and
+      1297 s at 1e-16 in that run, with the same code (17, 7, 24), five strobes, done within
+      0.5 ns and every output at done the same to 7 digits. The default 1e-14 stopped at
+      slow_cold 6.0 us into the run ('timestep too small'), and so did 1e-15 with trtol=7 (at
+      7.0 us; at tt at 14.9 us) and 3e-15 (at 37 us at slow_cold; tt and fast_hot ran through
+      in 600 s): neither is used. The steps gather where the logic switches, 350 to 550 at
+      each clock edge at 1e-16, 10 ps apart over some 3 ns; clock edges of 1 ns took 6874
+      steps against 7205, the kick figure's filters taken out 4381 against 4427 at 1e-15, and
+      ngspice's newtrunc option the same steps: none of these sets them.
+    Fixes: a 1 us step limit in benches/held.inc, match.sp, drift.sp and model.tcl, with the
+    search by alter and noopiter in held.inc; 200 ns in supmon.sp and ramp.sp; a 2000th of the
+    ramp and at least 100 ns in startup.sp (500 ns on the 1 ms ramp, 100 ns as before on the 1
+    us one); 100 ns in whole.sp and modes.sp; chgtol=1e-15 on the kit-cell run
+    (benches/whole.tcl). Tried and not kept: signoff on 6 cores in place of its default (the
+    same match run had taken 4.9 s of CPU alone, 5.1 to 5.9 s with four at once and 6.0 to 7.4 s
+    with eight, but a clean-clone run of b1b2a3c with it took 147.5 CPU-minutes against 147.2
+    for 191e28f without it, and 2.5 min more wall time); a 100 ns limit on the offset bench (11
+    % less CPU, offset_mv moved in its 4th digit) and on the kick bench (22 % less, the kick
+    figures moved in their 3rd digit); the default chgtol on the kick bench (20 % less, the kick
+    figures 1 % off); the kick bench's cal_en edges 50 us earlier (tt and fast_hot the same to 6
+    digits, but slow_cold's kick_rise moved from 0.042196 to 0.042251 LSB); noopiter on the
+    offset bench (no gain, offset_mv moved in its 4th digit). The figures of signoff's table (5
+    significant digits) that moved, each row still met, compared with the CI run of 2ae080f:
+    function and function_tt 0.95154 to 0.95153 %, accuracy and accuracy_stretch 0.95155 to
+    0.95153 %, line's least 0.7365 to 0.73653 %, quiescent 4.4054 to 4.4053 uA,
+    quiescent_corners 3.0043 and 7.5739 to 3.0042 and 7.5738 uA, compliance 0.23099 to 0.231 %,
+    brownout_accuracy 0.90138 to 0.90135 %, vref_accuracy's least 0.12293 to 0.12295 %,
+    accuracy_slow_cold's least 0.54784 to 0.54786 %, model_agreement 1.0962 to 1.0964 %
+    (slow_cold) and its least 0.22295 to 0.22285 % (tt), supply_monitor_vref_low's greatest
+    0.97016 to 0.97017 V: each a move of at most 4e-5 of the current or voltage it is read from
+    (the errors in %, at most 2e-6 of a current), within ngspice's reltol of 1e-4. bridge_dev
+    1.4637e-05 % at slow_cold to 1.0102e-05 % at tt, and bridge_done_time's least 0 to 1e-05 us
+    (slow_cold): the two runs' difference in the 7th digit of a current and 10 ps of done's
+    time. cal_kick_peak 3.2196 to 3.2081 % at tt (2.9272 to 2.9232 % at fast_hot): the
+    unfiltered peak of a spike some tens of ps wide follows where the steps fall.
+    Result, not the aim: clean-clone runs of 8fd97da took 160.8 and 158.6 CPU-minutes (28 min
+    50 s and 27 min 40 s), over the 150 set for this round; the same benches had taken 147.2 and
+    147.5 an hour before (191e28f, b1b2a3c), most parts 5 to 15 % shorter. What is left, by
+    ngspice's counts: the kit-cell decks' steps at each clock edge (above), the d_cosim decks'
+    60 steps an edge, and the held-code benches' operating points, about 1000 iterations of gmin
+    stepping each (7 of them: 7.1 s of a 9.3 s match run at slow_cold).

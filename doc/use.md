@@ -120,6 +120,76 @@ patched copy of that commit, gave failures = 14.
 
 ## Time of a CI run
 
+`.ci/run` on a clean clone (shared/ beside it), `env -i` with an empty HOME, this machine's 8
+processors, timed by `/usr/bin/time -v` (user and system time added):
+
+| commit | wall time | CPU | make test | gannet sign-off | verdict |
+|---|---|---|---|---|---|
+| 8fd97da (the step limits, the held-code search by alter with noopiter, the kit-cell logic at chgtol=1e-15; design notes 63), 2026-12-27 02:00 | 28 min 50 s | 160.8 CPU-min (9569 s user, 79 s system) | 1727 s | 1693 s | SIGNOFF PASS on every configuration; spec 77 of 77, faults 5 of 5 |
+| 8fd97da again, right after, 2026-12-27 02:28 | 27 min 40 s | 158.6 CPU-min (9444 s user, 75 s system) | 1657 s | 1630 s | SIGNOFF PASS on every configuration; spec 77 of 77, faults 5 of 5; signoff's table the same as the run before to every digit |
+| b1b2a3c (the same benches, with signoff on 6 cores), 2026-12-27 01:28 | 26 min 49 s | 147.5 CPU-min (8772 s user, 78 s system) | 1607 s | 1579 s | SIGNOFF PASS on every configuration |
+| 191e28f (the same benches but the search's reset after its last bit), 2026-12-27 00:44 | 24 min 13 s | 147.2 CPU-min (8758 s user, 71 s system) | 1450 s | 1413 s | SIGNOFF PASS on every configuration |
+| 2ae080f (before; scratch runs of this round beside it the whole time, so every part took longer than alone), 2026-12-26 23:10 | 45 min 38 s | 230 CPU-min (13727 s user, 87 s system) | 2734 s | 2702 s | SIGNOFF PASS on every configuration |
+
+8fd97da and b1b2a3c differ only in signoff's cores (the Makefile), and 191e28f from them only in
+the held-code search's last reset; the same benches took 147 CPU-minutes at 00:44 and 01:28 and
+159 to 161 at 02:00 and 02:28 on this machine, nothing else running: most parts 5 to 15 %
+longer in the later runs, the kick bench and its fault's rerun half as long again (the table
+below). **The 150 CPU-minute target is not met**: the two clean-clone runs of the final commit,
+8fd97da, took 160.8 and 158.6 CPU-minutes; the two under it (147.2, 147.5) are of 191e28f and
+b1b2a3c, whose benches differ from it only as said. The spread between clean-clone runs of one
+commit on this machine has reached a third (160 to 214 CPU-minutes for 2ae080f's sources). Every
+run is inside the 180 CPU-minute bound and the 30-minute aim; on 2 processors 161 CPU-minutes is
+about 80 min of CI's 120-minute stop.
+
+Where the time goes, part by part, from Linux process accounting (Debian's acct) joined to a
+sampler of /proc by `scripts/cputime.py` (CPU seconds, user and system; each part's processes
+summed):
+
+```
+apt-get install acct; accton /tmp/acct
+python3 scripts/cputime.py watch /tmp/map /tmp/stop &
+(clean clone) bash .ci/run
+accton off; touch /tmp/stop
+python3 scripts/cputime.py report /tmp/map /tmp/acct CLONE
+```
+
+The /proc maps of 2ae080f's run and of A came from a sampler of the same form written before
+`scripts/cputime.py` (its extra columns cut off), those of C and D from `scripts/cputime.py
+watch`; every report is the script's. Columns: 2ae080f (beside scratch runs the whole time),
+A = 191e28f, C = 8fd97da, D = 8fd97da again; each part's CPU seconds, its processes summed. A
+part's longest process in D, wall time: the kit-cell decks 935 to 992 s, the ramp case 721 s,
+modes 444 s, a mismatch sample 148 s at most, a match run 53 s at most.
+
+| part, CPU s | 2ae080f | A | C | D |
+|---|---|---|---|---|
+| whole: logic on kit-cell transistors, tt / slow_cold / fast_hot | 4115 | 2500 | 2627 | 2578 |
+| whole: mismatch samples, 10 at tt and 5 at slow_cold (d_cosim deck to the sleep reading) | 1892 | 1481 | 1469 | 1404 |
+| match: 90 mismatch samples (tt, slow_cold, fast_hot) | 2063 | 856 | 948 | 965 |
+| whole: the 1 ms ramp case, fast_hot | 909 | 609 | 637 | 614 |
+| offset: 30 mismatch samples at tt | 473 | 423 | 450 | 460 |
+| modes (tt) | 430 | 353 | 406 | 408 |
+| powerup: four runs (VREF 0.38 and 0.42 V, slow_cold and fast_hot) | 443 | 321 | 355 | 374 |
+| whole: logic through d_cosim, tt / slow_cold / fast_hot | 414 | 343 | 298 | 274 |
+| kick: three corners | 299 | 263 | 415 | 458 |
+| brownout: two runs at slow_cold | 272 | 205 | 242 | 236 |
+| supmon: 9 corner runs and 20 samples | 603 | 196 | 253 | 263 |
+| startup: 1 ms and 1 us ramps, three corners | 335 | 119 | 113 | 109 |
+| the other block benches (restart, codestep, drift, model, compliance, stability, injector, logic) | 554 | 325 | 351 | 385 |
+| planted faults' reruns (kick, brown-out, model, supmon, logic) | 680 | 544 | 790 | 711 |
+| signoff of core, startup and mirrors | 135 | 146 | 137 | 134 |
+| the logic's flow (ORFS, OpenSTA, KLayout DRC) | 70 | 66 | 72 | 70 |
+| unknown-test | 20 | 23 | 22 | 18 |
+| the rest: builds, tests, signoff's own processes, set-up | 46 | 37 | 39 | 36 |
+| total, CPU-min | 229.2 | 146.9 | 160.4 | 158.3 |
+
+What is left: the kit-cell decks spend 350 to 550 steps at each clock edge where the logic
+switches (design notes 63), the d_cosim decks about 60 steps at each edge, and the held-code
+benches' operating points about 1000 iterations of gmin stepping each (7 of them, 7.1 s of a
+9.3 s match run at slow_cold).
+
+### Earlier rounds
+
 `.ci/run` on a clean clone, empty HOME, 8 processors, timed by `/usr/bin/time -v` (user and
 system time added), on 2026-12-26:
 
@@ -185,8 +255,9 @@ Earlier clean-clone runs:
   (`benches/logic.tcl`).
 - `scripts/` the Tcl post-processing (among it `scripts/model_fit.tcl`, `scripts/yield.tcl`,
   `scripts/logic_post.tcl`, `scripts/flow_post.tcl` and `scripts/curves.tcl`), the gnuplot
-  scripts of the datasheet's curves (`scripts/plots/`) and `scripts/rules.py`, the project's own
-  measure of LU.b and the wide-line spacing.
+  scripts of the datasheet's curves (`scripts/plots/`), `scripts/rules.py`, the project's own
+  measure of LU.b and the wide-line spacing, and `scripts/cputime.py`, which sums a CI run's CPU
+  time by part from process accounting (section Time of a CI run; not run by CI).
 - `tests/` the tcltest cases, `tests/rules_test.py`, and in `tests/faults/` the planted faults:
   the supply monitor's tap, the start-up's tie strip, a trim segment a unit short (which the
   model bench's fit shows), the search's last decision ignoring cmp (which the logic's bench
