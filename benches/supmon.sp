@@ -37,7 +37,7 @@ xbl nbl ok vdd 0 sg13g2_buf_1
 .options method=gear reltol=1e-4 chgtol=1e-16
 .control
 * step limit 200 ns: the ramp moves the supply 1 mV a microsecond, and ok's rise is stepped by
-* the truncation error; the 50 ns default took three times the CPU time for a threshold within
+* the truncation error; the 50 ns default took 2.6 to 3 times the CPU time for a threshold within
 * 3 uV (design notes 63)
 tran 50n $&tstop 0 200n
 meas tran tok when v(ok)=$&vh rise=1
