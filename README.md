@@ -187,8 +187,9 @@ Time of CI, `.ci/run` on a clean clone with an empty HOME on this machine's 8 pr
   stepping (noopiter); the kit-cell logic at chgtol=1e-15 in place of 1e-16: 4115 to 2627 s.
   Every row, corner and sample count is as it was; the figures that moved in signoff's table (5
   digits) are listed in design notes 63.
-- **Not met: the 150 CPU-minute target.** The two runs of 8fd97da took 160.8 and 158.6 CPU-
-  minutes; the same benches took 147.2 and 147.5 an hour earlier (191e28f, b1b2a3c), most parts
+- **Not met: the 150 CPU-minute target.** A run of 7d345f0 (the same benches; docs since) took
+  25 min 15 s and 156.7 CPU-minutes. The two runs of 8fd97da took 160.8 and 158.6
+  CPU-minutes; the same benches took 147.2 and 147.5 an hour earlier (191e28f, b1b2a3c), most parts
   5 to 15 % shorter then. Each run is inside the CI budget of 180 CPU-minutes and the 30-minute
   aim, above the 100 CPU-minute aim; on 2 processors the CPU time alone is about 80 min of CI's
   120-minute stop.

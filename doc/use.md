@@ -126,6 +126,7 @@ processors, timed by `/usr/bin/time -v` (user and system time added):
 | commit | wall time | CPU | make test | gannet sign-off | verdict |
 |---|---|---|---|---|---|
 | 8fd97da (the step limits, the held-code search by alter with noopiter, the kit-cell logic at chgtol=1e-15; design notes 63), 2026-12-27 02:00 | 28 min 50 s | 160.8 CPU-min (9569 s user, 79 s system) | 1727 s | 1693 s | SIGNOFF PASS on every configuration; spec 77 of 77, faults 5 of 5 |
+| 7d345f0 (8fd97da's benches; docs and a comment in benches/supmon.sp since), 2026-12-27 02:57 | 25 min 15 s | 156.7 CPU-min (9329 s user, 71 s system) | 1512 s | 1471 s | SIGNOFF PASS on every configuration; spec 77 of 77, faults 5 of 5; the same table |
 | 8fd97da again, right after, 2026-12-27 02:28 | 27 min 40 s | 158.6 CPU-min (9444 s user, 75 s system) | 1657 s | 1630 s | SIGNOFF PASS on every configuration; spec 77 of 77, faults 5 of 5; signoff's table the same as the run before to every digit |
 | b1b2a3c (the same benches, with signoff on 6 cores), 2026-12-27 01:28 | 26 min 49 s | 147.5 CPU-min (8772 s user, 78 s system) | 1607 s | 1579 s | SIGNOFF PASS on every configuration |
 | 191e28f (the same benches but the search's reset after its last bit), 2026-12-27 00:44 | 24 min 13 s | 147.2 CPU-min (8758 s user, 71 s system) | 1450 s | 1413 s | SIGNOFF PASS on every configuration |
@@ -136,7 +137,7 @@ the held-code search's last reset; the same benches took 147 CPU-minutes at 00:4
 159 to 161 at 02:00 and 02:28 on this machine, nothing else running: most parts 5 to 15 %
 longer in the later runs, the kick bench and its fault's rerun half as long again (the table
 below). **The 150 CPU-minute target is not met**: the two clean-clone runs of the final commit,
-8fd97da, took 160.8 and 158.6 CPU-minutes; the two under it (147.2, 147.5) are of 191e28f and
+8fd97da, took 160.8 and 158.6 CPU-minutes, and a third of the same benches (7d345f0) 156.7; the two under it (147.2, 147.5) are of 191e28f and
 b1b2a3c, whose benches differ from it only as said. The spread between clean-clone runs of one
 commit on this machine has reached a third (160 to 214 CPU-minutes for 2ae080f's sources). Every
 run is inside the 180 CPU-minute bound and the 30-minute aim; on 2 processors 161 CPU-minutes is
