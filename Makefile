@@ -10,12 +10,14 @@
 #   make curves   the runs behind the datasheet's curves, into build/curves/ (not in CI)
 #   make datasheet-plots   the datasheet's curves in doc/curve_*.png from those runs (gnuplot)
 #   make yield    calibration yield on the model over mismatch and temperature (not in CI)
+#   make por      power-up with en tied to the supply, logic on kit-cell transistors, to done,
+#                 over 8 mismatch samples (a record, not in CI)
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 .DEFAULT_GOAL := all
 
 XSCHEMRC   = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS      := core startup cbias supmon trim rcal mirrors preamp latch
+CELLS      := core startup cbias supmon por trim rcal mirrors preamp latch
 TYPED      := trim rcal
 DRAWN      := core startup mirrors
 GDS        := $(DRAWN:%=build/gds/%.gds)
@@ -23,13 +25,13 @@ MAGICRC    = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CELLS_V    = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 STDCELLS_V = $(CELLS_V)/sg13g2_stdcell.v $(CELLS_V)/sg13g2_udp.v
-SAR_PORTS  := clk en ok ovr_en trim_ovr0 trim_ovr1 trim_ovr2 trim_ovr3 trim_ovr4 cmp code0 code1 code2 code3 code4 done cal_en strobe
+SAR_PORTS  := clk en por_n ok ovr_en trim_ovr0 trim_ovr1 trim_ovr2 trim_ovr3 trim_ovr4 cmp code0 code1 code2 code3 code4 done cal_en strobe
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS      := xschem yosys iverilog vvp tclsh ngspice python3 signoff magic patch openvaf
 WHOLE_TT   := build/signoff/gannet.sim.whole_cosim/spec/whole_cosim/tt
 PYTHON_EXE ?= python3
 
-.PHONY: all env gds plots flow flow-figures flow-env flow-plot sim yield test check-generated tcltest rules-test rule-figures logic-bench reset-figure unknown-test signoff schematics crossings clean
+.PHONY: all env gds plots flow flow-figures flow-env flow-plot sim yield por test check-generated tcltest rules-test rule-figures logic-bench reset-figure unknown-test signoff schematics crossings clean
 
 all: env $(NETLISTS) build/sar/sar.spice gds build/model/gannet_bias.osdi
 
@@ -254,6 +256,14 @@ yield: all
 	done
 
 test: all check-generated tcltest rules-test logic-bench unknown-test signoff
+
+# Power-up with en tied to the supply (1 us ramp), the logic on kit-cell transistors, run to done
+# over the 8 fixed-seed samples at tt whose state 5 us after the supply passes 1.08 V CI holds
+# (row por_reset_state): rows por_calibration and por_accuracy of signoff/records/por.toml. A
+# record outside CI, about 15 CPU-minutes a sample; the table goes to build/records/por/spec.
+POR_JOBS ?= 8
+por: all
+	signoff sim signoff/records/por.toml por --corner tt -j $(POR_JOBS) --out build/records/por
 
 # each block's shortest bench at the crossings (signoff/crossings/crossings.toml), outside CI;
 # the passives-against-transistors corners at both temperature ends

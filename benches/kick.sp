@@ -43,10 +43,11 @@ rt2 0 t2 1k
 rt3 0 t3 1k
 vrf vrs 0 {vref}
 rrf vrs vref 10k
-xan vdd 0 en vref cal_en strobe t0 t1 t2 t3 t4 ok cmp k0 k1 k2 k3 s0 s1 gannet_analog
-* cmp and ok each load a kit flop's input in the logic: a buffer input here
+xan vdd 0 en vref cal_en strobe t0 t1 t2 t3 t4 ok cmp por_n k0 k1 k2 k3 s0 s1 gannet_analog
+* cmp, ok and por_n each load a kit cell's input in the logic: a buffer input here
 xbc nbc cmp vdd 0 sg13g2_buf_1
 xbo nbo ok vdd 0 sg13g2_buf_1
+xbp nbp por_n vdd 0 sg13g2_buf_1
 ck0 k0 0 1p
 ck1 k1 0 1p
 ck2 k2 0 1p

@@ -2,8 +2,9 @@
 # (rtl/sar.sv, with the kit cells' Verilog for its two clock gates) runs event-driven in Icarus
 # through ngspice's d_cosim (tb/sar_cosim.sv: one input vector, one output vector and the
 # unknown flag) and trims the Verilog-A model (model/gannet_bias.va) in one transient. Bridges
-# stand between them: adc_bridge on clk, en, ok, ovr_en, trim_ovr and cmp at half the supply,
-# dac_bridge on code, done, cal_en, strobe and unknown at the supply. The bench's clock (500 kHz),
+# stand between them: adc_bridge on clk, en, ok, ovr_en, trim_ovr, cmp and por_n at half the
+# supply, dac_bridge on code, done, cal_en, strobe and unknown at the supply. The model has no
+# power-on reset: por_n is held at the supply, and en resets the logic. The bench's clock (500 kHz),
 # enable, override and trim_ovr come through 1 kOhm with 10 ns edges, VREF through 10 kOhm.
 #
 # Each trim case is its own instance of the model, with the card's nlnk times the case's factor,
@@ -255,9 +256,11 @@ foreach x $instances {
 lappend lines "* the case's instance drives cmp and ok; every other one holds them at 0 V" \
     "bcmp cmp 0 v = [join $cmps +]" \
     "bok ok 0 v = [join $oks +]" \
-    "aadc \[clk en ok ovr_en to0 to1 to2 to3 to4 cmp\] \[dclk den dok dovr dt0 dt1 dt2 dt3 dt4 dcmp\] sar_adc" \
+    "* por_n at the supply: around the model en alone resets the logic" \
+    "rpor vdd por_n 1k" \
+    "aadc \[clk en ok ovr_en to0 to1 to2 to3 to4 cmp por_n\] \[dclk den dok dovr dt0 dt1 dt2 dt3 dt4 dcmp dpor\] sar_adc" \
     ".model sar_adc adc_bridge in_low=[expr {$vdd / 2.0}] in_high=[expr {$vdd / 2.0}] rise_delay=10p fall_delay=10p" \
-    "asar \[dclk den dok dovr dt0 dt1 dt2 dt3 dt4 dcmp\] \[dc0 dc1 dc2 dc3 dc4 ddone dcal dstb dunk\] sar_vvp" \
+    "asar \[dclk den dok dovr dt0 dt1 dt2 dt3 dt4 dcmp dpor\] \[dc0 dc1 dc2 dc3 dc4 ddone dcal dstb dunk\] sar_vvp" \
     ".model sar_vvp d_cosim simulation=\"ivlng\" sim_args=\[\"sar_cosim.vvp\"\] delay=1n" \
     "adac \[dc0 dc1 dc2 dc3 dc4 ddone dcal dstb dunk\] \[code0 code1 code2 code3 code4 done cal_en strobe unk\] sar_dac" \
     ".model sar_dac dac_bridge out_low=0 out_high=$vdd t_rise=1n t_fall=1n" \

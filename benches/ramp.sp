@@ -5,6 +5,9 @@
 * ramp. Writes ramp.dat (t_ref, done's time, the supply there, the code bits, the supply at the
 * first strobe), ramp_done.dat and ramp_end.dat (outputs and target); the figures come from
 * scripts/ramp_post.tcl. Logic levels are taken against half the supply at the same instant.
+* The d_cosim logic reads en high from time zero (whole.tcl sets en_vth for this deck,
+* benches/sar_cosim.spice): its reset through the ramp is por_n, from the analog cell por, and
+* not an edge that the simulator makes at time zero.
 .param tramp=1m
 .param tref='tramp*1.08/vdd'
 .param tstop='tramp+20u' tend_m='tramp+19.5u'

@@ -23,6 +23,13 @@
 #                                         the prefix brownout_
 #   tclsh benches/whole.tcl modes         benches/modes.sp through d_cosim
 #   tclsh benches/whole.tcl ramp          benches/ramp.sp through d_cosim
+#   tclsh benches/whole.tcl por           benches/por.sp with the logic on kit-cell transistors,
+#                                         at a corner and in a mismatch sample alike: power-up
+#                                         with en tied to the supply, where the flops' own
+#                                         power-up state shows; t_done_us, and where done rose,
+#                                         strobes, code and err_pct
+#   tclsh benches/whole.tcl por_state     the same deck to 5 us after the supply passes 1.08 V:
+#                                         the logic's state there (state_misses and its parts)
 #
 # Mismatch acts on the analog devices, not on the logic's function, so a sample needs no
 # transistor-logic run (architecture, Blocks; design review DR-11). After done the logic only
@@ -97,13 +104,15 @@ proc fail {msg} {
 # Writes DIR/deck.sp and starts ngspice on it in DIR, in the background, its standard output and
 # error copied into DIR/ngspice.log; returns the job for finish_deck. Several may run at once.
 # SETTINGS: lines written before the body (whole_settings, below, for benches/whole.sp).
-proc start_deck {root dir title logic body settings {extra {}}} {
+# EN_VTH: where the d_cosim logic's en crosses (benches/sar_cosim.spice): half the supply, or -1
+# (high from time zero) in a deck that ties en to the supply.
+proc start_deck {root dir title logic body settings {extra {}} {en_vth {vdd/2}}} {
     file mkdir $dir
     set lines [list "* $title (written by benches/whole.tcl)" \
         ".include \"[env_of SIGNOFF_HEADER]\"" \
         ".include \"[env_of SIGNOFF_NETLIST]\"" \
         ".include \"[file join $root spice gannet_bias.spice]\"" \
-        ".include \"$logic\""]
+        ".include \"$logic\"" ".param en_vth={$en_vth}"]
     lappend lines {*}$settings ".include \"$body\""
     foreach e $extra { lappend lines ".include \"$e\"" }
     lappend lines .end
@@ -205,7 +214,7 @@ proc corner_figures {kit cosim} {
     return $f
 }
 
-set usage "usage: tclsh benches/whole.tcl whole|whole_cosim|powerup|brownout|modes|ramp\
+set usage "usage: tclsh benches/whole.tcl whole|whole_cosim|powerup|brownout|modes|ramp|por|por_state\
     \[--ramp-at CORNER\]"
 set ramp_at {}
 if {$argc == 3 && [lindex $argv 1] eq "--ramp-at" && [lindex $argv 0] eq "whole"} {
@@ -214,10 +223,10 @@ if {$argc == 3 && [lindex $argv 1] eq "--ramp-at" && [lindex $argv 0] eq "whole"
     fail $usage
 }
 set bench [lindex $argv 0]
-if {$bench ni {whole whole_cosim powerup brownout modes ramp}} { fail $usage }
+if {$bench ni {whole whole_cosim powerup brownout modes ramp por por_state}} { fail $usage }
 foreach p [dict get {whole {whole_post bridge_post ramp_post} whole_cosim {whole_post}
                      powerup {whole_post} brownout {whole_post} modes {modes_post}
-                     ramp {ramp_post}} $bench] {
+                     ramp {ramp_post} por {whole_post} por_state {whole_post}} $bench] {
     source [need_file [file join $root scripts $p.tcl]]
 }
 set dir [env_of SIGNOFF_DIR]
@@ -230,12 +239,13 @@ set netlist [need_file [env_of SIGNOFF_NETLIST]]
 set kit_logic [need_file [file join $root build sar sar.spice]]
 set cosim_logic [need_file [file join $root benches sar_cosim.spice]]
 set cosim_check [need_file [file join $root benches sar_cosim_check.sp]]
-set body [need_file [file join $root benches [expr {$bench in {whole_cosim powerup brownout} ? "whole" : $bench}].sp]]
+set body [need_file [file join $root benches [dict get {whole whole whole_cosim whole powerup whole
+    brownout whole modes modes ramp ramp por por por_state por} $bench].sp]]
 
 set kit_run [expr {$bench eq "whole" && $seed eq ""}]
 set ramp_run [expr {$kit_run && $corner eq $ramp_at}]
 set ramp_body [need_file [file join $root benches ramp.sp]]
-check_cells $netlist [concat [expr {$kit_run ? [list $kit_logic] : {}}] [list $cosim_logic $body] \
+check_cells $netlist [concat [expr {$kit_run || $bench in {por por_state} ? [list $kit_logic] : {}}] [list $cosim_logic $body] \
     [expr {$ramp_run ? [list $ramp_body] : {}}]]
 
 # benches/whole.sp's settings: how far it runs, the supply dip (none: vdip = vdd), and the
@@ -251,6 +261,28 @@ proc whole_settings {upto {vdip vdd} {tdip tref+20u} {tlate 0}} {
 set brownout_vdip 0.9
 set brownout_lead_us 1.4
 set brownout_tlate 40u
+
+# The por benches: their deck alone, the logic on kit-cell transistors in every run (a mismatch
+# sample draws the kit cells' transistors too, and their power-up state is what it tests)
+if {$bench in {por por_state}} {
+    cd $dir
+    file delete -force kit
+    finish_deck [start_deck $root [file join $dir kit] "$bench, logic on kit-cell transistors" \
+        $kit_logic $body [list ".options chgtol=1e-15" ".csparam state=[expr {$bench eq {por_state}}]"]]
+    if {$bench eq "por_state"} {
+        print_figures [echoed kit {state_misses t_por_us code_5us done_5us cal_en_5us por_n_5us}]
+        exit 0
+    }
+    set f [echoed kit t_done_us]
+    if {[file exists [file join kit done.dat]]} {
+        lappend f {*}[echoed kit {strobes code}]
+        if {[catch {lappend f err_pct [whole::worst_err [file join kit done.dat]]} msg]} { fail $msg }
+    } else {
+        puts stderr "whole.tcl: por: done did not rise; no figure at done (err_pct, code, strobes)"
+    }
+    print_figures $f
+    exit 0
+}
 
 # At a corner the d_cosim deck (and, at the corner --ramp-at names, the 1 ms ramp case through
 # d_cosim) run beside the kit-transistor deck, so that the longest runs of the sign-off start
@@ -272,12 +304,12 @@ switch -- $bench {
 }
 set settings [expr {$bench in {whole whole_cosim powerup brownout} ? [whole_settings $cosim_upto] : {}}]
 set jobs [list [start_deck $root [file join $dir cosim] "$bench, logic through d_cosim" $cosim_logic \
-    $body $settings [list $cosim_check]]]
+    $body $settings [list $cosim_check] [expr {$bench eq "ramp" ? -1 : {vdd/2}}]]]
 if {$ramp_run} {
     file mkdir ramp
     compile_vvp $root [file join $dir ramp]
     lappend jobs [start_deck $root [file join $dir ramp] "ramp, logic through d_cosim" $cosim_logic \
-        $ramp_body {} [list $cosim_check]]
+        $ramp_body {} [list $cosim_check] -1]
 }
 if {$kit_run} {
     # the logic's kit cells need a tight charge tolerance (benches/whole.sp, .options)

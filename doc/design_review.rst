@@ -4,7 +4,7 @@ gannet-bias: design review table
 The one table of every review finding: the design review of the plan (DR-1 to DR-10), its second
 round (DR-11, DR-12), the second review's two cases, the review of the first whole circuit (RV-1
 to RV-6), the cases found at the crossings (XR-1 to XR-3), the review of the built specification
-(RV-7 to RV-9), and the third round on the plan's next stages (DR-13, the quiet calibration
+(RV-7 to RV-9; RV-11, the power-on reset), and the third round on the plan's next stages (DR-13, the quiet calibration
 path, closed; DR-14 to DR-17, open: they belong to the re-calibration on wake, not built yet). Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
@@ -231,6 +231,11 @@ their C-only extraction and the other cells from the schematic.
        of labels other than the ports' on metal in the top cell, 0 each), CI; the kit's KLayout
        LVS deck (run_lvs.py, flat) on the three cells: PASS each, FAIL on the old start-up
        (design notes 55)
+   * - RV-11
+     - en tied to the supply: the logic powered up stuck, or done on an unsearched code
+     - high (closed)
+     - power-on reset por joins en in every flop's reset (design notes 64-66)
+     - row por_reset_state, ramp case, reset bench, CI; make por
    * - DR-13
      - No listed means brings the cal_en kick on pb to 0.5 LSB inside the quiescent limit (about
        120 fC at each edge against 4 fC; 20 mV measured, design notes 22)

@@ -17,10 +17,10 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 }
 
 # drivers: the clock from a strong buffer of the system's tree, the other inputs from a small
-# kit buffer (the microcontroller's logic, the latch's SR stage)
-set async_in [get_ports {en ok ovr_en trim_ovr*}]
+# kit buffer (the microcontroller's logic, the latch's SR stage, the power-on reset's latch)
+set async_in [get_ports {en por_n ok ovr_en trim_ovr*}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {en ok ovr_en trim_ovr* cmp}]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {en por_n ok ovr_en trim_ovr* cmp}]
 # loads: the trim's switch gates, the cal copy's switch, the latch's strobe input, a kit buffer
 # input at the system's side, and the wiring between them
 set_load 0.05 [all_outputs]
@@ -31,9 +31,9 @@ set_load 0.05 [all_outputs]
 set_input_delay -clock strobe -max 100.0 [get_ports cmp]
 set_input_delay -clock strobe -min 0.0 [get_ports cmp]
 
-# en (enable and asynchronous reset), ok (synchronised by two flops), ovr_en (sampled by one
-# flop; gates the outputs directly) and trim_ovr (to code through the override multiplexer only)
-# have no clock relation. Each keeps a setup bound: it settles within a quarter period of a clk
+# en and por_n (enable and power-on reset, the flops' asynchronous reset together), ok
+# (synchronised by two flops), ovr_en (sampled by one flop; gates the outputs directly) and
+# trim_ovr (to code through the override multiplexer only) have no clock relation. Each keeps a setup bound: it settles within a quarter period of a clk
 # edge, so that its path to a flop, or through the override multiplexer to an output with that
 # output's half-period budget, fits in one period. No hold relation exists for them: the RTL
 # takes each crossing (the synchroniser, the reset released into flops that hold their reset

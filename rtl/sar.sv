@@ -3,8 +3,13 @@
 // Architecture, Blocks table (sar row); design review DR-4 (settling) and DR-9 (reset, override).
 //
 // en is the system's enable and reset: every flop is reset while en = 0 (code 16, done 0,
-// cal_en 0, strobe 0). After the reset is released the logic waits for ok (core running and the
-// supply above the monitor's threshold, asynchronous), synchronised by two flops. Then 4 cycles of
+// cal_en 0, strobe 0), and also while por_n = 0, the power-on reset of the analog cell por: low
+// from the supply's ramp until ok has been seen (core running and the supply above the monitor's
+// threshold), and again when the supply falls below about 0.7 V. So en tied to the supply, or
+// rising with it, starts the search from the same reset state as en rising after the ramp: a
+// flop has no defined state of its own at power-up. While por_n = 0 with en = 1, cal_en is 1, so
+// that the monitor runs and its ok can release por_n. After the reset is released the logic
+// waits for ok (asynchronous), synchronised by two flops. Then 4 cycles of
 // settling at code 16, then bits 4..0, 4 cycles a bit; the trial of a bit is the bits decided so
 // far, the bit itself 1, the lower bits 0 (the first trial is 16, so the wait lengthens the MSB's
 // settling). One strobe a bit, in the high
@@ -47,13 +52,15 @@
 // starts and ends between two clock edges abandons nothing. ovr_en also blocks the strobe's gate
 // directly: at worst a runt strobe reaches a comparator that cal_en = 0 has already turned off.
 // The clock gates' latches have no reset: strobe is 0 in reset once clk has been low once.
-// In simulation the reset of the flops below needs a falling edge of en (or X to 0).
+// In simulation the reset of the flops below needs a falling edge of rst_n (or X to 0): with en
+// tied high from time zero, por_n's low level at power-up gives it.
 
 `timescale 1ns / 1ps
 
 module gannet_sar (
     input  logic       clk,
     input  logic       en,        // enable and active-low asynchronous reset
+    input  logic       por_n,     // power-on reset (cell por), active low, asynchronous
     input  logic       ok,        // core running (asynchronous level)
     input  logic       ovr_en,    // trim override
     input  logic [4:0] trim_ovr,
@@ -99,18 +106,22 @@ module gannet_sar (
   logic [4:0] bit_mask;      // the bit decided in this step
   assign bit_mask = CODE_MID >> (step - 3'd1);
 
-  // ---- supply watch: ok (and en) clear the first flop at once; D = 1 sets it at the first edge
-  // after ok is back ----
+  // ---- the flops' reset: en, and the power-on reset ----
+  logic rst_n;
+  assign rst_n = en & por_n;
+
+  // ---- supply watch: ok (and the reset) clear the first flop at once; D = 1 sets it at the first
+  // edge after ok is back ----
   logic ok_rst_n;
-  assign ok_rst_n = en & ok;
+  assign ok_rst_n = rst_n & ok;
 
   always_ff @(posedge gclk or negedge ok_rst_n) begin
     if (!ok_rst_n) ok_seen <= 1'b0;
     else           ok_seen <= 1'b1;
   end
 
-  always_ff @(posedge gclk or negedge en) begin
-    if (!en) begin
+  always_ff @(posedge gclk or negedge rst_n) begin
+    if (!rst_n) begin
       ok_sync <= 1'b0;
       cyc     <= 2'd0;
       step    <= 3'd0;

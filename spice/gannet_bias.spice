@@ -1,5 +1,5 @@
 * gannet-bias top level: a self-calibrating 1 uA bias generator on IHP SG13G2.
-* Hand-written. The leaf cells (core, startup, cbias, supmon, trim, rcal, mirrors, preamp, latch) are xschem
+* Hand-written. The leaf cells (core, startup, cbias, supmon, por, trim, rcal, mirrors, preamp, latch) are xschem
 * schematics, supplied by name; the logic gannet_sar is Yosys's sg13g2 netlist typed out as kit
 * stdcells (build/sar/sar.spice), included by the benches.
 *
@@ -14,16 +14,16 @@
 .subckt gannet_bias vdd vss en clk vref ovr_en trim_ovr0 trim_ovr1 trim_ovr2 trim_ovr3 trim_ovr4
 + isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 code0 code1 code2 code3 code4 done
 * the analog cells (below)
-xan vdd vss en vref cal_en strobe code0 code1 code2 code3 code4 ok cmp
+xan vdd vss en vref cal_en strobe code0 code1 code2 code3 code4 ok cmp por_n
 + isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 gannet_analog
-* successive-approximation logic on kit stdcells
-xsar clk en ok ovr_en trim_ovr0 trim_ovr1 trim_ovr2 trim_ovr3 trim_ovr4 cmp
+* successive-approximation logic on kit stdcells; every flop reset while en = 0 or por_n = 0
+xsar clk en por_n ok ovr_en trim_ovr0 trim_ovr1 trim_ovr2 trim_ovr3 trim_ovr4 cmp
 + code0 code1 code2 code3 code4 done cal_en strobe vdd vss gannet_sar
 .ends gannet_bias
 
 * The analog cells as wired in gannet_bias, also placed alone by the benches that drive cal_en,
 * strobe and the code themselves (benches/kick.sp).
-.subckt gannet_analog vdd vss en vref cal_en strobe code0 code1 code2 code3 code4 ok cmp
+.subckt gannet_analog vdd vss en vref cal_en strobe code0 code1 code2 code3 code4 ok cmp por_n
 + isnk0 isnk1 isnk2 isnk3 isrc0 isrc1
 * self-biased core and its two-stage start-up
 xcore vdd vss en pb nb nc rs inj core
@@ -34,6 +34,9 @@ xcb vdd vss nb pc cbias
 * ok for the logic: core running and the supply in range (vdd x 900/2292 above vref: 1.016 V at
 * VREF 0.4 V; VREF +-5 % keeps it inside 0.955-1.08 V); it watches the whole search
 xsm vdd vss cal_en pc vref okc ok supmon
+* the logic's power-on reset: por_n low from the ramp until ok has been seen, and again while the
+* supply is below about 0.7 V or the core carries no current
+xpor vdd vss pb nb okc ok por_n por
 * core resistor, trimmed by the held code
 xtrim vdd vss rs code0 code1 code2 code3 code4 trim
 * output bank, and the calibration copy (always on, two cells' current) into the calibration

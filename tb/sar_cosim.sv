@@ -2,7 +2,7 @@
 // Icarus: the synthesised netlist in the whole-circuit benches, rtl/sar.sv in the logic bench
 // around the model. One input vector and one output vector; element k of each is d_cosim's
 // port k (the shim maps port 0 to the leftmost bit).
-//   in:  clk en ok ovr_en trim_ovr[0] .. trim_ovr[4] cmp
+//   in:  clk en ok ovr_en trim_ovr[0] .. trim_ovr[4] cmp por_n
 //   out: code[0] .. code[4] done cal_en strobe unknown
 // unknown is 1 while any of the eight logic outputs is x or z: the bridge shows x as a level
 // (a flop that no event has set reads 0 V), so the deck fails the run on unknown instead
@@ -11,7 +11,7 @@
 `timescale 1ns / 1ps
 
 module gannet_sar_cosim (
-    input  logic [0:9] in,
+    input  logic [0:10] in,
     output logic [0:8] out
 );
 
@@ -19,7 +19,7 @@ module gannet_sar_cosim (
   wire       done, cal_en, strobe;
 
   gannet_sar u_sar (
-      .clk(in[0]), .en(in[1]), .ok(in[2]), .ovr_en(in[3]),
+      .clk(in[0]), .en(in[1]), .por_n(in[10]), .ok(in[2]), .ovr_en(in[3]),
       .trim_ovr({in[8], in[7], in[6], in[5], in[4]}), .cmp(in[9]),
       .code(code), .done(done), .cal_en(cal_en), .strobe(strobe)
   );

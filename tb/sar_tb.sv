@@ -21,6 +21,8 @@
 // two edges in the wait, in a bit and just before the 5th decision, longer dips over a strobe,
 // each restarting the search from its wait, and a dip just after the 5th decision, which is
 // ignored; ok falling with cal_en, as the monitor gives it.
+// por_n, the power-on reset, is held high: en resets the logic here, and the reset bench
+// (tb/sar_reset_tb.sv) drives por_n.
 // Prints "failures = N"; exits non-zero when N > 0.
 
 `timescale 1ns / 1ps
@@ -47,7 +49,7 @@ module sar_tb;
   assign clk = ph & clk_run;        // clk_run changes only while ph = 0
 
   gannet_sar dut (
-      .clk(clk), .en(en), .ok(ok), .ovr_en(ovr_en), .trim_ovr(trim_ovr), .cmp(cmp),
+      .clk(clk), .en(en), .por_n(1'b1), .ok(ok), .ovr_en(ovr_en), .trim_ovr(trim_ovr), .cmp(cmp),
       .code(code), .done(done), .cal_en(cal_en), .strobe(strobe)
   );
 

@@ -5,10 +5,12 @@
 .include header.spice
 .include sar_cosim.spice
 .param vdd=1.2
+.param en_vth=0.6
 .csparam vsupply='vdd'
 * the check reads xdut.xsar.unk, as in the whole circuit
+* por_n tied to the supply: en alone resets the logic here
 .subckt logic clk en ok ovr_en t0 t1 t2 t3 t4 cmp code0 code1 code2 code3 code4 done cal_en strobe vdd vss
-xsar clk en ok ovr_en t0 t1 t2 t3 t4 cmp code0 code1 code2 code3 code4 done cal_en strobe vdd vss gannet_sar
+xsar clk en vdd ok ovr_en t0 t1 t2 t3 t4 cmp code0 code1 code2 code3 code4 done cal_en strobe vdd vss gannet_sar
 .ends logic
 vdd vdd 0 pwl(0 0 1u 1.2)
 ven ens 0 pwl(0 0 2u 0 2.01u 1.2)

@@ -4,7 +4,9 @@ A self-calibrating bias generator on IHP SG13G2 (sg13_lv devices, 1.08-1.32 V, -
 the analog peripherals of a low-power microcontroller. A weak-inversion self-biased cascode core
 (a 1:16 beta multiplier whose NMOS cascodes are biased from the loop's own diode-connected
 devices) starts on its own through a two-stage start-up (a strong injector during the ramp, then
-fully off; a weak always-on injector into the 1x diode stack). At power-up a 5-bit
+fully off; a weak always-on injector into the 1x diode stack). A power-on reset holds the logic
+in its reset state from the supply's ramp until the core runs and the supply is in range, so en
+may be tied to the supply. At power-up a 5-bit
 successive-approximation search trims the core resistor until a scaled copy of the current,
 across a calibration resistor R_cal of the same rhigh unit, equals VREF (0.4 V). The code is then
 held: four NMOS sinks and two PMOS sources keep their current through sleep with VREF and the
@@ -152,7 +154,7 @@ the switched copy kicked pb). The accuracy budget for this copy, with the sample
 The model behind the model_agreement, trim_dnl and calibration yield rows, its fit at each
 corner and the yield record are in [gannet-bias: datasheet](doc/datasheet.md), sections The
 model and Calibration yield (model). The flow's 13 global density items (Metal1 to 5, Activ,
-GatPoly on a 98.6 um block) are chip-level rules that the chip's fill settles: flow_route's count
+GatPoly on a 105.1 um block) are chip-level rules that the chip's fill settles: flow_route's count
 leaves them out, and `make flow-figures` prints them on every run. Their details, and the cases
 of the logic's bench around the model, are in [gannet-bias: using and running the
 project](doc/use.md), sections The logic's flow and The logic's bench around the model.

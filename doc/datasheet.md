@@ -54,12 +54,17 @@ the extracted layout or the model.
 - **cbias** (not in the diagram): the calibration bias line pc, always on, an NMOS copy of the
   core's nb into a PMOS diode; the preamp's and the supply monitor's switched tails mirror from
   it, so that their edges do not reach pb or the sinks' lines.
+- **por** (not in the diagram): the logic's power-on reset. A NOR latch, cleared while the
+  supply is below about 0.7 to 0.85 V or the core carries no current, set by ok; its output
+  por_n joins en in every flop's reset, so that the logic starts its search from its reset
+  state whatever state its flops power up in. About 50 nA once the core runs (a copy of the
+  core's current).
 - **sar**: the search logic, synthesised to the kit's sg13g2 standard cells; it gates its own
   clock once done.
 
 Core, startup and mirrors are drawn and extracted (capacitance only); sign-off simulates their
-extraction in every bench that uses them. trim, rcal, cbias, supmon, preamp, latch and the logic
-are simulated from their schematics (the logic from its synthesised netlist).
+extraction in every bench that uses them. trim, rcal, cbias, supmon, por, preamp, latch and the
+logic are simulated from their schematics (the logic from its synthesised netlist).
 
 ## Pins
 
@@ -67,7 +72,7 @@ are simulated from their schematics (the logic from its synthesised netlist).
 |---|---|---|---|
 | vdd | supply | 1.08-1.32 V | supply of every block; all devices sg13_lv |
 | vss | supply | 0 V | ground |
-| en | in | logic (vdd) | 0: analog off, logic reset (code 16, done 0); 1: start, calibrate, hold. The system's enable and reset |
+| en | in | logic (vdd) | 0: analog off, logic reset (code 16, done 0); 1: start, calibrate, hold. The system's enable and reset; it may rise at any time during or after the supply's ramp, or be tied to the supply (the power-on reset holds the logic in reset until the core runs and the supply is in range) |
 | clk | in | logic, 500 kHz | the search's clock; may stop once done = 1 |
 | vref | in | 0.4 V | the calibration reference; valid from en rising until done rises; may fall to 0 V after |
 | ovr_en | in | logic | 1: code = trim_ovr at once, no search, done = 1, cal_en = 0 |

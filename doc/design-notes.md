@@ -586,3 +586,55 @@ fast_hot, run on 2026-12-25/26.
     ngspice's counts: the kit-cell decks' steps at each clock edge (above), the d_cosim decks'
     60 steps an edge, and the held-code benches' operating points, about 1000 iterations of gmin
     stepping each (7 of them: 7.1 s of a 9.3 s match run at slow_cold).
+
+## Power-on reset
+
+64. **With en tied to the supply the logic powered up stuck, or done on an unsearched code.**
+    The whole circuit with the logic on kit-cell transistors, en tied to vdd through 1 kOhm, a
+    1 us ramp to 1.2 V, tt, the 8 fixed-seed mismatch samples (bench por, `signoff sim
+    signoff/records/por.toml por --corner tt`, before the mend): samples 1, 2 and 5 never raised
+    done within 110 us of the supply passing 1.08 V; sample 4 searched (done 68.1 us, 0.85 %);
+    3, 6 and 7 stopped at a clock edge ('timestep too small', note 66). A run of the same case
+    with another bench set-up saw 6 of 8 off the sequence, 4 of them with done = 1 at once on
+    codes 16 to 23, 0.5 to 10.2 % off. Cause: every flop's reset was en alone, so with en at the
+    supply from the start the reset was never asserted and the flops kept what the ramp left
+    them (fin or quit set stops the state clock for good; step 6 or 7 skips the search). The
+    sample without mismatch comes up clean, and every run that showed the logic's power-up on
+    transistors raised en from a driver at 1.08 V. The d_cosim ramp case passed because en's
+    first value, 0 V at time zero, was a falling edge from x that reset every flop in Icarus, an
+    edge no flop sees on silicon. Fix: a power-on reset, the leaf por: a NOR latch whose output
+    por_n joins en in every flop's reset (rtl/sar.sv: rst_n = en & por_n); lowv clears the
+    latch, ok (core running and the supply above the monitor's threshold) sets it. lowv is x
+    squared by two kit inverters; x is pulled up by a pb copy of the core's current (Mu) and,
+    while okc = 0, by Mk, and pulled down by an nb copy (Md) through Ms, whose gate sits at 2/3
+    of the supply from three equal PMOS diodes in their own wells. While por_n = 0 with en high,
+    cal_en is 1, so the monitor runs and its ok can release the latch. The d_cosim decks take en
+    through a bridge of their own whose threshold a deck sets: in the ramp case, where en is
+    tied, en reads 1 from time zero, so the only reset its logic gets is por_n from the
+    transistor cell. The reset bench in Icarus gained an instance with en high from time zero
+    and por_n low from 1 ns: it holds its reset values (cal_en 1) and then waits for ok; the
+    same bench on a copy of the RTL whose reset is en alone counts 8 unknown outputs.
+65. **The first power-on reset detectors never asserted on a 1 ms ramp at tt** (scratch runs of
+    the analog cells with cal_en = en and code 16, 1 us and 1 ms ramps at tt, slow_cold,
+    fast_hot and both crossings, extracted core, start-up and mirrors). First, x pulled up by a
+    chain of long PMOS (gates at vss) against a copy of the core's current alone: the
+    weak-inversion core already runs at full current from about 0.55 V at tt, and its copy beat
+    the chain's subthreshold current from 0.26 V, so x stayed low, the latch came up released
+    at 0.14 V and was never cleared. Ratio detectors without a reference current (a diode stack
+    mirrored against a long pull-up; a divider tap on a wide NMOS against a long PMOS chain)
+    left x low from 0.3 V up at every corner: below about 0.5 V the NMOS side's subthreshold
+    current wins, since |VTP| is above VTN. Kept: both of x's currents from the core (pb and nb
+    copies, 1/27 and 1/6 of its diodes), so their ratio holds at every corner, and Ms at 2/3 of
+    the supply in series with the pull-down, so that x falls only once the supply is up as well:
+    with Ms at 0.15/5 it passed Mu's current with t1 at 0.29 V (x low at 0.47 V at tt); at
+    0.15/50, x falls at 0.70 to 0.85 V on the 1 ms ramp at each of the five corners. Mcx, first
+    64 um2 to hold x through a fast ramp, delayed the release 3 to 7 us after the 1 us ramp at
+    each corner (Ms's 50 nA discharging it); the ramp itself holds x high (the core is off, Mu
+    sees pb lag), so Mcx is 4 um2: released 1.3 to 2.6 us after the ramp's start, with ok.
+66. **Five of the eight mismatch samples of the run to done stopped at a clock edge** (bench
+    por, after the mend): 'timestep too small' at 63 or 69 us, node en or clk, the run voided;
+    the same on the design before the mend. The whole deck's 100 ns step limit (note 63),
+    copied into benches/por.sp, was the cause: sample 1 with a 20 ns limit ran through (done
+    68.1063 us, code 16, 990 s of CPU), as it did with 100 fF in place of 20 fF on en and clk;
+    rshunt=1e12 still stopped. Fix: a 20 ns limit in benches/por.sp, the input pins as the
+    bench describes them.

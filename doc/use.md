@@ -10,7 +10,9 @@ power-up and the curves are in gannet-bias: datasheet.
 
 Power-up, as the logic and the whole-circuit benches run it:
 
-1. The supply ramps.
+1. The supply ramps. The power-on reset (por) holds the logic in its reset state from the ramp
+   until the core runs and the supply monitor has let ok through, so en may rise at any time or
+   be tied to the supply.
 2. en rises (VREF must be valid from en rising until done).
 3. The core starts.
 4. The supply monitor (supmon) lets `ok` through once the core runs and vdd x 900/2292 has
@@ -48,6 +50,11 @@ Besides `make sim` and `make test`:
   benches for the sigmas, and 1000 fixed-seed draws over mismatch and -40 to 85 C. Each corner's
   report goes to build/yield/CORNER/report.txt. `make yield-plots` draws the output against code
   and the yield histogram from it.
+- `make por` is the power-up with en tied to the supply (1 us ramp, tt) with the logic on
+  kit-cell transistors, run to done over the 8 fixed-seed samples whose state 5 us after the
+  supply passes 1.08 V CI holds (row por_reset_state): rows por_calibration and por_accuracy of
+  signoff/records/por.toml, a record too long for CI (about 15 CPU-minutes a sample); its table
+  goes to build/records/por/spec/table.md. Its results are in the README.
 - `make curves` makes the runs behind the datasheet's other curves (power-up, supply,
   temperature, compliance, start-up) into build/curves, and `make datasheet-plots` draws them
   into doc/ with scripts/curves.tcl and gnuplot.
@@ -64,14 +71,13 @@ its violations. The timing uses the kit Liberty slow 1.08 V 125 C and fast 1.32 
 500 kHz clock, a 5% derate early and late, and the flow's OpenRCX parasitics of the routed
 layout.
 
-In the run `signoff sim signoff/gannet.toml flow --corner tt -j 2` on 2026-12-26, from an empty
-build/flow, all three flow rows were met, from the routed and extracted layout:
+In the run `make flow-figures` on 2026-12-27, from an empty build/flow, with the power-on reset's
+input por_n, all three flow rows were met, from the routed and extracted layout:
 
-- 110 cells on a 98.6 um square die (1706 um2 of cells, 45% of the core);
-- worst setup slack 498.775 ns at slow: an asynchronous input's quarter-period budget through
-  the override multiplexer to code, with the output's half-period budget (register to register
-  1998.3 ns in the same layout at slow);
-- worst hold slack 0.188 ns at fast;
+- 112 cells from synthesis (1722 um2) on a 105.1 um square die, 43% of the core;
+- worst setup slack 498.839 ns at slow: an asynchronous input's quarter-period budget through
+  the override multiplexer to code, with the output's half-period budget;
+- worst hold slack 0.129 ns at fast;
 - 0 violations: detailed-route DRC, antenna nets, the KLayout deck with its global density rules
   off, max slew, fanout and capacitance, 0 each.
 
