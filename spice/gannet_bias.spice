@@ -35,7 +35,7 @@ xcb vdd vss nb pc cbias
 * VREF 0.4 V; VREF +-5 % keeps it inside 0.955-1.08 V); it watches the whole search
 xsm vdd vss cal_en pc vref okc ok supmon
 * the logic's power-on reset: por_n low from the ramp until ok has been seen, and again while the
-* supply is below about 0.7 V or the core carries no current
+* supply is below about 0.7 to 0.85 V or the core carries no current
 xpor vdd vss pb nb okc ok por_n por
 * core resistor, trimmed by the held code
 xtrim vdd vss rs code0 code1 code2 code3 code4 trim

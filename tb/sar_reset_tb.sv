@@ -58,37 +58,32 @@ module sar_reset_tb;
   string phase = "";
   integer seed = 32'd20240611;
 
-  // sampler
+  // one instance's outputs against the values they must have: each bit seen x or z is named
+  // once and marked in seen; a wrong value is counted (the first 10 named)
+  task automatic check_outputs(input string who, input logic [7:0] o, input logic [7:0] want,
+                               inout bit [7:0] seen);
+    for (int i = 0; i < 8; i++) begin
+      if (o[i] === 1'bx || o[i] === 1'bz) begin
+        if (!seen[i])
+          $display("UNKNOWN t=%0.3f us phase %s: %s%s = %b", $realtime / 1000.0, phase, who, names[i], o[i]);
+        seen[i] = 1'b1;
+      end
+    end
+    if (o !== want) begin
+      if (wrong_values < 10)
+        $display("WRONG t=%0.3f us phase %s: %scode %b done %b cal_en %b strobe %b",
+                 $realtime / 1000.0, phase, who, o[4:0], o[5], o[6], o[7]);
+      wrong_values++;
+    end
+  endtask
+
+  // sampler; dut_p has en high throughout, so cal_en = 1 in its power-on reset and after it
   always begin
     #50;
     if (sampling) begin
-      for (int i = 0; i < 8; i++) begin
-        if (outs[i] === 1'bx || outs[i] === 1'bz) begin
-          if (!unknown_seen[i])
-            $display("UNKNOWN t=%0.3f us phase %s: %s = %b", $realtime / 1000.0, phase, names[i], outs[i]);
-          unknown_seen[i] = 1'b1;
-        end
-      end
-      if (!released ? (outs !== {1'b0, 1'b0, 1'b0, 5'd16}) : (outs !== {1'b0, 1'b1, 1'b0, 5'd16})) begin
-        if (wrong_values < 10)
-          $display("WRONG t=%0.3f us phase %s: code %b done %b cal_en %b strobe %b",
-                   $realtime / 1000.0, phase, code, done, cal_en, strobe);
-        wrong_values++;
-      end
-      // dut_p: en high throughout, so cal_en = 1 both in its power-on reset and after it
-      for (int i = 0; i < 8; i++) begin
-        if (outs_p[i] === 1'bx || outs_p[i] === 1'bz) begin
-          if (!unknown_seen_p[i])
-            $display("UNKNOWN t=%0.3f us phase %s: dut_p %s = %b", $realtime / 1000.0, phase, names[i], outs_p[i]);
-          unknown_seen_p[i] = 1'b1;
-        end
-      end
-      if (outs_p !== {1'b0, 1'b1, 1'b0, 5'd16}) begin
-        if (wrong_values < 10)
-          $display("WRONG t=%0.3f us phase %s: dut_p code %b done %b cal_en %b strobe %b",
-                   $realtime / 1000.0, phase, code_p, done_p, cal_en_p, strobe_p);
-        wrong_values++;
-      end
+      check_outputs("", outs, released ? {1'b0, 1'b1, 1'b0, 5'd16} : {1'b0, 1'b0, 1'b0, 5'd16},
+                    unknown_seen);
+      check_outputs("dut_p ", outs_p, {1'b0, 1'b1, 1'b0, 5'd16}, unknown_seen_p);
     end
   end
 

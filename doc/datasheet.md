@@ -111,9 +111,18 @@ Times are from the supply passing 1.08 V (t_ref = 0.9 us); figures printed by
 The sequence in words:
 
 1. The supply ramps. en may rise at any time during or after the ramp; it may be tied to the
-   supply (the ramp case, benches/ramp.sp, which the whole bench runs at fast_hot in the
-   sign-off: 1 ms ramp, en tied to vdd, first strobe at 1.039 V, error 1.40 % 0.1 us after done
-   in the CI run of b5d4777, extracted cells).
+   supply. The power-on reset (por) holds the logic in its reset state from the ramp until the
+   core runs and the supply monitor has let ok through, and a supply that falls below about
+   0.7 to 0.85 V, or a core that stops, puts it back in reset: whatever state the logic's flops power up
+   in, the search starts as it does when en rises after the ramp. Runs (extracted core,
+   start-up and mirrors, the other cells from the schematic): the ramp case (benches/ramp.sp, 1
+   ms ramp, en tied to vdd, fast_hot, logic through d_cosim with en read high from time zero,
+   so that its reset is por_n), first strobe at 1.039 V, error 1.40 % 0.1 us after done
+   (`signoff sim signoff/gannet.toml ramp --corner fast_hot`, 2026-12-27); a 1 us ramp with en
+   tied to vdd through 1 kOhm and the logic on kit-cell transistors over 8 fixed-seed mismatch
+   samples at tt, por_n released about 1 us after the supply passes 1.08 V and the logic in its
+   reset state 5 us after it in each sample (row por_reset_state), done and the outputs at done
+   as in the README's record (`make por`).
 2. With en high the core starts (t95 within 1 us after the supply passes 1.08 V on a 1 us ramp,
    see Start-up), and the supply monitor raises ok once vdd has passed VREF x 2292/900
    (1.016 V at VREF 0.4 V).
