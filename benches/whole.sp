@@ -113,10 +113,13 @@ if upto = 0
 end
 * uic: the supply starts at 0 V, so the run starts from every node at 0 V; the unpowered
 * circuit's DC operating point (all but VREF at 0 V) once took ngspice's transient fallback after
-* its three DC methods failed (design notes 62). Step limit 100 ns: at the edges the truncation
-* error sets the steps; between them, where the circuit rests, the 20 ns default limit only added
-* steps (15 % of the d_cosim deck's CPU time, every output the same to 6 digits, design notes 63)
-tran 20n $&tend 0 100n uic
+* its three DC methods failed (design notes 62). Step limit tmaxs, which whole.tcl sets: 100 ns
+* for the d_cosim runs: at the edges the truncation error sets the steps; between them, where the
+* circuit rests, the 20 ns default limit only added steps (15 % of the d_cosim deck's CPU time,
+* every output the same to 6 digits, design notes 63); 20 ns for the run with the logic on
+* kit-cell transistors, which with 100 ns stopped at done's clock edge at slow_cold ('timestep
+* too small', design notes 67)
+tran 20n $&tend 0 $&tmaxs uic
 meas tran tdone when v(done)=$&vh rise=1
 let t_done_us = (tdone - tref)*1e6
 echo "t_done_us = $&t_done_us"

@@ -248,14 +248,16 @@ set ramp_body [need_file [file join $root benches ramp.sp]]
 check_cells $netlist [concat [expr {$kit_run || $bench in {por por_state} ? [list $kit_logic] : {}}] [list $cosim_logic $body] \
     [expr {$ramp_run ? [list $ramp_body] : {}}]]
 
-# benches/whole.sp's settings: how far it runs, the supply dip (none: vdip = vdd), and the
+# benches/whole.sp's settings: how far it runs, its step limit (tmaxs: 100 ns, 20 ns for the
+# run with the logic on kit-cell transistors), the supply dip (none: vdip = vdd), and the
 # outputs' 20 ns filters of its kick figure (benches/outfilter.inc). The
 # brown-out case dips the supply to 0.9 V for 3 us from 1.4 us before the 4th strobe of the run
 # without the dip, whose decision (the search's 4th) is then taken below the supply range; its
 # sleep entry comes 40 us later, after the restarted search's done. The strobes follow ok, which
 # is asynchronous to the clock, so the first run places the dip (design notes 58)
-proc whole_settings {upto {vdip vdd} {tdip tref+20u} {tlate 0}} {
-    return [list ".csparam upto=$upto" ".param vdip='$vdip' tdip='$tdip' tlate='$tlate'" \
+proc whole_settings {upto {vdip vdd} {tdip tref+20u} {tlate 0} {tmaxs 100n}} {
+    return [list ".csparam upto=$upto" ".csparam tmaxs=$tmaxs" \
+        ".param vdip='$vdip' tdip='$tdip' tlate='$tlate'" \
         ".include \"[file join $::root benches outfilter.inc]\""]
 }
 set brownout_vdip 0.9
@@ -312,9 +314,9 @@ if {$ramp_run} {
         $ramp_body {} [list $cosim_check] -1]
 }
 if {$kit_run} {
-    # the logic's kit cells need a tight charge tolerance (benches/whole.sp, .options)
+    # the logic's kit cells need a tight charge tolerance and a 20 ns step limit (benches/whole.sp)
     lappend jobs [start_deck $root [file join $dir kit] "$bench, logic on kit-cell transistors" \
-        $kit_logic $body [concat [whole_settings 0] [list ".options chgtol=1e-15"]]]
+        $kit_logic $body [concat [whole_settings 0 vdd tref+20u 0 20n] [list ".options chgtol=1e-15"]]]
 }
 foreach j $jobs { finish_deck $j }
 if {$bench eq "brownout"} {

@@ -136,10 +136,21 @@ logic_bench, sar_restart_ignored (the search deaf to a dip) by brownout_restart,
 preamp_tail_on_pb (the preamp's tail mirrored from pb, so that cal_en's edges kick the outputs)
 by kick_rise and, in signoff/startup.toml, startup_no_tie by the kit's DRC (LU.b).
 signoff/pending lists no row of the specification; it holds the design review's open findings
-on the re-calibration on wake (DR-14 to DR-17) and the cells of the fifth stage, none built yet.
+on the re-calibration on wake (DR-14 to DR-17) and the cells of the fifth stage (the power-on
+reset among them), none built yet.
 The drift row is reported, not bound: the trim is made once, at the temperature of power-up, so
 the outputs move by that much if the temperature moves afterwards; a system that needs less
 recalibrates by cycling en.
+
+**The power-on reset** (review RV-11, design notes 64 to 66): en alone used to reset the logic,
+so with en tied to the supply the flops kept the state the ramp left them in (a run of 8
+mismatch samples with the logic on kit-cell transistors: 3 never raised done; 6 of 8 off their
+reset state 5 us after the supply passed 1.08 V). The cell por holds every flop in reset (por_n
+joins en) from the ramp until ok, and again when the supply falls below about 0.7 to 0.85 V or
+the core stops. CI holds the logic's state in those 8 samples (por_reset_state); the run to done
+over them is the record `make por` (rows por_calibration and por_accuracy of
+signoff/records/por.toml), 2 CPU-hours, too long for CI. The d_cosim ramp case reads en high from
+time zero, so its reset is por_n and no longer the simulator's first edge.
 
 **The quiet calibration path** (design review DR-13, design notes 56 to 62): nothing on pb or
 the sinks' lines switches with cal_en. The calibration copy stays on: eight core cells as four

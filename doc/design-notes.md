@@ -594,9 +594,12 @@ fast_hot, run on 2026-12-25/26.
     1 us ramp to 1.2 V, tt, the 8 fixed-seed mismatch samples (bench por, `signoff sim
     signoff/records/por.toml por --corner tt`, before the mend): samples 1, 2 and 5 never raised
     done within 110 us of the supply passing 1.08 V; sample 4 searched (done 68.1 us, 0.85 %);
-    3, 6 and 7 stopped at a clock edge ('timestep too small', note 66). A run of the same case
-    with another bench set-up saw 6 of 8 off the sequence, 4 of them with done = 1 at once on
-    codes 16 to 23, 0.5 to 10.2 % off. Cause: every flop's reset was en alone, so with en at the
+    3, 6 and 7 stopped at a clock edge ('timestep too small', note 66). The same samples run to
+    5 us after the supply passes 1.08 V with the deck's 20 ns step limit (bench por_state, before
+    the mend, with en standing for por_n): 6 of 8 had cal_en = 0 there, off the reset state (a
+    flop's power-up state turns on numerical noise as much as on mismatch, so the two runs need
+    not agree sample by sample). A run of the same case with another bench set-up saw 6 of 8 off
+    the sequence, 4 of them with done = 1 at once on codes 16 to 23, 0.5 to 10.2 % off. Cause: every flop's reset was en alone, so with en at the
     supply from the start the reset was never asserted and the flops kept what the ramp left
     them (fin or quit set stops the state clock for good; step 6 or 7 skips the search). The
     sample without mismatch comes up clean, and every run that showed the logic's power-up on
@@ -613,7 +616,14 @@ fast_hot, run on 2026-12-25/26.
     tied, en reads 1 from time zero, so the only reset its logic gets is por_n from the
     transistor cell. The reset bench in Icarus gained an instance with en high from time zero
     and por_n low from 1 ns: it holds its reset values (cal_en 1) and then waits for ok; the
-    same bench on a copy of the RTL whose reset is en alone counts 8 unknown outputs.
+    same bench on a copy of the RTL whose reset is en alone counts 8 unknown outputs, and the
+    ramp case with the design before the mend (en read high from time zero) named unknown
+    outputs from 0.001 ns on (run stopped at 0.5 ms, sim at fast_hot). After the mend: the 8
+    samples of por_state in their reset state with por_n released (signoff sim, and CI); the
+    same 8 run to done (make por on 2fe91f7, extracted core, start-up and mirrors): done 68.106
+    us after the supply passes 1.08 V in each, 5 strobes, codes 16 and 17, worst output 0.36 to
+    1.34 % off at done; the ramp case at fast_hot (sim) as before the mend: 1.4027 %, code 24,
+    first strobe at 1.0389 V, done 18.824 us after 1.08 V.
 65. **The first power-on reset detectors never asserted on a 1 ms ramp at tt** (scratch runs of
     the analog cells with cal_en = en and code 16, 1 us and 1 ms ramps at tt, slow_cold,
     fast_hot and both crossings, extracted core, start-up and mirrors). First, x pulled up by a
@@ -638,3 +648,11 @@ fast_hot, run on 2026-12-25/26.
     68.1063 us, code 16, 990 s of CPU), as it did with 100 fF in place of 20 fF on en and clk;
     rshunt=1e12 still stopped. Fix: a 20 ns limit in benches/por.sp, the input pins as the
     bench describes them.
+67. **The whole bench's run with the logic on kit-cell transistors stopped at slow_cold** (CI
+    run of 8b2a167, the first with the power-on reset): 'timestep too small' 70 us into the
+    run, at done's clock edge, node f_k0 (an output's 20 ns filter), the run voided and the
+    sign-off failed; the same deck had run through in every CI run of the commits before (note
+    63's 100 ns step limit). The cell por adds gate loads on pb and nb and one more input to
+    the logic, enough to move where the steps fall. Fix: the 100 ns limit stays on the d_cosim
+    runs of benches/whole.sp, and the run on kit-cell transistors takes 20 ns (whole.tcl sets
+    tmaxs), as benches/por.sp does (note 66).
