@@ -52,9 +52,12 @@ sequence and the curves are in [gannet-bias: datasheet](doc/datasheet.md).
 
 ## Results
 
-Runs on this machine on 2026-12-26:
-- **CI**: `signoff run signoff/gannet.toml` inside `.ci/run` on a clean clone of commit b5d4777
-  (empty HOME). Core, startup and mirrors are simulated from their C-only extraction (the layout
+Runs on this machine on 2026-12-27 (earlier figures of 2026-12-26 where the row says so):
+- **CI**: `signoff run signoff/gannet.toml` inside `.ci/run` on a clean clone of commit 680e2c1
+  (empty HOME), the first with the power-on reset; rows whose figures it moved are marked
+  "(680e2c1)"; every other row's figures were read against its table and are the same at the
+  digits quoted (the lines of held code, R_cal and the sink and source currents, which are no
+  rows, were not re-read: they are the run of b5d4777). Core, startup and mirrors are simulated from their C-only extraction (the layout
   keys in signoff/gannet.toml), the other cells from the schematic. signoff's own table labels
   these rows "met on the schematic"; the netlists in each run's folder (cells.spice) are the
   extracted ones. The clean-clone runs of 8fd97da (2026-12-27; the benches' step limits and the
@@ -74,28 +77,30 @@ signoff/gannet.toml; the others are the specification's locked limits.
 
 | row (limit) | extracted (CI) | bench |
 |---|---|---|
-| calibration: done after the supply passes 1.08 V (100 us) | 67.0 / 69.0 / 67.0 us | whole, logic on kit transistors (to done) |
+| calibration: done after the supply passes 1.08 V (100 us) | 69.0 / 69.0 / 67.0 us (680e2c1; tt was 67.0: the power-on reset lets go just after the clock edge that saw ok) | whole, logic on kit transistors (to done) |
 | held code (16 nominal) | 17 / 7 / 24 | whole |
 | R_cal (the kit's value, mismatch off) | 400.2 / 580.2 / 263.7 kOhm | whole |
 | sink current 0.1 us after done (absolute) | 0.993 / 0.683 / 1.519 uA | whole |
 | source current 0.1 us after done (absolute) | 0.990 / 0.683 / 1.509 uA | whole |
 | function_tt, function: worst output error 0.1 us after done (4%) | 0.95 / 0.90 / 0.54 % | whole |
 | accuracy: worst error in sleep, VREF 0 V, clock stopped (4%) | 0.95 / 0.90 / 0.54 % | whole, d_cosim deck |
-| accuracy_mismatch: worst of 10 samples at tt (4%; stretch 3%) | 1.90 % (0.57 to 1.90) | whole, d_cosim |
-| accuracy_slow_cold: worst of 5 samples (4%, project) | 2.50 % (0.55 to 2.50) | whole, d_cosim |
+| accuracy_mismatch: worst of 10 samples at tt (4%; stretch 3%) | 1.32 % (0.32 to 1.32; 680e2c1: the cell por's devices shift the draws, 1.90 % before) | whole, d_cosim |
+| accuracy_slow_cold: worst of 5 samples (4%, project) | 1.35 % (0.37 to 1.35; 680e2c1, 2.50 % before) | whole, d_cosim |
 | line: 1.08 to 1.32 V at the held code (2%) | 0.74 / 0.95 / 1.06 % | whole, d_cosim deck |
-| quiescent, outputs excluded (5 uA, typical only) | 4.41 uA: 4.388 in sleep through d_cosim and the logic's 0.017 | whole |
-| quiescent_corners: the other corners (reported, project) | 3.00 uA at slow_cold, 7.57 uA at fast_hot (the logic's kit cells add 0.65 uA at fast_hot) | whole |
+| quiescent, outputs excluded (5 uA, typical only) | 4.46 uA (680e2c1): 4.443 in sleep through d_cosim and the logic's 0.018; 4.41 before the power-on reset, whose pull-up draws about 50 nA | whole |
+| quiescent_corners: the other corners (reported, project) | 3.03 uA at slow_cold, 7.77 uA at fast_hot (680e2c1) | whole |
 | cal_kick: the outputs' largest move at cal_en falling after the search, 2 us, 20 ns filter (0.5 LSB, project) | 0.016 / 0.011 / 0.020 LSB | whole, logic on kit transistors |
-| cal_kick_peak: the same unfiltered, a spike some tens of ps wide (reported, project) | 3.2 / 3.1 / 2.9 % | whole |
-| kick_rise, kick_fall: the same at each cal_en edge, cal_en driven, code 16 (0.5 LSB, project) | 0.028 / 0.042 / 0.020 LSB; 0.015 / 0.020 / 0.014 LSB | kick |
-| bridge_dev: d_cosim against kit transistors, any output at done (0.1%, project) | 0 / 1.5e-5 / 0 % | whole |
+| cal_kick_peak: the same unfiltered, a spike some tens of ps wide (reported, project) | 2.3 / 1.7 / 2.7 % (680e2c1, the kit-transistor run's 20 ns step limit) | whole |
+| kick_rise, kick_fall: the same at each cal_en edge, cal_en driven, code 16 (0.5 LSB, project) | 0.028 / 0.042 / 0.020 LSB; 0.015 / 0.020 / 0.013 LSB (fall at fast_hot 0.0135, 680e2c1) | kick |
+| bridge_dev: d_cosim against kit transistors, any output at done (0.1%, project) | 3.0e-5 / 2.9e-5 / 6.6e-5 % (680e2c1) | whole |
 | bridge_code: held code, d_cosim against kit transistors (0, project) | 0 / 0 / 0 | whole |
 | modes at tt, through d_cosim (project): VREF absent: code, done | 31, 1 | modes |
 | modes: en pulsed after sleep, VREF valid: code change, done | 0, 1 | modes |
 | modes: override mid-search: code - trim_ovr, done | 0, 1 | modes |
 | modes: override left: code, done (until en is cycled) | 16, 0 | modes |
-| ramp_accuracy: 1 ms ramp at fast_hot, en tied to the supply (4%, project) | 1.40 %, code 24, first strobe at 1.039 V, done 18.8 us after 1.08 V | ramp case (the whole bench at fast_hot), d_cosim |
+| ramp_accuracy: 1 ms ramp at fast_hot, en tied to the supply (4%, project) | 1.40 %, code 24, first strobe at 1.039 V, done 18.8 us after 1.08 V; en read high from time zero, the reset from por_n | ramp case (the whole bench at fast_hot), d_cosim |
+| por_reset_state: 1 us ramp, en tied to the supply through 1 kOhm, logic on kit-cell transistors, 8 samples at tt: the logic in its reset state, por_n released, 5 us after the supply passes 1.08 V (0, project) | 0 in every sample (680e2c1); 6 of 8 off it before the mend (sim, the same samples) | por_state |
+| por_calibration, por_accuracy: the same run to done (100 us, 4 %; record `make por`, signoff/records/por.toml, not in CI) | done 68.106 us in every sample, codes 16 and 17, worst output 0.36 to 1.34 % (make por on 2fe91f7, 19 min 23 s, 128 CPU-min); before the mend 3 of 8 never raised done | por (record) |
 | supply_monitor: threshold at VREF 0.4 V (1.0 to 1.07 V, project) | 1.020 / 1.021 / 1.016 V | supmon |
 | supply_monitor_vref_high: threshold at VREF 0.42 V (at most 1.08 V, project) | 1.071 / 1.072 / 1.067 V; 10 samples at slow_cold 1.068 to 1.075 V | supmon |
 | supply_monitor_vref_low: threshold at VREF 0.38 V (at least 0.955 V, project) | 0.969 / 0.970 / 0.965 V; 10 samples at fast_hot 0.961 to 0.967 V | supmon |
@@ -123,7 +128,7 @@ signoff/gannet.toml; the others are the specification's locked limits.
 | calibration yield, 1000 draws a corner over mismatch and -40..85 C (make yield, not in CI) | 100 % within 4 % and 3 % at each corner; worst 1.98 / 2.56 / 2.14 % | model |
 | logic_bench: failures of the logic's bench around the model (0) | 0 of 24 cases | logic (RTL through d_cosim, model) |
 | logic_reset: unknown outputs after reset (0) | 0 (RTL and netlist) | reset (Icarus) |
-| flow_setup, flow_hold: worst slack at slow and fast, 5% derate (0 ns) | 498.8 ns (slow), 0.137 ns (fast) | flow (routed, OpenRCX) |
+| flow_setup, flow_hold: worst slack at slow and fast, 5% derate (0 ns) | 498.8 ns (slow), 0.129 ns (fast) (680e2c1, with por_n) | flow (routed, OpenRCX) |
 | flow_route: routing and DRC violations (0) | 0 (global density rules left out, below) | flow |
 | own rule script on the drawn cells: LU.b and wide-line spacing (0 each, project) | 0 violations in 18 counts | rules |
 | stray labels: labels other than the ports' on metal in the top cell (0 each, project) | 0 / 0 / 0 (core, startup, mirrors) | rules |
@@ -181,8 +186,17 @@ line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fail
 pending list.
 
 Time of CI, `.ci/run` on a clean clone with an empty HOME on this machine's 8 processors
-(`/usr/bin/time -v`, user and system time added), nothing else running:
-- **8fd97da** (this round's benches): 28 min 50 s and 160.8 CPU-minutes (9569 s user, 79 s
+(`/usr/bin/time -v`, user and system time added):
+- **680e2c1** (the power-on reset, 2026-12-27): 27 min 49 s and 160.6 CPU-minutes (9567 s user,
+  68 s system), `make test` 1667 s; SIGNOFF PASS on every configuration, spec 78 of 78, faults
+  5 of 5. Two scratch runs of the whole deck on kit-cell transistors (slow_cold) ran beside it
+  for its first 24 minutes, so its time is high by some part. The run of 8b2a167 before it (the
+  kit-cell decks still at 100 ns, the slow_cold one voided at 70 us, design notes 67) took
+  23 min 29 s and 150.3 CPU-minutes, nothing beside it. New in this round: the row
+  por_reset_state, 8 runs of about 100 s of CPU each; the run to done over the same samples is
+  the record `make por` (128 CPU-minutes), which would take CI past its 180 CPU-minute bound
+  and, on 2 processors, past its 120-minute stop.
+- **8fd97da** (the previous round's benches), nothing else running: 28 min 50 s and 160.8 CPU-minutes (9569 s user, 79 s
   system), then 27 min 40 s and 158.6 CPU-minutes (9444 s user, 75 s system); SIGNOFF PASS on
   every configuration in each, spec 77 of 77, faults 5 of 5. The same benches in two runs a
   little earlier (191e28f, b1b2a3c: the held-code search's last reset and signoff's cores

@@ -108,6 +108,11 @@ Times are from the supply passing 1.08 V (t_ref = 0.9 us); figures printed by
 | VREF valid window | 67.0 us | en rising to done |
 | VREF falls (bench) | 80 us | the bench's sleep entry; the bench's last clock edge is at 77.01 us |
 
+With the power-on reset (CI run of 680e2c1, whole deck on kit-cell transistors at tt) done
+rose 69.0 us after the supply passed 1.08 V: por_n rises just after the clock edge at which ok
+was first seen, so the search starts one clock period later than in this diagram, which is not
+redrawn (its run is of commit 12e50e8, before the power-on reset).
+
 The sequence in words:
 
 1. The supply ramps. en may rise at any time during or after the ramp; it may be tied to the
@@ -196,7 +201,8 @@ extracted cells and the schematic run, same results):
 
 ## Electrical characteristics
 
-From the sign-off run inside `.ci/run` on a clean clone of commit b5d4777 (2026-12-26): the
+From the sign-off run inside `.ci/run` on a clean clone of commit b5d4777 (2026-12-26), and of
+commit 680e2c1 (2026-12-27, with the power-on reset) where a row says so: the
 whole circuit and the block benches on transistors, core, start-up and mirror bank from their
 extracted layout (capacitance only), the other cells from their schematics; the values read
 from the run's spec/table.md and spec/values.csv. The whole bench's figures at done come from
@@ -211,7 +217,7 @@ corners (tt: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, rhigh wcs; fast_hot:
 | source current after calibration | 0.1 us after done | as above | 0.683 uA | 0.990 uA | 1.509 uA | CI whole, extracted |
 | held code | | | 7 | 17 | 24 | CI whole, extracted |
 | accuracy, worst output | at done and in sleep (VREF 0 V, clock stopped) | 4 % (stretch 3 %) | 0.54 % | 0.95 % | 0.95 % | CI whole, extracted |
-| accuracy, worst output, mismatch | 10 samples at tt, 5 at slow_cold | 4 % | 0.55 % | - | 2.50 % | CI whole samples, d_cosim, extracted |
+| accuracy, worst output, mismatch | 10 samples at tt, 5 at slow_cold | 4 % | 0.32 % | - | 1.35 % | CI whole samples of 680e2c1, d_cosim, extracted |
 | calibration yield | 1000 draws a corner, mismatch and -40..85 C | 4 % (3 %) | - | 100 % (100 %) | - | make yield, model |
 | line | 1.08 to 1.32 V, held code | 2 % | 0.74 % | 0.74 % | 1.06 % | CI whole, extracted |
 | compliance, each sink | 0.35 to 0.8 V against 0.6 V | 2 % | 0.17 % | 0.21 % | 0.23 % | CI compliance, extracted |
@@ -220,9 +226,10 @@ corners (tt: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, rhigh wcs; fast_hot:
 | outputs' move at a cal_en edge | 2 us after the edge, 20 ns filter, in LSB at the held code; the power-up's fall and both edges at code 16 | 0.5 LSB | 0.011 LSB | 0.028 LSB | 0.042 LSB | CI whole and kick, extracted |
 | start-up, t95 after the supply passes 1.08 V | 1 us ramp (1 ms ramp: 0 at each corner) | 20 us | 0.68 us | 0.86 us | 0.94 us | CI startup, extracted |
 | start-up from the zero-current state | full supply | 1000 us | 1.38 us | 1.87 us | 2.37 us | CI restart, extracted |
-| calibration time, done after the supply passes 1.08 V | 1 us ramp, 500 kHz | 100 us | 67.0 us | 67.0 us | 69.0 us | CI whole, extracted |
+| calibration time, done after the supply passes 1.08 V | 1 us ramp, 500 kHz | 100 us | 67.0 us | 69.0 us | 69.0 us | CI whole of 680e2c1, extracted |
+| calibration with en tied to the supply | 1 us ramp, 8 samples at tt, logic on kit-cell transistors | 100 us, 4 % | 68.106 us, 0.36 % | - | 68.106 us, 1.34 % | make por on 2fe91f7 (record), extracted |
 | calibration time, done after ok | 500 kHz | - | 66 us | 66.5 us | 68 us | 34 clock edges (logic bench, model) |
-| quiescent current, outputs excluded | after calibration: in sleep through d_cosim, plus the logic's own current at done | 5 uA at tt | 3.00 uA | 4.41 uA | 7.57 uA | CI whole, extracted (bound at tt only) |
+| quiescent current, outputs excluded | after calibration: in sleep through d_cosim, plus the logic's own current at done | 5 uA at tt | 3.03 uA | 4.46 uA | 7.77 uA | CI whole of 680e2c1, extracted (bound at tt only) |
 | supply monitor threshold | VREF 0.4 V, slow supply ramp | 1.0 to 1.07 V | 1.016 V | 1.020 V | 1.021 V | CI supmon, schematic |
 | supply monitor threshold | VREF 0.42 V | 1.08 V max | 1.067 V | 1.071 V | 1.072 V | CI supmon, schematic |
 | supply monitor threshold | VREF 0.42 V, 10 samples at slow_cold | 1.08 V max | 1.068 V | - | 1.075 V | CI supmon samples, schematic |

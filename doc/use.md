@@ -26,7 +26,9 @@ Power-up, as the logic and the whole-circuit benches run it:
    nothing on pb or the sinks' lines switches with it).
 7. 4 cycles later done rises, and VREF and the clock may go.
 
-With a 1 us ramp done rises 67.0 us after the supply passes 1.08 V at tt and fast_hot in the CI
+With a 1 us ramp done rose 69.0 us after the supply passed 1.08 V at tt in the CI run of 680e2c1
+(the power-on reset lets go just after the clock edge at which ok was first seen) and 67.0 us
+at fast_hot; before the power-on reset, 67.0 us at tt and fast_hot in the CI
 run and 69.0 us at slow_cold, where ok comes about 4 us after en (the supply monitor's tail waits
 for its bias line, which follows the core) and meets the next clock edge. Code 0 or 31
 with done = 1 means the search ran out of range (VREF absent or out of specification); done = 0
@@ -131,6 +133,8 @@ processors, timed by `/usr/bin/time -v` (user and system time added):
 
 | commit | wall time | CPU | make test | gannet sign-off | verdict |
 |---|---|---|---|---|---|
+| 680e2c1 (the power-on reset, the row por_reset_state, the kit-cell decks at a 20 ns step limit; design notes 64 to 67), 2026-12-27 13:46; two scratch kit-cell runs beside it for its first 24 min | 27 min 49 s | 160.6 CPU-min (9567 s user, 68 s system) | 1667 s | 1629 s | SIGNOFF PASS on every configuration; spec 78 of 78, faults 5 of 5 |
+| 8b2a167 (the power-on reset; the kit-cell decks still at 100 ns), 2026-12-27 13:18, nothing beside it | 23 min 29 s | 150.3 CPU-min (8954 s user, 67 s system) | - | - | SIGNOFF FAIL gannet: the slow_cold kit-cell deck voided at 70 us ('timestep too small', design notes 67), 71 of 78 spec items; the other configurations PASS |
 | 8fd97da (the step limits, the held-code search by alter with noopiter, the kit-cell logic at chgtol=1e-15; design notes 63), 2026-12-27 02:00 | 28 min 50 s | 160.8 CPU-min (9569 s user, 79 s system) | 1727 s | 1693 s | SIGNOFF PASS on every configuration; spec 77 of 77, faults 5 of 5 |
 | 7d345f0 (8fd97da's benches; docs and a comment in benches/supmon.sp since), 2026-12-27 02:57 | 25 min 15 s | 156.7 CPU-min (9329 s user, 71 s system) | 1512 s | 1471 s | SIGNOFF PASS on every configuration; spec 77 of 77, faults 5 of 5; the same table |
 | 8fd97da again, right after, 2026-12-27 02:28 | 27 min 40 s | 158.6 CPU-min (9444 s user, 75 s system) | 1657 s | 1630 s | SIGNOFF PASS on every configuration; spec 77 of 77, faults 5 of 5; signoff's table the same as the run before to every digit |
