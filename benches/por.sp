@@ -9,15 +9,16 @@
 * Run by benches/whole.tcl: bench por to 0.2 us after done, or to 110 us after the supply passes
 * 1.08 V where done does not rise; bench por_state (state = 1, which whole.tcl sets) only to 5 us
 * after the supply passes 1.08 V, where the logic, its power-on reset released, waits for its
-* synchroniser in its reset state: it echoes state_misses, how many of code = 16, done = 0,
-* cal_en = 1 and por_n = 1 do not hold there (por_n released, the logic in its wait),
-* code_5us, done_5us, cal_en_5us and por_n_5us, and t_por_us, when por_n last rose. That costs a few clock edges of the logic on
-* transistors where the run to done costs some seventy. Echoes t_done_us (done's first rise through half the supply,
-* from the supply passing 1.08 V: negative where done rises with the supply itself, before any
-* search), strobes (up to done), code, and writes done.dat: the six outputs 0.1 us after done, or
-* 20 us after the supply passes 1.08 V where done rose before that (the start-up limit: the core
-* is up by then), and the target VREF / R_cal. Where done does not rise it echoes t_done_us as
-* the run's length, a lower bound, and writes no done.dat (there is no reading at done).
+* synchroniser in its reset state: it echoes state_misses, how many of code = 16, done = 0, cal_en
+* = 1 and por_n = 1 do not hold there (por_n released, the logic in its wait), code_5us, done_5us,
+* cal_en_5us and por_n_5us, and t_por_us, when por_n last rose. That costs a few clock edges of
+* the logic on transistors where the run to done costs some seventy. Echoes t_done_us (done's
+* first rise through half the supply, from the supply passing 1.08 V: negative where done rises
+* with the supply itself, before any search), strobes (up to done), code, and writes done.dat: the
+* six outputs 0.1 us after done, or 20 us after the supply passes 1.08 V where done rose before
+* that (the start-up limit: the core is up by then), and the target VREF / R_cal. Where done does
+* not rise it echoes t_done_us as the run's length, a lower bound, and writes no done.dat (there
+* is no reading at done).
 .param tramp=1u
 .param tref='tramp*1.08/vdd'
 .param tmax='tref+110u'

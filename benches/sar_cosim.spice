@@ -4,13 +4,14 @@
 * Every crossing is a kit buffer on transistors, supplied from vdd, so no bridge drives or loads
 * an analog cell: each input (cmp and ok from the latch and the start-up, the rest from the bench)
 * drives a buffer whose output feeds the adc bridge; each output leaves the dac bridge through a
-* buffer. por_n, the power-on reset from the analog cell por, crosses like the other inputs.
-* en crosses at the parameter en_vth, half the supply (benches/whole.tcl sets it) but in a deck
-* that ties en to the supply: there the flops see en at their own supply from the instant they
-* work, so en reads 1 from time zero (en_vth below 0 V) and only por_n, held low by its circuit
-* through the ramp, resets the logic; a threshold fixed at half the corner's supply would read en
-* low until the ramp passed it and reset the logic at time zero, which no flop sees on silicon. The wrapper's unknown output (any logic output x or z) comes out on node unk, which
-* the deck reads to fail the run (design review DR-12). The run's folder holds sar_cosim.vvp.
+* buffer. por_n, the power-on reset from the analog cell por, crosses like the other inputs. en
+* crosses at the parameter en_vth, half the supply (benches/whole.tcl sets it) but in a deck that
+* ties en to the supply: there the flops see en at their own supply from the instant they work, so
+* en reads 1 from time zero (en_vth below 0 V) and only por_n, held low by its circuit through the
+* ramp, resets the logic; a threshold fixed at half the corner's supply would read en low until
+* the ramp passed it and reset the logic at time zero, which no flop sees on silicon. The
+* wrapper's unknown output (any logic output x or z) comes out on node unk, which the deck reads
+* to fail the run (design review DR-12). The run's folder holds sar_cosim.vvp.
 .subckt gannet_sar clk en por_n ok ovr_en trim_ovr0 trim_ovr1 trim_ovr2 trim_ovr3 trim_ovr4 cmp
 + code0 code1 code2 code3 code4 done cal_en strobe vdd vss
 xi0 bclk clk vdd vss sg13g2_buf_1

@@ -2,15 +2,15 @@
 //
 // Architecture, Blocks table (sar row); design review DR-4 (settling) and DR-9 (reset, override).
 //
-// en is the system's enable and reset: every flop is reset while en = 0 (code 16, done 0,
-// cal_en 0, strobe 0), and also while por_n = 0, the power-on reset of the analog cell por: low
-// from the supply's ramp until ok has been seen (core running and the supply above the monitor's
-// threshold), and again when the supply falls below about 0.7 to 0.85 V or the core stops. So
-// en tied to the supply, or rising with it, starts the search from the same reset state as en
-// rising after the ramp: a flop has no defined state of its own at power-up. While por_n = 0
-// with en = 1, cal_en is 1, so that the monitor runs and its ok can release por_n. After the
-// reset is released the logic waits for ok (asynchronous), synchronised by two flops. Then 4
-// cycles of settling at code 16, then bits 4..0, 4 cycles a bit; the trial of a bit is the bits decided so
+// en is the system's enable and reset: every flop is reset while en = 0 (code 16, done 0, cal_en
+// 0, strobe 0), and also while por_n = 0, the power-on reset of the analog cell por: low from the
+// supply's ramp until ok has been seen (core running and the supply above the monitor's
+// threshold), and again when the supply falls below about 0.7 to 0.85 V or the core stops. So en
+// tied to the supply, or rising with it, starts the search from the same reset state as en rising
+// after the ramp: a flop has no defined state of its own at power-up. While por_n = 0 with en =
+// 1, cal_en is 1, so that the monitor runs and its ok can release por_n. After the reset is
+// released the logic waits for ok (asynchronous), synchronised by two flops. Then 4 cycles of
+// settling at code 16, then bits 4..0, 4 cycles a bit; the trial of a bit is the bits decided so
 // far, the bit itself 1, the lower bits 0 (the first trial is 16, so the wait lengthens the MSB's
 // settling). One strobe a bit, in the high
 // phase of the bit's 4th cycle; cmp (held by the latch's SR stage) is sampled at the rising edge
